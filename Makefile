@@ -1,0 +1,49 @@
+# ==============================================================================
+# Makefile   Build, test and sign off rebar-tagcells
+# ==============================================================================
+
+export PDK      := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
+TCLSH   := tclsh
+
+LIBRARY := $(wildcard lib/tagcells/*.tcl)
+STAMP   := build/primitives.stamp
+
+.PHONY: all test check clean signoff-primitives offset-check
+
+# ------------------------------------------------------------------------------
+# Views
+# ------------------------------------------------------------------------------
+
+all: $(STAMP)
+
+$(STAMP): $(LIBRARY) cells/primitives.tcl cells/build.tcl
+	rm -rf build/mag build/spice build/gds
+	mkdir -p build
+	$(MAGIC) cells/build.tcl > build/primitives.log 2>&1 || { tail -20 build/primitives.log; exit 1; }
+	grep -q '^tagcells: built' build/primitives.log || { tail -20 build/primitives.log; exit 1; }
+	touch $@
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+test: $(STAMP)
+	$(TCLSH) tests/all.tcl
+
+signoff-primitives: $(STAMP)
+	signoff run signoff/primitives.toml
+
+offset-check:
+	$(TCLSH) sizing/offset_check.tcl
+
+check:
+	$(MAKE) test
+	$(MAKE) signoff-primitives
+	$(MAKE) offset-check
+
+clean:
+	rm -rf build

@@ -1,0 +1,20 @@
+# ==============================================================================
+# primitives.tcl   Signed-off parameter sets of the primitive library
+# ==============================================================================
+
+# ------------------------------------------------------------------------------
+# MOS pairs
+# ------------------------------------------------------------------------------
+
+tagcells::cell pair pair_hvn_w2_l1_f4_cc    {device sg13_hv_nmos W 2 L 1    fingers 4 multiplier 1 pattern common_centroid dummies 1 ring ptap}
+tagcells::cell pair pair_hvp_w2_l0p4_f2_id  {device sg13_hv_pmos W 2 L 0.4  fingers 2 multiplier 1 pattern interdigitated  dummies 1 ring ntap}
+tagcells::cell pair pair_lvn_w1_l0p13_f8_cc {device sg13_lv_nmos W 1 L 0.13 fingers 8 multiplier 1 pattern common_centroid dummies 2 ring ptap}
+tagcells::cell pair pair_hvn_w1_l0p45_m2_id {device sg13_hv_nmos W 1 L 0.45 fingers 1 multiplier 2 pattern interdigitated  dummies 1 ring none}
+
+# ------------------------------------------------------------------------------
+# Guard rings
+# ------------------------------------------------------------------------------
+
+tagcells::cell ring ring_hvptap_10x6        {device sg13_hv_nmos ring ptap W 10 L 6}
+tagcells::cell ring ring_ptap_4x4           {device sg13_lv_nmos ring ptap W 4  L 4}
+tagcells::cell ring ring_hvntap_8x5         {device sg13_hv_pmos ring ntap W 8  L 5}

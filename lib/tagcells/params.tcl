@@ -1,0 +1,163 @@
+# ==============================================================================
+# params.tcl   Parameter dict checks of the primitive library
+# ==============================================================================
+
+namespace eval tagcells {
+
+    # --------------------------------------------------------------------------
+    # Kit devices
+    # --------------------------------------------------------------------------
+
+    # Minimum W and L are the kit's Magic generator limits (lmin, wmin). The
+    # library's own floor on W is higher, because a finger must hold a contact
+    # row and a Via1 inside its diffusion.
+    variable devices {
+        sg13_lv_nmos {polarity n oxide lv lmin 0.13 wmin 0.15}
+        sg13_hv_nmos {polarity n oxide hv lmin 0.45 wmin 0.15}
+        sg13_hv_pmos {polarity p oxide hv lmin 0.40 wmin 0.15}
+    }
+    variable library_wmin 0.30
+
+    variable kinds    {pair ring mirror stack npn_pair res_string cap_array strap}
+    variable built    {pair ring}
+    variable patterns {interdigitated common_centroid}
+    variable rings    {none ptap ntap}
+
+    variable keys
+    array set keys {
+        pair {device W L fingers multiplier pattern dummies ring}
+        ring {device ring W L}
+    }
+
+    proc fail {key message} {
+        return -code error -errorcode [list TAGCELLS $key] "tagcells: key '$key': $message"
+    }
+
+    # --------------------------------------------------------------------------
+    # Lengths on the 5 nm grid
+    # --------------------------------------------------------------------------
+
+    proc snap {key value} {
+        if {![string is double -strict $value]} {
+            fail $key "'$value' is not a number in um"
+        }
+        set nm [expr {round($value * 1000.0 / 5.0) * 5}]
+        return [expr {$nm / 1000.0}]
+    }
+
+    proc count {key value least} {
+        if {![string is integer -strict $value] || $value < $least} {
+            fail $key "'$value' must be an integer of at least $least"
+        }
+        return [expr {int($value)}]
+    }
+
+    proc choice {key value allowed} {
+        if {$value ni $allowed} {
+            fail $key "'$value' is not one of: [join $allowed {, }]"
+        }
+        return $value
+    }
+
+    # --------------------------------------------------------------------------
+    # Whole dict
+    # --------------------------------------------------------------------------
+
+    # Returns the dict with lengths snapped and the device's facts added under
+    # the key 'kit'. Raises an error naming the first bad key.
+    proc validate {kind params} {
+        variable kinds
+        variable built
+        variable keys
+        variable devices
+
+        choice kind $kind $kinds
+        if {$kind ni $built} {
+            fail kind "primitive '$kind' is not built yet; built are: [join $built {, }]"
+        }
+        if {[catch {dict size $params}]} {
+            fail params "not a dict of key and value pairs"
+        }
+        foreach key $keys($kind) {
+            if {![dict exists $params $key]} {
+                fail $key "missing; $kind needs: [join $keys($kind) {, }]"
+            }
+        }
+        dict for {key value} $params {
+            if {$key ni $keys($kind)} {
+                fail $key "unknown for $kind; allowed: [join $keys($kind) {, }]"
+            }
+        }
+
+        set device [choice device [dict get $params device] [dict keys $devices]]
+        set facts [dict get $devices $device]
+        dict set params kit $facts
+        return [validate_$kind $params $facts]
+    }
+
+    proc validate_pair {params facts} {
+        variable library_wmin
+        variable patterns
+        variable rings
+
+        set W [snap W [dict get $params W]]
+        set L [snap L [dict get $params L]]
+        if {$W < [dict get $facts wmin]} {
+            fail W "$W um is below the kit minimum of [dict get $facts wmin] um"
+        }
+        if {$W < $library_wmin} {
+            fail W "$W um is below the library minimum of $library_wmin um (contact row and Via1 inside the finger)"
+        }
+        if {$L < [dict get $facts lmin]} {
+            fail L "$L um is below the kit minimum of [dict get $facts lmin] um"
+        }
+        set fingers    [count fingers [dict get $params fingers] 1]
+        set multiplier [count multiplier [dict get $params multiplier] 1]
+        set dummies    [count dummies [dict get $params dummies] 1]
+        set pattern    [choice pattern [dict get $params pattern] $patterns]
+        set ring       [choice ring [dict get $params ring] $rings]
+
+        # Common centroid in one row needs an even number of two-finger units
+        set gates [expr {$fingers * $multiplier}]
+        if {$pattern eq "common_centroid" && $gates % 4 != 0} {
+            fail pattern "common_centroid needs fingers x multiplier a multiple of 4 to centre both devices in one row, got $gates"
+        }
+
+        # Well and substrate ties
+        set polarity [dict get $facts polarity]
+        if {$polarity eq "n" && $ring eq "ntap"} {
+            fail ring "an NMOS cell needs a ptap tie (ring ptap, or ring none for a ptap row); ntap leaves N+ active with no ptap (LU.b)"
+        }
+        if {$polarity eq "p" && $ring eq "ptap"} {
+            fail ring "a PMOS cell needs an ntap tie for its N-well (ring ntap, or ring none for an ntap row)"
+        }
+
+        dict set params W $W
+        dict set params L $L
+        dict set params fingers $fingers
+        dict set params multiplier $multiplier
+        dict set params dummies $dummies
+        return $params
+    }
+
+    proc validate_ring {params facts} {
+        set W [snap W [dict get $params W]]
+        set L [snap L [dict get $params L]]
+        foreach key {W L} {
+            if {[set $key] < 1.0} {
+                fail $key "[set $key] um is below the ring's smallest inner side of 1.0 um"
+            }
+        }
+        choice ring [dict get $params ring] {ptap ntap}
+        dict set params W $W
+        dict set params L $L
+        return $params
+    }
+
+    proc check_name {name} {
+        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
+            fail name "'$name' must start with a letter and hold only letters, digits and '_'"
+        }
+        return $name
+    }
+}
