@@ -1,0 +1,5 @@
+include = "signoff/primitives.limits.toml"
+name    = "tagcells-prims"
+
+[vars]
+name = "other"

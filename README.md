@@ -1,0 +1,69 @@
+# rebar-tagcells
+
+## 1. Design
+
+rebar-tagcells is a library of analog layout primitives for the IHP SG13G2 PDK, written in Magic Tcl. A primitive is built by one call from a parameter dict. The call draws the Magic cell and writes a SPICE subcircuit of the same devices from the dict alone, so the schematic never depends on the drawn layout.
+
+The library is proved on the ASK pause demodulator of a 13.56 MHz ISO 14443 Type A tag front end (100 % ASK, modified Miller), built from library cells only. The demodulator follows "Development of the front end of a passive RFID transceiver in a 500 nm CMOS process" (Grosso et al.), section Demodulator design, subsections Rectifier and envelope detector, Low-pass filter and Schmitt trigger. Its signal path is a rectifier, an RC envelope detector (tau = 0.15 us), an RC ripple filter (10 kOhm, 6 pF), a six-transistor CMOS Schmitt trigger on sg13_hv devices and an output inverter. DOUT is high while the carrier is present and low during a pause. The rest of the front end (antenna limiter, rectifier, 300 Ohm load modulator, npn13G2 bandgap with its LDO, carrier clock extractor with divide-by-16) will be built from the same primitives in the next release.
+
+The primitives are listed in the table below. Each must be signed off at three or more parameter sets, which are listed in cells/primitives.tcl.
+
+| primitive            | kind       | ports              | state                             |
+| -------------------- | ---------- | ------------------ | --------------------------------- |
+| MOS pair             | pair       | DA DB GA GB S B    | built                             |
+| guard ring           | ring       | SUB or WELL        | built                             |
+| mirror               | mirror     | DIN DOUT S B       | pending, tagcells:cell:mirror     |
+| stacked switch       | stack      | D G1..Gn S B       | pending, tagcells:cell:stack      |
+| npn13G2 pair         | npn_pair   | CA CB BA BB E      | pending, tagcells:cell:npn_pair   |
+| rppd resistor string | res_string | A B and taps       | pending, tagcells:cell:res_string |
+| cap_cmim array       | cap_array  | TOP BOT per device | pending, tagcells:cell:cap_array  |
+| via strap            | strap      | A B                | pending, tagcells:cell:strap      |
+
+An NMOS dict must carry a ptap tie (ring ptap, or ring none, which draws a ptap row), because the kit's latch-up rule LU.b flags N+ active with no ptap within 20 um. A dict that breaks a rule leaves no file behind and raises an error naming the key.
+
+## 2. Tools
+
+The project uses the tools below. The EDA tools and `signoff` come with the machine image in /usr/local/bin. The versions are those printed by each tool on the current image, and the Debian column gives the version that `apt-cache policy` reports from the Debian archive after `apt-get update`.
+
+| tool           | used for                              | version on the image | Debian package, archive   | taken from |
+| -------------- | ------------------------------------- | -------------------- | ------------------------- | ---------- |
+| Magic          | drawing, GDS output, extraction       | 8.3.629              | magic, none               | image      |
+| Netgen         | LVS inside signoff                    | 1.5.321              | netgen-lvs, 1.5.133-1.2   | image      |
+| KLayout        | kit DRC deck inside signoff           | 0.30.8               | klayout, 0.30.0-1+b1      | image      |
+| ngspice        | benches                               | 45                   | ngspice, 44.2+ds-1        | image      |
+| xschem         | ask_demod schematic and netlist       | 3.4.7                | xschem, 3.4.4-1           | image      |
+| OpenVAF        | Verilog-A model of ask_demod          | OpenVAF-reloaded     | none                      | image      |
+| tclsh, tcltest | library, scripts, test suites         | 8.6.16, 2.5.9        | tcl, 8.6.16               | Debian     |
+| tcllib         | json and csv packages for own checks  | 2.0                  | tcllib, 2.0+dfsg-4        | Debian     |
+| GNU make       | build and check targets               | 4.4.1                | make, 4.4.1-2             | Debian     |
+| signoff        | DRC, LVS, extraction, benches, faults | with the image       | none                      | image      |
+
+Magic and OpenVAF are not served by the Debian registry reached here (magic has no candidate, openvaf is unknown), so the image's builds are used. The Debian package named netgen is an unrelated mesh generator, and the LVS tool is packaged as netgen-lvs. Debian's netgen-lvs, ngspice and xschem are older than the image's and are not installed, because /usr/local/bin comes first on PATH and the image's builds would be used anyway. KLayout 0.30.8 is installed on the image as a package built from upstream source. Only tcl, tcllib and make are taken from Debian.
+
+The kit is IHP SG13G2 under $PDK_ROOT/ihp-sg13g2. Note that $PDK is sky130A on these machines, so the Makefile exports PDK=ihp-sg13g2 for every rule that draws or simulates. Magic is started with the kit's ihp-sg13g2.magicrc.
+
+## 3. Set-up
+
+Two commands set up and check a fresh clone:
+
+    make
+    make check
+
+`make` builds every layout, netlist and GDS of the primitive library into build/ (build/mag, build/spice and build/gds, one file per cell of cells/primitives.tcl). `make check` runs the tcltest suites, the layout check once it is written, and `signoff run signoff/primitives.toml`. The demodulator's sign-off run (`signoff run signoff/demod.toml`) joins `make check` when signoff/demod.toml exists. A failing step stops the target with a non-zero exit.
+
+Two more targets are given in the following table.
+
+| target       | action                                                                            |
+| ------------ | --------------------------------------------------------------------------------- |
+| `make test`  | builds the library, then runs tests/all.tcl, which ends with "N passed, N failed" |
+| `make clean` | removes build/                                                                    |
+
+Everything under build/ is made from source and is never committed.
+
+## 4. Sign-off
+
+The last line of `signoff run` decides the result. Only SIGNOFF PASS is signed off. SIGNOFF OPEN exits 0 and means that every failing item is listed in signoff/pending, one row each with its reason. SIGNOFF FAIL and SIGNOFF ERROR fail `make check`. The run writes build/signoff/NAME/report.json with the verdict, the figures and every item.
+
+signoff/pending starts as the locked list and is only narrowed. Parts, cells and faults that are not built yet are rows under the key tagcells. Once a configuration such as signoff/primitives.toml exists, its rows must name single failing items. A row with '*' for it, the locked bare row NAME:* included, is refused by .ci/pending_guard.tcl, which .ci/run calls. .ci/run installs what it uses, runs `make check` and prints signoff/pending.
+
+The project's handling of every finding of the design review of the architecture is listed in docs/design-review.md.
