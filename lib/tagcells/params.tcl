@@ -16,7 +16,8 @@ namespace eval tagcells {
         sg13_hv_nmos {polarity n oxide hv lmin 0.45 wmin 0.15}
         sg13_hv_pmos {polarity p oxide hv lmin 0.40 wmin 0.15}
     }
-    variable library_wmin 0.30
+    variable library_wmin 0.40
+    variable library_lmax 100.0
 
     variable kinds    {pair ring mirror stack npn_pair res_string cap_array strap}
     variable built    {pair ring}
@@ -38,18 +39,23 @@ namespace eval tagcells {
     # --------------------------------------------------------------------------
 
     proc snap {key value} {
-        if {![string is double -strict $value]} {
-            fail $key "'$value' is not a number in um"
+        variable library_lmax
+        if {![regexp {^[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$} $value]} {
+            fail $key "'$value' is not a positive number in um"
+        }
+        if {$value > $library_lmax} {
+            fail $key "$value um is above the library maximum of $library_lmax um"
         }
         set nm [expr {round($value * 1000.0 / 5.0) * 5}]
         return [expr {$nm / 1000.0}]
     }
 
+    # Decimal digits only, because Tcl would read 010 as octal and 0x4 as hex
     proc count {key value least} {
-        if {![string is integer -strict $value] || $value < $least} {
-            fail $key "'$value' must be an integer of at least $least"
+        if {![regexp {^(0|[1-9][0-9]{0,5})$} $value] || $value < $least} {
+            fail $key "'$value' must be a decimal integer of at least $least"
         }
-        return [expr {int($value)}]
+        return $value
     }
 
     proc choice {key value allowed} {

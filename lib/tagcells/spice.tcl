@@ -28,8 +28,10 @@ namespace eval tagcells {
     # Device lines
     # --------------------------------------------------------------------------
 
+    # Lengths are on the 5 nm grid, so three decimals are exact
     proc um {value} {
-        return [format %gu $value]
+        set text [string trimright [format %.3f $value] 0]
+        return "[string trimright $text .]u"
     }
 
     proc mos_line {name drain gate source bulk params} {

@@ -1,0 +1,725 @@
+# ==============================================================================
+# tagcells.test   Parameter checks, SPICE text, row plans and drawing
+# ==============================================================================
+
+package require tcltest
+namespace import ::tcltest::*
+
+set here   [file dirname [file normalize [info script]]]
+set root   [file dirname $here]
+set cases  [file join $here cases tagcells]
+
+lappend auto_path [file join $root lib]
+package require tagcells
+
+# Scratch folders live outside the project, because tcltest's default
+# temporary directory is the working directory.
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
+        tagcells_test.[pid]]
+file delete -force $scratch
+file mkdir $scratch
+configure -tmpdir $scratch
+
+set pair {device sg13_hv_nmos W 2 L 1 fingers 4 multiplier 1 pattern common_centroid dummies 1 ring ptap}
+set ring {device sg13_hv_nmos ring ptap W 10 L 6}
+
+# ------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------
+
+# Returns "accepted", or "refused KEY" when the error message names the key
+proc verdict {kind params key} {
+    if {![catch {tagcells::validate $kind $params} message]} {
+        return accepted
+    }
+    if {[regexp "\\m$key\\M" $message]} {
+        return "refused $key"
+    }
+    return "refused without naming $key: $message"
+}
+
+proc message_of {kind params} {
+    catch {tagcells::validate $kind $params} message
+    return $message
+}
+
+# Netlist lines of a SPICE text, comment and blank lines left out
+proc netlist {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        set line [string trimright $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        lappend lines $line
+    }
+    return $lines
+}
+
+proc pair_text {params} {
+    tagcells::spice_text pair pair_test [tagcells::validate pair $params]
+}
+
+# Instance line fields as a dict: nets, model and the w l ng m values
+proc instance {line} {
+    set fields [split [regsub -all {\s+} [string trim $line] " "] " "]
+    if {[llength $fields] != 10} {
+        error "can't parse instance line \"$line\""
+    }
+    lassign $fields name drain gate source bulk model
+    set result [dict create name $name drain $drain gate $gate source $source \
+            bulk $bulk model $model]
+    foreach field [lrange $fields 6 end] {
+        if {![regexp {^(w|l|ng|m)=([0-9.eE+-]+)(u?)$} $field -> key value unit]} {
+            error "can't parse \"$field\" in \"$line\""
+        }
+        dict set result $key $value
+    }
+    return $result
+}
+
+proc instances {text prefix} {
+    set result {}
+    foreach line [netlist $text] {
+        if {[string match $prefix* $line]} {
+            lappend result [instance $line]
+        }
+    }
+    return $result
+}
+
+proc nm {um} {
+    expr {round($um * 1000.0)}
+}
+
+# Row plan with the dummies at both ends taken off
+proc core_plan {params} {
+    set plan [tagcells::row_plan $params]
+    set dummies [dict get $params dummies]
+    set last [expr {[llength [dict get $plan gates]] - $dummies - 1}]
+    return [dict create \
+        gates  [lrange [dict get $plan gates] $dummies $last] \
+        strips [lrange [dict get $plan strips] $dummies [expr {$last + 1}]]]
+}
+
+# Every gate must sit between the source and a drain of its own device
+proc plan_faults {params} {
+    set plan [core_plan $params]
+    set gates [dict get $plan gates]
+    set strips [dict get $plan strips]
+    set faults {}
+    set index 0
+    foreach gate $gates {
+        set sides [lsort [lrange $strips $index [expr {$index + 1}]]]
+        if {$gate ni {A B} || $sides ne [lsort [list D$gate S]]} {
+            lappend faults "gate $index ($gate) between [join $sides { and }]"
+        }
+        incr index
+    }
+    set count [expr {[dict get $params fingers] * [dict get $params multiplier]}]
+    foreach device {A B} {
+        set found [llength [lsearch -all -exact $gates $device]]
+        if {$found != $count} {
+            lappend faults "$found gates of $device, expected $count"
+        }
+    }
+    return $faults
+}
+
+# Largest distance of a device centroid from the row centre, in nm
+proc centroid_spread {params} {
+    set gates [dict get [tagcells::row_plan $params] gates]
+    set pitch [expr {[tagcells::rule strip] + [nm [dict get $params L]]}]
+    set centre [expr {([llength $gates] - 1) / 2.0}]
+    set spread 0.0
+    foreach device {A B} {
+        set indices [lsearch -all -exact $gates $device]
+        set mean [expr {[tcl::mathop::+ {*}$indices] / double([llength $indices])}]
+        set spread [expr {max($spread, abs($mean - $centre) * $pitch)}]
+    }
+    return $spread
+}
+
+# Parameter sets of cells/primitives.tcl, read by a recording tagcells::cell
+proc primitive_calls {} {
+    set reader [interp create]
+    $reader eval {
+        namespace eval tagcells {}
+        set calls {}
+        proc tagcells::cell {kind name params} {
+            lappend ::calls [list $kind $name $params]
+        }
+    }
+    set channel [open [file join $::root cells primitives.tcl] r]
+    set text [read $channel]
+    close $channel
+    set failed [catch {$reader eval $text} message]
+    set calls [$reader eval {set calls}]
+    interp delete $reader
+    if {$failed} {
+        error "cells/primitives.tcl: $message"
+    }
+    if {[llength $calls] == 0} {
+        error "cells/primitives.tcl holds no parameter sets"
+    }
+    return $calls
+}
+
+# Port names of a .mag file in port order
+proc mag_ports {path} {
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set ports {}
+    set label ""
+    foreach line $lines {
+        if {[regexp {^rlabel \S+ -?\d+ -?\d+ -?\d+ -?\d+ -?\d+ (\S+)$} $line -> name]} {
+            set label $name
+        } elseif {[regexp {^port (\d+) } $line -> index]} {
+            if {$label eq ""} {
+                error "$path: port $index without a label"
+            }
+            lappend ports [list $index $label]
+            set label ""
+        }
+    }
+    set names {}
+    foreach entry [lsort -integer -index 0 $ports] {
+        lappend names [lindex $entry 1]
+    }
+    return $names
+}
+
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# ------------------------------------------------------------------------------
+# Magic runs
+# ------------------------------------------------------------------------------
+
+# Runs BODY inside Magic in FOLDER. BODY calls 'attempt BUILD KIND NAME
+# PARAMS', which records the outcome of one tagcells::cell call. Returns a
+# dict of name to {ok|error message}.
+proc magic_run {folder body} {
+    set magic [auto_execok magic]
+    if {$magic eq ""} {
+        error "magic is not on the PATH"
+    }
+    set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set rcfile [file join $pdk_root ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    if {![file isfile $rcfile]} {
+        error "no Magic startup file $rcfile"
+    }
+
+    set script [string map [list @ROOT@ [list $::root] @BODY@ $body] {
+        set ::results {}
+        proc attempt {build kind name params} {
+            set tagcells::build_dir $build
+            if {[catch {tagcells::cell $kind $name $params} message]} {
+                lappend ::results $name [list error $message]
+            } else {
+                lappend ::results $name [list ok $message]
+            }
+        }
+        if {[catch {
+            lappend auto_path [file join @ROOT@ lib]
+            package require tagcells
+            @BODY@
+        } message]} {
+            lappend ::results (script) [list error $message]
+        }
+        set channel [open results.tcl w]
+        puts $channel [list $::results]
+        close $channel
+        quit -noprompt
+    }]
+    set channel [open [file join $folder run.tcl] w]
+    puts $channel $script
+    close $channel
+
+    set results [file join $folder results.tcl]
+    file delete $results
+    set previous [pwd]
+    cd $folder
+    set ::env(PDK) ihp-sg13g2
+    set failed [catch {
+        exec {*}$magic -dnull -noconsole -rcfile $rcfile run.tcl \
+                < /dev/null > magic.log 2>@1
+    } message]
+    cd $previous
+    if {![file isfile $results]} {
+        set log [file join $folder magic.log]
+        set tail [expr {[file isfile $log] ? [lrange [split [read_text $log] \n] end-8 end] : {}}]
+        error "Magic wrote no results ([expr {$failed ? $message : "exit 0"}]):\
+                [join $tail \n]"
+    }
+    set outcome [lindex [read_text $results] 0]
+    if {[dict exists $outcome (script)]} {
+        error "Magic script failed: [lindex [dict get $outcome (script)] 1]"
+    }
+    return $outcome
+}
+
+proc outcome {run name} {
+    upvar #0 $run results
+    if {[lindex $results 0] eq "failed"} {
+        error [lindex $results 1]
+    }
+    if {![dict exists [lindex $results 1] $name]} {
+        error "Magic run recorded no call for $name"
+    }
+    return [dict get [lindex $results 1] $name]
+}
+
+proc no_views {build name} {
+    expr {![file exists [file join $build mag $name.mag]] &&
+          ![file exists [file join $build spice $name.spice]]}
+}
+
+# ------------------------------------------------------------------------------
+# Device and lengths
+# ------------------------------------------------------------------------------
+
+test device-unknown {a device outside the kit is refused} -body {
+    verdict pair [dict replace $pair device nokit_nmos] device
+} -result {refused device}
+
+test W-under-kit {W one grid step under the kit minimum} -body {
+    set params [dict replace $pair W 0.145]
+    list [verdict pair $params W] [string match {*kit minimum*} [message_of pair $params]]
+} -result {{refused W} 1}
+
+test W-at-kit {W at the kit minimum is still under the library minimum} -body {
+    set params [dict replace $pair W 0.15]
+    list [verdict pair $params W] [string match {*library minimum*} [message_of pair $params]]
+} -result {{refused W} 1}
+
+test W-between {W between the kit and library minimum} -body {
+    list [verdict pair [dict replace $pair W 0.2] W] \
+         [verdict pair [dict replace $pair W 0.395] W]
+} -result {{refused W} {refused W}}
+
+test W-at-library {W at the library minimum passes} -body {
+    verdict pair [dict replace $pair W 0.4] W
+} -result accepted
+
+foreach {device under at ring_type} {
+    sg13_lv_nmos  0.125  0.13  ptap
+    sg13_hv_nmos  0.445  0.45  ptap
+    sg13_hv_pmos  0.395  0.40  ntap
+} {
+    set params [dict replace $pair device $device ring $ring_type]
+    test L-under-$device "L one grid step under the kit minimum of $device" -body {
+        verdict pair [dict replace $params L $under] L
+    } -result {refused L}
+    test L-at-$device "L at the kit minimum of $device passes" -body {
+        verdict pair [dict replace $params L $at] L
+    } -result accepted
+}
+
+# Garbled numbers pass 'string is double', so they reach the arithmetic
+test W-not-a-number {W NaN is refused naming W} -body {
+    verdict pair [dict replace $pair W NaN] W
+} -result {refused W}
+
+test L-infinite {L Inf is refused naming L} -body {
+    verdict pair [dict replace $pair L Inf] L
+} -result {refused L}
+
+test W-text {W as text is refused} -body {
+    verdict pair [dict replace $pair W wide] W
+} -result {refused W}
+
+# ------------------------------------------------------------------------------
+# Counts and pattern
+# ------------------------------------------------------------------------------
+
+test fingers-zero {fingers 0 is refused} -body {
+    verdict pair [dict replace $pair fingers 0] fingers
+} -result {refused fingers}
+
+test fingers-fraction {fingers 2.5 is refused} -body {
+    verdict pair [dict replace $pair fingers 2.5 pattern interdigitated] fingers
+} -result {refused fingers}
+
+# Tcl reads 010 as octal eight
+test fingers-octal {fingers 010 is refused or read as ten} -body {
+    set params [dict replace $pair fingers 010 pattern interdigitated]
+    if {[catch {tagcells::validate pair $params} checked]} {
+        verdict pair $params fingers
+    } else {
+        dict get $checked fingers
+    }
+} -match regexp -result {^(refused fingers|10)$}
+
+test multiplier-zero {multiplier 0 is refused} -body {
+    verdict pair [dict replace $pair multiplier 0] multiplier
+} -result {refused multiplier}
+
+test dummies-zero {a row without dummies is refused} -body {
+    verdict pair [dict replace $pair dummies 0] dummies
+} -result {refused dummies}
+
+test dummies-one {one dummy at each end passes} -body {
+    verdict pair [dict replace $pair dummies 1] dummies
+} -result accepted
+
+test pattern-unknown {an unknown pattern is refused} -body {
+    verdict pair [dict replace $pair pattern spiral] pattern
+} -result {refused pattern}
+
+foreach {fingers multiplier expected} {
+    2  1  {refused pattern}
+    6  1  {refused pattern}
+    3  2  {refused pattern}
+    1  2  {refused pattern}
+    4  1  accepted
+    8  1  accepted
+    2  2  accepted
+    1  4  accepted
+} {
+    test centroid-$fingers-x-$multiplier \
+            "common_centroid with fingers $fingers x multiplier $multiplier" -body {
+        verdict pair [dict replace $pair fingers $fingers multiplier $multiplier] pattern
+    } -result $expected
+}
+
+# ------------------------------------------------------------------------------
+# Keys and dict form
+# ------------------------------------------------------------------------------
+
+foreach key [dict keys $pair] {
+    test missing-$key "a pair without $key is refused" -body {
+        verdict pair [dict remove $pair $key] $key
+    } -result "refused $key"
+}
+
+test unknown-key {an unknown key is refused} -body {
+    verdict pair [dict replace $pair colour red] colour
+} -result {refused colour}
+
+test garbled-dict {an odd element count is refused} -body {
+    verdict pair [concat $pair extra] dict
+} -result {refused dict}
+
+test kind-not-built {mirror is not built yet} -body {
+    verdict mirror {device sg13_hv_nmos W 2 L 1 fingers 4 multiplier 1} kind
+} -result {refused kind}
+
+test kind-unknown {an unknown kind is refused} -body {
+    verdict spiral $pair kind
+} -result {refused kind}
+
+foreach {label name} {digit 9pair dash pair-a space {pair a} empty {}} {
+    test name-bad-$label "cell name \"$name\" is refused" -body {
+        set build [makeDirectory name_check]
+        set tagcells::build_dir $build
+        set failed [catch {tagcells::cell pair $name $pair} message]
+        list $failed [regexp {\mname\M} $message] [glob -nocomplain -directory $build *]
+    } -cleanup {
+        set tagcells::build_dir build
+        removeDirectory name_check
+    } -result {1 1 {}}
+}
+
+# ------------------------------------------------------------------------------
+# Ties
+# ------------------------------------------------------------------------------
+
+foreach device {sg13_lv_nmos sg13_hv_nmos} {
+    test ntap-on-$device "an ntap ring on $device is refused" -body {
+        verdict pair [dict replace $pair device $device ring ntap] ring
+    } -result {refused ring}
+    test ptap-on-$device "a ptap ring or row on $device passes" -body {
+        list [verdict pair [dict replace $pair device $device ring ptap] ring] \
+             [verdict pair [dict replace $pair device $device ring none] ring]
+    } -result {accepted accepted}
+}
+
+test ptap-on-pmos {a ptap ring on sg13_hv_pmos is refused} -body {
+    verdict pair [dict replace $pair device sg13_hv_pmos L 0.4 ring ptap] ring
+} -result {refused ring}
+
+test ntap-on-pmos {an ntap ring or row on sg13_hv_pmos passes} -body {
+    list [verdict pair [dict replace $pair device sg13_hv_pmos L 0.4 ring ntap] ring] \
+         [verdict pair [dict replace $pair device sg13_hv_pmos L 0.4 ring none] ring]
+} -result {accepted accepted}
+
+# ------------------------------------------------------------------------------
+# Guard ring dicts
+# ------------------------------------------------------------------------------
+
+test ring-valid {a ptap and an ntap ring pass} -body {
+    list [verdict ring $ring ring] \
+         [verdict ring [dict replace $ring device sg13_hv_pmos ring ntap] ring]
+} -result {accepted accepted}
+
+test ring-none {a ring cell of ring none is refused} -body {
+    verdict ring [dict replace $ring ring none] ring
+} -result {refused ring}
+
+foreach key {W L} {
+    test ring-$key-under "ring $key one grid step under 1 um" -body {
+        verdict ring [dict replace $ring $key 0.995] $key
+    } -result "refused $key"
+    test ring-$key-at "ring $key at 1 um passes" -body {
+        verdict ring [dict replace $ring $key 1.0] $key
+    } -result accepted
+}
+
+test ring-extra-key {a ring with a pair key is refused} -body {
+    verdict ring [dict replace $ring fingers 2] fingers
+} -result {refused fingers}
+
+# ------------------------------------------------------------------------------
+# SPICE text
+# ------------------------------------------------------------------------------
+
+test spice-ports {pair ports are DA DB GA GB S B} -body {
+    lrange [lindex [netlist [pair_text $pair]] 0] 2 end
+} -result {DA DB GA GB S B}
+
+foreach {label params} {
+    hvn_cc   {device sg13_hv_nmos W 2    L 1    fingers 4 multiplier 1 pattern common_centroid dummies 1 ring ptap}
+    lvn_id   {device sg13_lv_nmos W 0.4  L 0.13 fingers 3 multiplier 2 pattern interdigitated  dummies 2 ring none}
+    hvp_id   {device sg13_hv_pmos W 1.5  L 0.4  fingers 2 multiplier 3 pattern interdigitated  dummies 1 ring ntap}
+    hvn_odd  {device sg13_hv_nmos W 0.75 L 0.5  fingers 5 multiplier 1 pattern interdigitated  dummies 3 ring ptap}
+} {
+    test spice-devices-$label "XA and XB values of $label" -body {
+        set found {}
+        foreach item [instances [pair_text $params] X] {
+            if {[dict get $item name] ni {XA XB}} {
+                continue
+            }
+            set name [string index [dict get $item name] 1]
+            lappend found [expr {
+                [dict get $item drain] eq "D$name" && [dict get $item gate] eq "G$name" &&
+                [dict get $item source] eq "S" && [dict get $item bulk] eq "B" &&
+                [dict get $item model] eq [dict get $params device] &&
+                [nm [dict get $item w]] == [nm [dict get $params W]] * [dict get $params fingers] &&
+                [nm [dict get $item l]] == [nm [dict get $params L]] &&
+                [dict get $item ng] == [dict get $params fingers] &&
+                [dict get $item m] == [dict get $params multiplier]}]
+        }
+        set found
+    } -result {1 1}
+
+    # Dummy fingers per end net must match the row plan's end strips
+    test spice-dummies-$label "dummy lines of $label" -body {
+        set strips [dict get [tagcells::row_plan $params] strips]
+        set expected {}
+        foreach net [list [lindex $strips 0] [lindex $strips end]] {
+            dict incr expected $net [dict get $params dummies]
+        }
+        set fingers {}
+        set faults {}
+        foreach item [instances [pair_text $params] XD] {
+            set net [dict get $item drain]
+            if {[dict get $item gate] ne "B" || [dict get $item bulk] ne "B" ||
+                    [dict get $item source] ne $net ||
+                    [nm [dict get $item w]] != [nm [dict get $params W]] * [dict get $item ng] ||
+                    [nm [dict get $item l]] != [nm [dict get $params L]] ||
+                    [dict get $item m] != 1} {
+                lappend faults [dict get $item name]
+            }
+            dict incr fingers $net [dict get $item ng]
+        }
+        list $faults [expr {[lsort -stride 2 $fingers] eq [lsort -stride 2 $expected]}]
+    } -result {{} 1}
+}
+
+test spice-ring-ptap {a ptap ring has port SUB and no device} -body {
+    netlist [tagcells::spice_text ring ring_a [tagcells::validate ring $ring]]
+} -result {{.subckt ring_a SUB} {.ends ring_a}}
+
+test spice-ring-ntap {an ntap ring has port WELL and no device} -body {
+    set params [dict replace $ring device sg13_hv_pmos ring ntap]
+    netlist [tagcells::spice_text ring ring_b [tagcells::validate ring $params]]
+} -result {{.subckt ring_b WELL} {.ends ring_b}}
+
+# Comment lines are free text, so only the netlist lines are compared
+test spice-whole-text {odd pair against its expected subcircuit} -body {
+    set name pair_lvn_w0p4_l0p13_f3_m3_id
+    set params {device sg13_lv_nmos W 0.4 L 0.13 fingers 3 multiplier 3 pattern interdigitated dummies 2 ring ptap}
+    set text [tagcells::spice_text pair $name [tagcells::validate pair $params]]
+    set expected [read_text [file join $cases $name.spice]]
+    expr {[netlist $text] eq [netlist $expected] ? "same" : $text}
+} -result same
+
+test spice-long-length {L 99.995 um keeps its last grid step} -body {
+    set params [dict replace $pair L 99.995]
+    dict get [lindex [instances [pair_text $params] XA] 0] l
+} -result 99.995
+
+test L-above-library {L one grid step above the library maximum} -body {
+    verdict pair [dict replace $pair L 100.005] L
+} -result {refused L}
+
+# ------------------------------------------------------------------------------
+# Row plan
+# ------------------------------------------------------------------------------
+
+foreach {fingers multiplier} {4 1  2 2  1 4  8 1  4 2  12 1  4 3  6 2} {
+    set params [dict replace $pair fingers $fingers multiplier $multiplier]
+    test plan-centroid-$fingers-x-$multiplier \
+            "both centroids on the row centre, fingers $fingers x multiplier $multiplier" -body {
+        list [expr {[centroid_spread $params] <= 5.0}] \
+             [expr {max(abs([dict get [tagcells::centroid_offsets $params] A]),
+                        abs([dict get [tagcells::centroid_offsets $params] B])) <= 5.0}]
+    } -result {1 1}
+}
+
+foreach {fingers multiplier} {1 1  3 1  5 1  1 3  1 5} {
+    set params [dict replace $pair fingers $fingers multiplier $multiplier pattern interdigitated]
+    test plan-odd-ends-$fingers-x-$multiplier \
+            "a drain strip at each row end, fingers $fingers x multiplier $multiplier" -body {
+        set strips [dict get [core_plan $params] strips]
+        lsort [list [lindex $strips 0] [lindex $strips end]]
+    } -result {DA DB}
+}
+
+foreach {pattern fingers multiplier} {
+    interdigitated   1  1
+    interdigitated   2  1
+    interdigitated   3  1
+    interdigitated   4  1
+    interdigitated   5  1
+    interdigitated   3  2
+    interdigitated   1  3
+    common_centroid  4  1
+    common_centroid  2  2
+    common_centroid  8  1
+    common_centroid  12 1
+    common_centroid  4  3
+} {
+    set params [dict replace $pair pattern $pattern fingers $fingers multiplier $multiplier]
+    test plan-drains-$pattern-$fingers-x-$multiplier \
+            "gates between the source and their own drain, $pattern $fingers x $multiplier" -body {
+        plan_faults $params
+    } -result {}
+}
+
+foreach {pattern fingers dummies} {
+    interdigitated   3  1
+    interdigitated   2  2
+    common_centroid  4  3
+} {
+    set params [dict replace $pair pattern $pattern fingers $fingers dummies $dummies]
+    test plan-dummies-$pattern-$fingers-$dummies \
+            "$dummies dummies at each end, $pattern $fingers fingers" -body {
+        set plan [tagcells::row_plan $params]
+        set gates [dict get $plan gates]
+        set strips [dict get $plan strips]
+        set inner [lrange $gates $dummies end-$dummies]
+        list [lrange $gates 0 [expr {$dummies - 1}]] [lrange $gates end-[expr {$dummies - 1}] end] \
+             [lsearch -exact $inner D] \
+             [llength [lsort -unique [lrange $strips 0 $dummies]]] \
+             [llength [lsort -unique [lrange $strips end-$dummies end]]]
+    } -result [list [lrepeat $dummies D] [lrepeat $dummies D] -1 1 1]
+}
+
+# ------------------------------------------------------------------------------
+# Drawing in Magic
+# ------------------------------------------------------------------------------
+
+# Each group is one Magic run in its own scratch folder
+if {[catch {primitive_calls} calls]} {
+    set calls_problem $calls
+    set calls {}
+} else {
+    set calls_problem ""
+}
+
+test draw-list {cells/primitives.tcl can be read} -body {
+    set calls_problem
+} -result {}
+
+set draw_folder [makeDirectory primitives]
+set body "set calls [list $calls]\n"
+append body {
+    foreach call $calls {
+        lassign $call kind name params
+        attempt [file join [pwd] build] $kind $name $params
+    }
+}
+if {[catch {magic_run $draw_folder $body} result]} {
+    set primitives_run [list failed $result]
+} else {
+    set primitives_run [list ran $result]
+}
+
+foreach call $calls {
+    lassign $call kind name params
+    test draw-$name "$name gives a .mag and a .spice" -body {
+        set build [file join $draw_folder build]
+        set mag [file join $build mag $name.mag]
+        set spice [file join $build spice $name.spice]
+        set expected [tagcells::spice_text $kind $name [tagcells::validate $kind $params]]
+        list [lindex [outcome primitives_run $name] 0] [file isfile $mag] [file isfile $spice] \
+             [expr {[file isfile $spice] && [read_text $spice] eq $expected}] \
+             [expr {[file isfile $mag] &&
+                    [mag_ports $mag] eq [tagcells::port_list $kind $params]}]
+    } -result {ok 1 1 1 1}
+}
+
+set refuse_folder [makeDirectory refusals]
+set refusals [dict create \
+    bad_width   [list pair [dict replace $pair W 0.1] W] \
+    nmos_ntap   [list pair [dict replace $pair ring ntap] ring] \
+    no_fingers  [list pair [dict remove $pair fingers] fingers] \
+    small_ring  [list ring [dict replace $ring L 0.5] L] \
+    9bad        [list pair $pair name]]
+set body "set refusals [list $refusals]\n"
+append body {
+    set build [file join [pwd] invalid]
+    dict for {name entry} $refusals {
+        attempt $build [lindex $entry 0] $name [lindex $entry 1]
+    }
+
+    # A folder in place of the .spice file makes the write fail after the
+    # .mag is saved
+    set blocked [file join [pwd] blocked]
+    file mkdir [file join $blocked spice blocked_spice.spice]
+    attempt $blocked pair blocked_spice {device sg13_hv_nmos W 2 L 1 fingers 4 multiplier 1 pattern common_centroid dummies 1 ring ptap}
+}
+if {[catch {magic_run $refuse_folder $body} result]} {
+    set refusals_run [list failed $result]
+} else {
+    set refusals_run [list ran $result]
+}
+
+dict for {name entry} $refusals {
+    lassign $entry kind params key
+    test draw-refused-$name "$name is refused in Magic and leaves no file" -body {
+        lassign [outcome refusals_run $name] status message
+        list $status [regexp "\\m$key\\M" $message] \
+             [no_views [file join $refuse_folder invalid] $name]
+    } -result {error 1 1}
+}
+
+test draw-write-failure {a failed .spice write removes the saved .mag} -body {
+    lassign [outcome refusals_run blocked_spice] status message
+    list $status [string match *blocked_spice.spice* $message] \
+         [string match {error deleting*} $message] \
+         [no_views [file join $refuse_folder blocked] blocked_spice]
+} -result {error 1 0 1}
+
+test draw-plain-tclsh {a call outside Magic names Magic and writes nothing} -body {
+    set build [makeDirectory plain]
+    set tagcells::build_dir $build
+    set failed [catch {tagcells::cell pair plain_pair $pair} message]
+    list $failed [regexp {\mMagic\M} $message] [glob -nocomplain -directory $build *]
+} -cleanup {
+    set tagcells::build_dir build
+} -result {1 1 {}}
+
+# ------------------------------------------------------------------------------
+# Wrap-up
+# ------------------------------------------------------------------------------
+
+cleanupTests
+file delete -force $scratch

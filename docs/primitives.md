@@ -1,0 +1,88 @@
+# tagcells primitive library
+
+## 1. Description
+
+tagcells is a Magic Tcl package that draws analog layout primitives for the IHP SG13G2 PDK. A primitive is built by one call inside Magic started with the kit's magicrc.
+
+    package require tagcells
+    tagcells::cell pair pair_hvn_w2_l1_f4_cc {device sg13_hv_nmos W 2 L 1 fingers 4 multiplier 1 pattern common_centroid dummies 1 ring ptap}
+
+The call writes build/mag/NAME.mag and build/spice/NAME.spice and returns the cell name. The subcircuit is written from the parameter dict alone, never from the layout, so LVS compares two independent views. `make` draws every cell of cells/primitives.tcl and writes build/gds/NAME.gds from each saved cell. A dict that breaks a rule raises an error that names the key, and leaves neither file behind.
+
+This release contains the MOS pair and the guard ring. The mirror, stacked switch, npn13G2 pair, rppd string, cap_cmim array and via strap are not built yet and stand in signoff/pending.
+
+## 2. Parameters
+
+The MOS pair takes the keys below. Every key is required, an unknown key is refused, and lengths are snapped to the 5 nm grid.
+
+| key        | values                                     | meaning                                   |
+| ---------- | ------------------------------------------ | ----------------------------------------- |
+| device     | sg13_lv_nmos, sg13_hv_nmos, sg13_hv_pmos   | kit device drawn                          |
+| W          | 0.40 um or more                            | width of one finger                       |
+| L          | kit minimum or more                        | gate length                               |
+| fingers    | 1 or more                                  | gate fingers of one device (SPICE ng)     |
+| multiplier | 1 or more                                  | parallel units of one device (SPICE m)    |
+| pattern    | interdigitated, common_centroid            | order of the two devices along the row    |
+| dummies    | 1 or more                                  | dummy gates at each end of the row        |
+| ring       | ptap, ntap, none                           | guard ring, or a tap row when none        |
+
+The kit minimum L is 0.13 um for sg13_lv_nmos, 0.45 um for sg13_hv_nmos and 0.40 um for sg13_hv_pmos. The kit allows W down to 0.15 um, but the library needs 0.40 um, because a finger must hold a contact column, a Via1 and a Metal1 strap of 0.09 um2 (M1.d) inside its diffusion. Common centroid in one row needs fingers x multiplier to be a multiple of 4 and is refused otherwise.
+
+An NMOS cell must carry a ptap tie, because the kit's latch-up rule LU.b flags N+ active with no ptap within 20 um, so ring ntap is refused for NMOS and ring none draws a ptap row. A PMOS cell likewise needs an ntap tie for its N-well, so ring ptap is refused for PMOS and ring none draws an ntap row.
+
+The guard ring cell takes device (which sets thin or thick oxide), ring (ptap or ntap) and W and L, the inner width and height of the ring (1.0 um or more).
+
+## 3. MOS row
+
+The two devices of a pair share one horizontal diffusion row. Gates are drawn vertically, and every source strip between them is shared. A device's drain strip always lies between two of its own gates, or at a row end when fingers x multiplier is odd. The pattern gives the order of the two-finger units, ABAB for interdigitated and ABBA repeated for common centroid. The dummies at each end have their gates on B and both diffusions on the end strip's net, and the subcircuit lists them as devices of their own (XD1, XD2), so LVS matches them like any other device.
+
+The row is drawn from Magic layers, so no kit generator is used. The dimensions below are those of the library, each chosen from the kit rule named with it.
+
+| item                                  | value (um)   | rule                                  |
+| ------------------------------------- | ------------ | ------------------------------------- |
+| strip between gates                   | 0.38         | Cnt.a 0.16 and Cnt.f 0.11 on each side |
+| contact inset from diffusion edge     | 0.07         | Cnt.c                                 |
+| Metal1 strap width                    | 0.29         | V1.c1 around a 0.19 um Via1           |
+| Metal1 strap inset from diffusion     | 0.04         | M1.b 0.18 to the gate bus             |
+| gate poly past the diffusion          | 0.18         | Gat.c                                 |
+| poly contact head                     | 0.30 x 0.30  | Cnt.d 0.07 around the contact         |
+| poly contact to diffusion             | 0.14         | Cnt.e                                 |
+| gate bus height, shortest length      | 0.26, 0.35   | M1.d 0.09 um2 with one gate           |
+| Metal2 riser width                    | 0.21         | M2.c1 around Via1 and Via2            |
+| Metal3 bus width, spacing             | 0.30, 0.21   | M3.a, M3.b                            |
+| ring or tap row to the content        | 0.70         | pSD.j1 0.43 from an HV gate to a tap  |
+| tap width, Metal1 on the tap          | 0.40, 0.26   | Cnt.c, M1.c1                          |
+| N-well past an ntap                   | 0.62         | NW.e1                                 |
+
+Gate contacts of device A are placed above the row on the GA bus (Metal1), and those of device B and of the dummies below it, on the GB bus and on the dummy lines that run out to the ring. Every strip carries a Metal2 riser to its Metal3 bus above the row, in the order S, DA, DB from the row upward. Thick-oxide cells use the hv tap types, so that Magic grows ThickGateOx over the row and the ring alike.
+
+## 4. Ports
+
+The ports of each primitive are listed below in subcircuit order. Every port is labelled on metal in the top cell.
+
+| primitive | port  | layer   | meaning                               |
+| --------- | ----- | ------- | ------------------------------------- |
+| pair      | DA    | Metal3  | drain of device A                     |
+| pair      | DB    | Metal3  | drain of device B                     |
+| pair      | GA    | Metal1  | gate of device A                      |
+| pair      | GB    | Metal1  | gate of device B                      |
+| pair      | S     | Metal3  | shared source                         |
+| pair      | B     | Metal1  | body, on the ring or tap row          |
+| ring      | SUB   | Metal1  | ptap ring                             |
+| ring      | WELL  | Metal1  | ntap ring and its N-well              |
+
+## 5. Signed-off parameter sets
+
+The parameter sets of cells/primitives.tcl are listed below.
+
+| cell                      | device       | W (um) | L (um) | fingers | multiplier | pattern         | dummies | ring |
+| ------------------------- | ------------ | ------ | ------ | ------- | ---------- | --------------- | ------- | ---- |
+| pair_hvn_w2_l1_f4_cc      | sg13_hv_nmos | 2      | 1      | 4       | 1          | common_centroid | 1       | ptap |
+| pair_hvp_w2_l0p4_f2_id    | sg13_hv_pmos | 2      | 0.4    | 2       | 1          | interdigitated  | 1       | ntap |
+| pair_lvn_w1_l0p13_f8_cc   | sg13_lv_nmos | 1      | 0.13   | 8       | 1          | common_centroid | 2       | ptap |
+| pair_hvn_w1_l0p45_m2_id   | sg13_hv_nmos | 1      | 0.45   | 1       | 2          | interdigitated  | 1       | none |
+| ring_hvptap_10x6          | sg13_hv_nmos | 10     | 6      |         |            |                 |         | ptap |
+| ring_ptap_4x4             | sg13_lv_nmos | 4      | 4      |         |            |                 |         | ptap |
+| ring_hvntap_8x5           | sg13_hv_pmos | 8      | 5      |         |            |                 |         | ntap |
+
+For the rings, W and L are the inner width and height.
