@@ -1,0 +1,232 @@
+#!/usr/bin/env tclsh
+# ==============================================================================
+# offset.tcl   Input offset bench of one MOS pair cell
+# ==============================================================================
+#
+# Usage: tclsh cells/benches/offset.tcl CELL
+
+namespace eval offset {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+
+    # Servo passes and settling limits
+    variable passes        8
+    variable step_tol      1e-6
+    variable overdrive_tol 1e-3
+
+    # Polarity, source rail and largest terminal voltage of every device
+    # the library draws
+    variable devices {
+        sg13_hv_nmos {sign  1 rail ground rating 3.3}
+        sg13_lv_nmos {sign  1 rail ground rating 1.5}
+        sg13_hv_pmos {sign -1 rail supply rating 3.3}
+    }
+}
+
+source [file join $offset::root sizing pelgrom.tcl]
+
+proc offset::fail {message} {
+    puts stderr "offset: $message"
+    exit 1
+}
+
+proc offset::environment {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        fail "$name is not set; this bench runs under signoff"
+    }
+    return $::env($name)
+}
+
+proc offset::write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# ------------------------------------------------------------------------------
+# Circuit
+# ------------------------------------------------------------------------------
+
+# Every node of the pair is driven, so each operating point is a plain bias
+# solution. Both drains sit at the gate voltage, and VGD = 0 keeps each device
+# in saturation. The offset servo is done in the control script instead of a
+# high-gain loop in the circuit, because that loop drove the lv pair's operating
+# point into source stepping and a transient start that never ended.
+proc offset::circuit {cell params header netlist vdd reference} {
+    variable devices
+    set device [dict get $params device]
+    set sign   [dict get $devices $device sign]
+    set width  [expr {[dict get $params W] * [dict get $params fingers]}]
+    set start  [expr {$sign * 0.7}]
+
+    set text "* Input offset of $cell\n"
+    append text ".include \"$header\"\n"
+    append text ".include \"$netlist\"\n"
+    if {$reference ne "0"} {
+        append text "VRAIL RAIL 0 dc=$vdd\n"
+    }
+
+    append text "\n* Device under test, source and bulk on the rail\n"
+    append text "XDUT DA DB GA GB $reference $reference $cell\n"
+    foreach source {VGA VGB VDA VDB} node {GA GB DA DB} {
+        append text "$source $node $reference dc=$start\n"
+    }
+
+    append text "\n* Bias reference, free of mismatch\n"
+    append text "XREF DR GR $reference $reference $device w=${width}u l=[dict get $params L]u"
+    append text " ng=[dict get $params fingers] m=[dict get $params multiplier] mm_ok=0\n"
+    append text "VGR GR $reference dc=$start\n"
+    append text "VDR DR $reference dc=$start\n"
+    append text ".end\n"
+    return $text
+}
+
+# Each pass moves the gates and drains to the reference device's threshold
+# plus the overdrive, and moves GB by the drain current difference over the
+# reference's gm. Only node voltages and currents of the last operating point
+# carry over, because vectors made by let stay behind in the previous plot.
+proc offset::control {deck seed device sign reference} {
+    variable passes
+    set instance "@n.xref.n$device"
+    set vgs [expr {$reference eq "0" ? "abs(v(gr))" : "abs(v(gr)-v($reference))"}]
+
+    set text ".title Input offset control\n.control\nset num_threads=1\n"
+    if {$seed ne ""} {
+        append text "setseed $seed\n"
+    }
+    append text "source $deck\n"
+    append text "op\n"
+    append text "repeat $passes\n"
+    append text "  let vgs = abs($instance\[vth\]) + $pelgrom::overdrive\n"
+    append text "  let vos = v(gb) - v(ga) - (i(vda) - i(vdb)) / abs($instance\[gm\])\n"
+    foreach source {VGR VDR VGA VDA VDB} {
+        append text "  alter $source dc = $sign*vgs\n"
+    }
+    append text "  alter VGB dc = $sign*vgs + vos\n"
+    append text "  op\n"
+    append text "end\n"
+
+    append text "\n* Figures of the last pass\n"
+    append text "let vos_mv = 1e3*(v(gb) - v(ga) - (i(vda) - i(vdb)) / abs($instance\[gm\]))\n"
+    append text "let step_v = (i(vda) - i(vdb)) / abs($instance\[gm\])\n"
+    append text "let overdrive_v = $vgs - abs($instance\[vth\])\n"
+    append text "let gate_v = $vgs\n"
+    foreach name {vos_mv step_v overdrive_v gate_v} {
+        append text "echo figure $name \$&$name\n"
+    }
+    append text ".endc\n.end\n"
+    return $text
+}
+
+# ------------------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------------------
+
+proc offset::main {argv} {
+    variable devices
+    variable root
+    variable step_tol
+    variable overdrive_tol
+
+    if {[llength $argv] != 1} {
+        fail "usage: tclsh cells/benches/offset.tcl CELL"
+    }
+    set cell [lindex $argv 0]
+
+    set folder  [file normalize [environment SIGNOFF_DIR]]
+    set header  [file normalize [environment SIGNOFF_HEADER]]
+    set netlist [file normalize [environment SIGNOFF_NETLIST]]
+    set vdd     [environment SIGNOFF_VDD]
+    set seed    [expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : ""}]
+    foreach path [list $folder $header $netlist] {
+        if {![file exists $path]} {
+            fail "missing: $path"
+        }
+    }
+    if {$seed ne "" && ![string is integer -strict $seed]} {
+        fail "SIGNOFF_SEED is not an integer: '$seed'"
+    }
+
+    # Cell parameters
+    if {[catch {pelgrom::pairs} cells]} {
+        fail $cells
+    }
+    if {![dict exists $cells $cell]} {
+        fail "$cell is no pair cell of cells/primitives.tcl"
+    }
+    set params [dict get $cells $cell]
+    set device [dict get $params device]
+    if {![dict exists $devices $device]} {
+        fail "no bias for device '$device'"
+    }
+    set channel [open $netlist r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -nocase -line "^\\s*\\.subckt\\s+[string map {. \\.} $cell]\\s" $text]} {
+        fail "$netlist defines no subcircuit $cell"
+    }
+
+    # Decks, in the run folder only
+    set sign [dict get $devices $device sign]
+    set reference [expr {[dict get $devices $device rail] eq "ground" ? "0" : "RAIL"}]
+    write_file [file join $folder offset.cir] \
+        [circuit $cell $params $header $netlist $vdd $reference]
+    write_file [file join $folder offset_control.cir] \
+        [control offset.cir $seed $device $sign $reference]
+
+    # signoff leaves the kit's .spiceinit in the run folder, which loads the
+    # OSDI models; a folder without one gets a copy.
+    set init [file join $folder .spiceinit]
+    if {![file exists $init]} {
+        file copy [file join [environment PDK_ROOT] ihp-sg13g2 libs.tech ngspice .spiceinit] $init
+    }
+
+    # Simulation
+    set ::env(PDK) ihp-sg13g2
+    cd $folder
+    set status [catch {exec ngspice -b offset_control.cir >& offset.log} message]
+    set channel [open offset.log r]
+    set log [read $channel]
+    close $channel
+    if {$status} {
+        fail "ngspice failed (see [file join $folder offset.log]): $message"
+    }
+    foreach line [split $log \n] {
+        if {[regexp -nocase {^\s*(error|fatal)} $line] || [regexp -nocase {simulation\(s\) aborted} $line]} {
+            fail "ngspice: [string trim $line]"
+        }
+    }
+
+    # Figures
+    set figures [dict create]
+    foreach line [split $log \n] {
+        if {[regexp {^figure (\S+) (\S+)\s*$} $line -> name value]} {
+            if {![string is double -strict $value]} {
+                fail "ngspice printed $name as '$value'"
+            }
+            dict set figures $name $value
+        }
+    }
+    foreach name {vos_mv step_v overdrive_v gate_v} {
+        if {![dict exists $figures $name]} {
+            fail "ngspice printed no $name"
+        }
+    }
+    dict with figures {}
+    if {abs($step_v) > $step_tol} {
+        fail "offset servo not settled: last step $step_v V"
+    }
+    if {abs($overdrive_v - $pelgrom::overdrive) > $overdrive_tol} {
+        fail "bias not settled: overdrive $overdrive_v V"
+    }
+
+    # Source and bulk share a rail and each drain sits at its gate, so the
+    # largest voltage across a device is its gate-source voltage.
+    set largest [expr {$gate_v + abs($vos_mv) * 1e-3}]
+    if {$largest > [dict get $devices $device rating]} {
+        fail "$device would see $largest V"
+    }
+    # Signed V(GB) - V(GA) at equal drain currents
+    puts "vos_mv = $vos_mv"
+}
+
+offset::main $argv

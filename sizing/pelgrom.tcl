@@ -1,0 +1,209 @@
+#!/usr/bin/env tclsh
+# ==============================================================================
+# pelgrom.tcl   Hand sigma of MOS pair input offset
+# ==============================================================================
+
+namespace eval pelgrom {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+
+    # Gate overdrive of the offset bench, and the limit rule of the spec rows
+    variable overdrive    0.25
+    variable limit_factor 1.4
+
+    # Kit models folder, empty for $PDK_ROOT/ihp-sg13g2
+    variable models ""
+
+    variable mismatch_files {
+        sg13_hv_nmos sg13g2_moshv_mismatch.lib
+        sg13_hv_pmos sg13g2_moshv_mismatch.lib
+        sg13_lv_nmos sg13g2_moslv_mismatch.lib
+        sg13_lv_pmos sg13g2_moslv_mismatch.lib
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Kit coefficients
+# ------------------------------------------------------------------------------
+
+proc pelgrom::models_dir {} {
+    variable models
+    if {$models ne ""} {
+        return $models
+    }
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set, so the kit's mismatch libraries cannot be found"
+    }
+    return [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+}
+
+# Returns delvto (V um), factuo (um), dw and dl (um) of one kit device
+proc pelgrom::coefficients {device} {
+    variable mismatch_files
+    if {![dict exists $mismatch_files $device]} {
+        error "no mismatch library for device '$device' (known: [join [dict keys $mismatch_files] {, }])"
+    }
+    set path [file join [models_dir] [dict get $mismatch_files $device]]
+    if {![file readable $path]} {
+        error "kit mismatch library missing: $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set params [dict create]
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.param\s+(\S+)\s*=\s*(.*?)\s*$} $line -> name value]} {
+            dict set params [string tolower $name] $value
+        }
+    }
+
+    set prefix [string map {sg13_ sg13g2_} $device]
+    set result [dict create]
+    foreach key {delvto factuo dw dl} {
+        set name ${prefix}_${key}_mm
+        if {![dict exists $params $name]} {
+            error "coefficient $name missing from $path"
+        }
+        set value [dict get $params $name]
+        if {![string is double -strict $value] || $value < 0} {
+            error "coefficient $name in $path is not a number: '$value'"
+        }
+        dict set result $key $value
+    }
+
+    # dw and dl are printed in metres
+    dict set result dw [expr {[dict get $result dw] * 1e6}]
+    dict set result dl [expr {[dict get $result dl] * 1e6}]
+    return $result
+}
+
+# ------------------------------------------------------------------------------
+# Hand sigma
+# ------------------------------------------------------------------------------
+
+# The kit draws delvto, factuo, w and l once per instance, with sigmas
+# delvto_mm/sqrt(A), factuo_mm/sqrt(A), dw_mm and dl_mm, where A is the gate
+# area in um2. Magic extracts every finger as an instance of its own, so a
+# device is n = fingers * multiplier draws of width W and length L, and only the
+# w and l terms shrink with n. The current factor enters through Id/gm = Vov/2:
+#   sigma(Vos)^2 = 2 [ dvt^2/A + (Vov/2)^2 (fu^2/A + ((dw/W)^2 + (dl/L)^2) / n) ]
+# with A = n W L. The schematic's one instance per device draws l once for all
+# fingers, so its l term is n times larger in variance.
+# For the library's pairs the current-factor terms add 0.7 to 3 % to the
+# threshold term. Over 1000 samples of the extracted netlists the simulated
+# sigma lay 2 % below to 7 % above this value, the most for the 0.4 um PMOS
+# pair, whose threshold also moves with l.
+proc pelgrom::sigma_mv {params} {
+    variable overdrive
+    foreach key {device W L fingers multiplier} {
+        if {![dict exists $params $key]} {
+            error "parameter dict lacks '$key'"
+        }
+    }
+    dict with params {}
+    foreach {key value} [list W $W L $L fingers $fingers multiplier $multiplier] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "parameter $key must be a positive number, not '$value'"
+        }
+    }
+
+    set kit   [coefficients $device]
+    set units [expr {$fingers * $multiplier}]
+    set area  [expr {$units * $W * $L}]
+
+    set threshold [expr {[dict get $kit delvto] ** 2 / $area}]
+    set beta [expr {[dict get $kit factuo] ** 2 / $area
+                    + (([dict get $kit dw] / $W) ** 2 + ([dict get $kit dl] / $L) ** 2) / $units}]
+    set variance [expr {2.0 * ($threshold + ($overdrive / 2.0) ** 2 * $beta)}]
+    return [expr {1e3 * sqrt($variance)}]
+}
+
+# Spec limit from a hand sigma, rounded up to 0.01 mV
+proc pelgrom::limit_mv {sigma} {
+    variable limit_factor
+    return [format %.2f [expr {ceil($limit_factor * $sigma * 100.0 - 1e-6) / 100.0}]]
+}
+
+# ------------------------------------------------------------------------------
+# Pair cells of the library
+# ------------------------------------------------------------------------------
+
+# Returns name and parameter dict of every pair cell listed in a file of
+# tagcells::cell calls, read in a safe interpreter.
+proc pelgrom::pairs {{path ""}} {
+    variable root
+    if {$path eq ""} {
+        set path [file join $root cells primitives.tcl]
+    }
+    if {![file readable $path]} {
+        error "cell list missing: $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set reader [interp create -safe]
+    $reader eval {namespace eval tagcells {}}
+    $reader alias tagcells::cell pelgrom::record_cell
+    variable recorded {}
+    try {
+        $reader eval $text
+    } on error message {
+        error "cannot read $path: $message"
+    } finally {
+        interp delete $reader
+    }
+    return $recorded
+}
+
+proc pelgrom::record_cell {primitive name params} {
+    variable recorded
+    if {$primitive eq "pair"} {
+        lappend recorded $name $params
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Table
+# ------------------------------------------------------------------------------
+
+proc pelgrom::main {argv} {
+    variable models
+    set path ""
+    if {[llength $argv] % 2} {
+        error "usage: tclsh sizing/pelgrom.tcl ?-cells FILE? ?-models DIR?"
+    }
+    foreach {option value} $argv {
+        switch -- $option {
+            -cells  { set path $value }
+            -models { set models $value }
+            default { error "unknown option '$option'" }
+        }
+    }
+
+    set cells [pairs $path]
+    if {[llength $cells] == 0} {
+        error "no pair cell in the cell list"
+    }
+    set rows {}
+    foreach {name params} $cells {
+        set sigma [sigma_mv $params]
+        lappend rows [list $name [dict get $params device] \
+                          [dict get $params W] [dict get $params L] \
+                          [dict get $params fingers] [dict get $params multiplier] \
+                          [format %.3f $sigma] [limit_mv $sigma]]
+    }
+
+    set format "%-26s %-14s %6s %6s %8s %11s %10s %10s"
+    puts [format $format cell device W_um L_um fingers multiplier sigma_mV limit_mV]
+    foreach row $rows {
+        puts [format $format {*}$row]
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {pelgrom::main $argv} message]} {
+        puts stderr "pelgrom: $message"
+        exit 1
+    }
+}
