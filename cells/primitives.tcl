@@ -10,6 +10,10 @@ tagcells::cell pair pair_hvn_w2_l1_f4_cc    {device sg13_hv_nmos W 2 L 1    fing
 tagcells::cell pair pair_hvp_w2_l0p4_f2_id  {device sg13_hv_pmos W 2 L 0.4  fingers 2 multiplier 1 pattern interdigitated  dummies 1 ring ntap}
 tagcells::cell pair pair_lvn_w1_l0p13_f8_cc {device sg13_lv_nmos W 1 L 0.13 fingers 8 multiplier 1 pattern common_centroid dummies 2 ring ptap}
 tagcells::cell pair pair_hvn_w1_l0p45_m2_id {device sg13_hv_nmos W 1 L 0.45 fingers 1 multiplier 2 pattern interdigitated  dummies 1 ring none}
+tagcells::cell pair pair_lvn_w0p4_l0p13_f1_id {device sg13_lv_nmos W 0.4 L 0.13 fingers 1  multiplier 1 pattern interdigitated  dummies 1 ring ptap}
+tagcells::cell pair pair_hvn_w0p8_l0p5_f5_id  {device sg13_hv_nmos W 0.8 L 0.5  fingers 5  multiplier 1 pattern interdigitated  dummies 2 ring ptap}
+tagcells::cell pair pair_hvp_w0p5_l0p4_m2_cc  {device sg13_hv_pmos W 0.5 L 0.4  fingers 2  multiplier 2 pattern common_centroid dummies 2 ring none}
+tagcells::cell pair pair_hvp_w4_l2_f12_cc     {device sg13_hv_pmos W 4   L 2    fingers 12 multiplier 1 pattern common_centroid dummies 1 ring ntap}
 
 # ------------------------------------------------------------------------------
 # Guard rings

@@ -1,0 +1,113 @@
+# ==============================================================================
+# signoff_config.test   Generated sign-off configuration of the primitives
+# ==============================================================================
+
+package require tcltest
+namespace import ::tcltest::*
+
+set here   [file dirname [file normalize [info script]]]
+set root   [file dirname $here]
+set script [file join $root cells signoff_config.tcl]
+set cases  [file join $here cases signoff_config]
+set work   [file join [temporaryDirectory] signoff_config]
+file mkdir $work
+
+source $script
+
+# Runs the generator and returns its exit status and output
+proc generator {args} {
+    set channel [open |[list [info nameofexecutable] $::script {*}$args 2>@1] r]
+    set output [read $channel]
+    set status 0
+    if {[catch {close $channel}]} {
+        set status 1
+    }
+    return [list $status [string trim $output]]
+}
+
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# ------------------------------------------------------------------------------
+# Committed configuration
+# ------------------------------------------------------------------------------
+
+test committed-up-to-date {signoff/primitives.toml is what the generator writes} -body {
+    lindex [generator -check] 0
+} -result 0
+
+# ------------------------------------------------------------------------------
+# Rows from the cell list
+# ------------------------------------------------------------------------------
+
+set text [signoff_config::text [signoff_config::calls [file join $cases cells.tcl]]]
+
+test cells-listed {every cell is listed in the order of the cell list} -body {
+    regexp {cells = \[\n    "pair_a",\n    "ring_b",\n    "pair_c",\n\]} $text
+} -result 1
+
+test rows-per-pair {one bench and one spec row for each pair, none for the ring} -body {
+    list [regexp -all {\[\[bench\]\]} $text] [regexp -all {\[\[spec\]\]} $text] \
+         [regexp {ring_b\.} $text]
+} -result {2 2 0}
+
+test limit-from-hand {each max is the Pelgrom limit of its pair} -body {
+    set wanted [pelgrom::limit_mv [pelgrom::sigma_mv \
+        {device sg13_hv_nmos W 2 L 1 fingers 4 multiplier 1}]]
+    regexp "name      = \"offset_a\"\n.*?max       = $wanted\n" $text
+} -result 1
+
+test ring-only {a cell list of rings alone has no spec row} -body {
+    set calls {ring ring_b {device sg13_hv_nmos ring ptap W 4 L 4}}
+    regexp {\[\[spec\]\]} [signoff_config::text $calls]
+} -result 0
+
+# ------------------------------------------------------------------------------
+# Check mode
+# ------------------------------------------------------------------------------
+
+test check-clean {a freshly written file passes the check} -body {
+    set target [file join $work clean.toml]
+    generator -cells [file join $cases cells.tcl] -out $target
+    lindex [generator -check -cells [file join $cases cells.tcl] -out $target] 0
+} -result 0
+
+test check-one-step {a max changed by one 0.01 mV step fails the check} -body {
+    set target [file join $work step.toml]
+    generator -cells [file join $cases cells.tcl] -out $target
+    set text [read_text $target]
+    regexp {max       = ([0-9.]+)} $text -> value
+    set changed [format %.2f [expr {$value + 0.01}]]
+    regsub {max       = [0-9.]+} $text "max       = $changed" text
+    write_text $target $text
+    lindex [generator -check -cells [file join $cases cells.tcl] -out $target] 0
+} -result 1
+
+test check-missing {a missing configuration fails the check} -body {
+    generator -check -cells [file join $cases cells.tcl] -out [file join $work none.toml]
+} -match glob -result {1 *configuration missing*}
+
+test cells-missing {a missing cell list fails} -body {
+    generator -check -cells [file join $cases none.tcl] -out [file join $work none.toml]
+} -match glob -result {1 *cell list missing*}
+
+test cells-garbled {a garbled cell list fails} -body {
+    generator -cells [file join $cases garbled.tcl] -out [file join $work garbled.toml]
+} -match glob -result {1 *cannot read*}
+
+test cells-twice {a cell name listed twice fails} -body {
+    generator -cells [file join $cases twice.tcl] -out [file join $work twice.toml]
+} -match glob -result {1 *listed twice*}
+
+file delete -force $work
+cleanupTests
