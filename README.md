@@ -49,7 +49,7 @@ Two commands set up and check a fresh clone:
     make
     make check
 
-`make` builds every layout, netlist and GDS of the primitive library into build/ (build/mag, build/spice and build/gds, one file per cell of cells/primitives.tcl). `make check` runs the tcltest suites, the layout check once it is written, and `signoff run signoff/primitives.toml`. The demodulator's sign-off run (`signoff run signoff/demod.toml`) joins `make check` when signoff/demod.toml exists. A failing step stops the target with a non-zero exit.
+`make` builds every layout, netlist and GDS of the primitive library into build/ (build/mag, build/spice and build/gds, one file per cell of cells/primitives.tcl). `make check` runs the tcltest suites, `signoff run signoff/primitives.toml` and then sizing/offset_check.tcl, which compares each pair's simulated offset sigma in the run's report with its Pelgrom hand value. The layout check joins it once it is written. The demodulator's sign-off run (`signoff run signoff/demod.toml`) joins `make check` when signoff/demod.toml exists. A failing step stops the target with a non-zero exit.
 
 Two more targets are given in the following table.
 
@@ -66,4 +66,4 @@ The last line of `signoff run` decides the result. Only SIGNOFF PASS is signed o
 
 signoff/pending starts as the locked list and is only narrowed. Parts, cells and faults that are not built yet are rows under the key tagcells. Once a configuration such as signoff/primitives.toml exists, its rows must name single failing items. A row with '*' for it, the locked bare row NAME:* included, is refused by .ci/pending_guard.tcl, which .ci/run calls. .ci/run installs what it uses, runs `make check` and prints signoff/pending.
 
-The project's handling of every finding of the design review of the architecture is listed in docs/design-review.md.
+The project's handling of every finding of the design review of the architecture is listed in docs/design-review.md. The primitive library's datasheet, with the figures of a named run, is docs/primitives.md.

@@ -73,16 +73,49 @@ The ports of each primitive are listed below in subcircuit order. Every port is 
 
 ## 5. Signed-off parameter sets
 
-The parameter sets of cells/primitives.tcl are listed below.
+The parameter sets of cells/primitives.tcl are listed below. signoff/primitives.toml is generated from that list by cells/signoff_config.tcl, and a test fails when the committed file differs from the generated one.
 
-| cell                      | device       | W (um) | L (um) | fingers | multiplier | pattern         | dummies | ring |
-| ------------------------- | ------------ | ------ | ------ | ------- | ---------- | --------------- | ------- | ---- |
-| pair_hvn_w2_l1_f4_cc      | sg13_hv_nmos | 2      | 1      | 4       | 1          | common_centroid | 1       | ptap |
-| pair_hvp_w2_l0p4_f2_id    | sg13_hv_pmos | 2      | 0.4    | 2       | 1          | interdigitated  | 1       | ntap |
-| pair_lvn_w1_l0p13_f8_cc   | sg13_lv_nmos | 1      | 0.13   | 8       | 1          | common_centroid | 2       | ptap |
-| pair_hvn_w1_l0p45_m2_id   | sg13_hv_nmos | 1      | 0.45   | 1       | 2          | interdigitated  | 1       | none |
-| ring_hvptap_10x6          | sg13_hv_nmos | 10     | 6      |         |            |                 |         | ptap |
-| ring_ptap_4x4             | sg13_lv_nmos | 4      | 4      |         |            |                 |         | ptap |
-| ring_hvntap_8x5           | sg13_hv_pmos | 8      | 5      |         |            |                 |         | ntap |
+| cell                       | device       | W (um) | L (um) | fingers | multiplier | pattern         | dummies | ring |
+| -------------------------- | ------------ | ------ | ------ | ------- | ---------- | --------------- | ------- | ---- |
+| pair_hvn_w2_l1_f4_cc       | sg13_hv_nmos | 2      | 1      | 4       | 1          | common_centroid | 1       | ptap |
+| pair_hvp_w2_l0p4_f2_id     | sg13_hv_pmos | 2      | 0.4    | 2       | 1          | interdigitated  | 1       | ntap |
+| pair_lvn_w1_l0p13_f8_cc    | sg13_lv_nmos | 1      | 0.13   | 8       | 1          | common_centroid | 2       | ptap |
+| pair_hvn_w1_l0p45_m2_id    | sg13_hv_nmos | 1      | 0.45   | 1       | 2          | interdigitated  | 1       | none |
+| pair_lvn_w0p4_l0p13_f1_id  | sg13_lv_nmos | 0.4    | 0.13   | 1       | 1          | interdigitated  | 1       | ptap |
+| pair_hvn_w0p8_l0p5_f5_id   | sg13_hv_nmos | 0.8    | 0.5    | 5       | 1          | interdigitated  | 2       | ptap |
+| pair_hvp_w0p5_l0p4_m2_cc   | sg13_hv_pmos | 0.5    | 0.4    | 2       | 2          | common_centroid | 2       | none |
+| pair_hvp_w4_l2_f12_cc      | sg13_hv_pmos | 4      | 2      | 12      | 1          | common_centroid | 1       | ntap |
+| ring_hvptap_10x6           | sg13_hv_nmos | 10     | 6      |         |            |                 |         | ptap |
+| ring_ptap_4x4              | sg13_lv_nmos | 4      | 4      |         |            |                 |         | ptap |
+| ring_hvntap_8x5            | sg13_hv_pmos | 8      | 5      |         |            |                 |         | ntap |
 
 For the rings, W and L are the inner width and height.
+
+## 6. Pair offset
+
+The input offset of each pair is measured by cells/benches/offset.tcl, which signoff runs on the extracted netlist for each corner and each of 40 mismatch samples. Source and body sit on the rail, both drains at the gate voltage, and the gates at the threshold of a mismatch-free copy of the device plus 0.25 V, so every size and corner runs at the same overdrive. The bench prints V(GB) - V(GA) at equal drain currents.
+
+The hand value of sizing/pelgrom.tcl reads the kit's mismatch coefficients (delvto, factuo, dw and dl) from the kit's model files at run time. Each finger is one draw, because the extracted netlist holds one instance per finger. With n = fingers x multiplier and A = n W L, the offset sigma is
+
+    sigma(Vos)^2 = 2 [ delvto^2 / A + (Vov / 2)^2 ( factuo^2 / A + ((dw / W)^2 + (dl / L)^2) / n ) ]
+
+The spec row's limit is 1.4 times this value, rounded up to 0.01 mV. The factor covers the up to 7 % that the formula leaves out and about 2.5 standard errors of a 40-sample sigma (11 % each). After the run, sizing/offset_check.tcl requires every simulated sigma to lie within 0.70 to 1.43 times its hand value, so a factor of 2 either way fails.
+
+The figures below are from `signoff run signoff/primitives.toml` followed by `tclsh sizing/offset_check.tcl` at commit ca25894, tt corner, 40 samples each. The layout area is the same run's CELL.area_um2.
+
+| cell                       | hand sigma (mV) | limit (mV) | simulated sigma (mV) | ratio | area (um2) |
+| -------------------------- | --------------- | ---------- | -------------------- | ----- | ---------- |
+| pair_hvn_w2_l1_f4_cc       | 3.526           | 4.94       | 4.042                | 1.146 | 127.41     |
+| pair_hvp_w2_l0p4_f2_id     | 5.152           | 7.22       | 5.327                | 1.034 | 69.955     |
+| pair_lvn_w1_l0p13_f8_cc    | 5.567           | 7.80       | 4.831                | 0.868 | 77.682     |
+| pair_hvn_w1_l0p45_m2_id    | 10.516          | 14.73      | 10.855               | 1.032 | 41.796     |
+| pair_lvn_w0p4_l0p13_f1_id  | 24.709          | 34.60      | 24.760               | 1.002 | 25.506     |
+| pair_hvn_w0p8_l0p5_f5_id   | 7.050           | 9.88       | 7.203                | 1.022 | 97.735     |
+| pair_hvp_w0p5_l0p4_m2_cc   | 7.209           | 10.10      | 6.141                | 0.852 | 88.701     |
+| pair_hvp_w4_l2_f12_cc      | 0.659           | 0.93       | 0.709                | 1.076 | 672.11     |
+
+Note that sigma is taken about the sample mean, so a systematic offset of the layout is not part of this figure.
+
+## 7. Sign-off state
+
+The same run ended SIGNOFF OPEN. DRC in the kit's KLayout deck passed on all 11 cells, and LVS and extraction passed on all 8 pairs. The three rings have no device, and signoff's LVS refuses an analog cell whose schematic holds no device, so each ring's LVS item stays open as a 'tool:' row of signoff/pending. tests/ring_extract.test stands in for it. The test extracts each ring in Magic and requires no device and one node carrying the port label. It cannot see a ring with one side removed, which is still one node, so ring closure is left to the layout check, which is not built yet (tagcells:part:layout_check).
