@@ -18,40 +18,12 @@ namespace eval signoff_config {
 # Cell list
 # ------------------------------------------------------------------------------
 
-# Every tagcells::cell call in the file, as kind, name and dict
 proc signoff_config::calls {path} {
-    if {![file readable $path]} {
-        error "cell list missing: $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
-    variable found {}
-    set reader [interp create -safe]
-    $reader eval {namespace eval tagcells {}}
-    $reader alias tagcells::cell signoff_config::record
-    try {
-        $reader eval $text
-    } on error message {
-        error "cannot read $path: $message"
-    } finally {
-        interp delete $reader
-    }
+    set found [cell_list::read $path]
     if {[llength $found] == 0} {
         error "no cell in $path"
     }
     return $found
-}
-
-proc signoff_config::record {kind name params} {
-    variable found
-    foreach {other_kind other_name other_params} $found {
-        if {$other_name eq $name} {
-            error "cell $name is listed twice"
-        }
-    }
-    lappend found $kind $name $params
 }
 
 # ------------------------------------------------------------------------------
@@ -92,14 +64,14 @@ proc signoff_config::text {calls} {
     append out "# sizing/offset_check.tcl relies on. Each max is $pelgrom::limit_factor times the\n"
     append out "# hand sigma of sizing/pelgrom.tcl, rounded up to 0.01 mV.\n"
     foreach {name params} $pairs {
-        set row offset_[string range $name 5 end]
+        set row [cell_list::offset_row $name]
         append out "\n\[\[bench\]\]\n"
         append out "name    = \"$row\"\n"
         append out "command = \"tclsh cells/benches/offset.tcl $name\"\n"
         append out "cell    = \"$name\"\n"
     }
     foreach {name params} $pairs {
-        set row offset_[string range $name 5 end]
+        set row [cell_list::offset_row $name]
         set sigma [pelgrom::sigma_mv $params]
         append out "\n\[\[spec\]\]\n"
         append out "name      = \"$row\"\n"

@@ -24,14 +24,6 @@ namespace eval offset_check {
 # Report
 # ------------------------------------------------------------------------------
 
-# Spec row of a pair cell, by the naming rule of signoff/primitives.toml
-proc offset_check::row {cell} {
-    if {![string match pair_* $cell]} {
-        error "$cell is not named as a pair cell"
-    }
-    return offset_[string range $cell 5 end]
-}
-
 proc offset_check::read_report {path} {
     if {![file readable $path]} {
         error "report missing: $path"
@@ -96,7 +88,7 @@ proc offset_check::compare {report cells} {
     set worst ""
     set worst_distance -1.0
     foreach {cell params} $cells {
-        set row [row $cell]
+        set row [cell_list::offset_row $cell]
         lassign [simulated $report $row] value samples
         set hand [pelgrom::sigma_mv $params]
         set ratio [expr {$value / $hand}]

@@ -21,6 +21,8 @@ namespace eval pelgrom {
     }
 }
 
+source [file join $pelgrom::root cells cell_list.tcl]
+
 # ------------------------------------------------------------------------------
 # Kit coefficients
 # ------------------------------------------------------------------------------
@@ -128,39 +130,19 @@ proc pelgrom::limit_mv {sigma} {
 # Pair cells of the library
 # ------------------------------------------------------------------------------
 
-# Returns name and parameter dict of every pair cell listed in a file of
-# tagcells::cell calls, read in a safe interpreter.
+# Returns name and parameter dict of every pair cell of a cell list
 proc pelgrom::pairs {{path ""}} {
     variable root
     if {$path eq ""} {
         set path [file join $root cells primitives.tcl]
     }
-    if {![file readable $path]} {
-        error "cell list missing: $path"
+    set result {}
+    foreach {kind name params} [cell_list::read $path] {
+        if {$kind eq "pair"} {
+            lappend result $name $params
+        }
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
-    set reader [interp create -safe]
-    $reader eval {namespace eval tagcells {}}
-    $reader alias tagcells::cell pelgrom::record_cell
-    variable recorded {}
-    try {
-        $reader eval $text
-    } on error message {
-        error "cannot read $path: $message"
-    } finally {
-        interp delete $reader
-    }
-    return $recorded
-}
-
-proc pelgrom::record_cell {primitive name params} {
-    variable recorded
-    if {$primitive eq "pair"} {
-        lappend recorded $name $params
-    }
+    return $result
 }
 
 # ------------------------------------------------------------------------------

@@ -1,0 +1,50 @@
+# ==============================================================================
+# cell_list.tcl   Read cells/primitives.tcl outside Magic
+# ==============================================================================
+
+namespace eval cell_list {
+    variable found {}
+}
+
+# Every tagcells::cell call of the file as kind, name and dict, evaluated in
+# a safe interpreter so that the list can hold nothing but those calls
+proc cell_list::read {path} {
+    variable found
+    if {![file readable $path]} {
+        error "cell list missing: $path"
+    }
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+
+    set found {}
+    set reader [interp create -safe]
+    $reader eval {namespace eval tagcells {}}
+    $reader alias tagcells::cell cell_list::record
+    try {
+        $reader eval $text
+    } on error message {
+        error "cannot read $path: $message"
+    } finally {
+        interp delete $reader
+    }
+    return $found
+}
+
+proc cell_list::record {kind name params} {
+    variable found
+    foreach {other_kind other_name other_params} $found {
+        if {$other_name eq $name} {
+            error "cell $name is listed twice"
+        }
+    }
+    lappend found $kind $name $params
+}
+
+# Bench and spec row of a pair cell's offset in signoff/primitives.toml
+proc cell_list::offset_row {cell} {
+    if {![string match pair_* $cell]} {
+        error "$cell is not named as a pair cell"
+    }
+    return offset_[string range $cell 5 end]
+}
