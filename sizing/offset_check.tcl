@@ -3,7 +3,8 @@
 # offset_check.tcl   Simulated pair offset sigma against the hand value
 # ==============================================================================
 #
-# Usage: tclsh sizing/offset_check.tcl ?-report FILE? ?-cells FILE? ?-models DIR?
+# Usage: tclsh sizing/offset_check.tcl ?-report FILE? ?-built FILE? ?-cells FILE?
+#        ?-models DIR?
 # after `signoff run signoff/primitives.toml`.
 
 package require json
@@ -70,6 +71,16 @@ proc offset_check::simulated {report row} {
     return [list $value $samples]
 }
 
+# A report older than the last build judges cells that are no longer drawn
+proc offset_check::check_fresh {report_path built_path} {
+    if {![file exists $built_path]} {
+        error "build stamp missing: $built_path"
+    }
+    if {[file mtime $report_path] < [file mtime $built_path]} {
+        error "report is older than the build: $report_path"
+    }
+}
+
 # ------------------------------------------------------------------------------
 # Comparison
 # ------------------------------------------------------------------------------
@@ -119,10 +130,12 @@ proc offset_check::compare {report cells} {
 proc offset_check::main {argv} {
     variable root
     set report_path [file join $root build signoff primitives report.json]
+    set built_path [file join $root build primitives.stamp]
     set cells_path ""
     foreach {option value} $argv {
         switch -- $option {
             -report { set report_path $value }
+            -built  { set built_path $value }
             -cells  { set cells_path $value }
             -models { set pelgrom::models $value }
             default { error "unknown option '$option'" }
@@ -133,6 +146,7 @@ proc offset_check::main {argv} {
     }
 
     set report [read_report $report_path]
+    check_fresh $report_path $built_path
     lassign [compare $report [pelgrom::pairs $cells_path]] lines misses
     puts [join $lines \n]
     return [expr {$misses > 0}]

@@ -26,12 +26,26 @@ proc run {args} {
 # Runs the check on one report of cases/offset, against the cells and made-up
 # coefficients there. Hand sigmas: pair_hvn_w2_l0p5_f2_cc 10.458 mV and
 # pair_lvn_w1_l1_m4_id 2.828 mV (worked in pelgrom.test).
-proc check {report {cells cells.tcl} {models models}} {
+proc check {report {cells cells.tcl} {models models} {built ""}} {
+    if {$built eq ""} {
+        set built $::old_stamp
+    }
     run [info nameofexecutable] $::script \
         -report [file join $::cases $report] \
+        -built  $built \
         -cells  [file join $::cases $cells] \
         -models [file join $::cases $models]
 }
+
+# Build stamps dated before and after every case report
+set stamps [file join [temporaryDirectory] offset_check_stamps]
+file mkdir $stamps
+set old_stamp [file join $stamps old.stamp]
+set new_stamp [file join $stamps new.stamp]
+close [open $old_stamp w]
+close [open $new_stamp w]
+file mtime $old_stamp 0
+file mtime $new_stamp [expr {[clock seconds] + 3600}]
 
 # Verdict word of each cell line and the summary line
 proc verdicts {output} {
@@ -96,6 +110,16 @@ test offset_check-2.4 {ratios 1.6 and 1.2: the 1.6 cell fails the check} -body {
 # Inputs that cannot be judged
 # ------------------------------------------------------------------------------
 
+test offset_check-3.9 {report older than the build fails} -body {
+    lassign [check pass.json cells.tcl models $new_stamp] status output
+    list $status [string match "offset_check: report is older than the build: *" [string trim $output]]
+} -result {1 1}
+
+test offset_check-3.10 {missing build stamp fails} -body {
+    lassign [check pass.json cells.tcl models [file join $stamps none.stamp]] status output
+    list $status [string match "offset_check: build stamp missing: *" [string trim $output]]
+} -result {1 1}
+
 test offset_check-3.1 {missing report fails} -body {
     lassign [check nothere.json] status output
     list $status [string match "offset_check: report missing: *nothere.json" [string trim $output]]
@@ -136,4 +160,5 @@ test offset_check-3.8 {unknown option fails} -body {
     list $status [string trim $output]
 } -result {1 {offset_check: unknown option '-seeds'}}
 
+file delete -force $stamps
 cleanupTests

@@ -17,7 +17,7 @@ namespace eval tagcells {
         sg13_hv_pmos {polarity p oxide hv lmin 0.40 wmin 0.15}
     }
     variable library_wmin 0.40
-    variable library_lmax 100.0
+    variable library_max_length 100.0
 
     variable kinds    {pair ring mirror stack npn_pair res_string cap_array strap}
     variable built    {pair ring}
@@ -39,12 +39,12 @@ namespace eval tagcells {
     # --------------------------------------------------------------------------
 
     proc snap {key value} {
-        variable library_lmax
+        variable library_max_length
         if {![regexp {^[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$} $value]} {
             fail $key "'$value' is not a positive number in um"
         }
-        if {$value > $library_lmax} {
-            fail $key "$value um is above the library maximum of $library_lmax um"
+        if {$value > $library_max_length} {
+            fail $key "$value um is above the library maximum of $library_max_length um"
         }
         set nm [expr {round($value * 1000.0 / 5.0) * 5}]
         return [expr {$nm / 1000.0}]

@@ -18,8 +18,8 @@ The MOS pair takes the keys below. Every key is required, an unknown key is refu
 | key        | values                                     | meaning                                   |
 | ---------- | ------------------------------------------ | ----------------------------------------- |
 | device     | sg13_lv_nmos, sg13_hv_nmos, sg13_hv_pmos   | kit device drawn                          |
-| W          | 0.40 um or more                            | width of one finger                       |
-| L          | kit minimum or more                        | gate length                               |
+| W          | 0.40 um to 100 um                          | width of one finger                       |
+| L          | kit minimum to 100 um                      | gate length                               |
 | fingers    | 1 or more                                  | gate fingers of one device (SPICE ng)     |
 | multiplier | 1 or more                                  | parallel units of one device (SPICE m)    |
 | pattern    | interdigitated, common_centroid            | order of the two devices along the row    |
