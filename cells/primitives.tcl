@@ -22,3 +22,22 @@ tagcells::cell pair pair_hvp_w4_l2_f12_cc     {device sg13_hv_pmos W 4   L 2    
 tagcells::cell ring ring_hvptap_10x6        {device sg13_hv_nmos ring ptap W 10 L 6}
 tagcells::cell ring ring_ptap_4x4           {device sg13_lv_nmos ring ptap W 4  L 4}
 tagcells::cell ring ring_hvntap_8x5         {device sg13_hv_pmos ring ntap W 8  L 5}
+
+# ------------------------------------------------------------------------------
+# Current mirrors
+# ------------------------------------------------------------------------------
+
+tagcells::cell mirror mirror_hvn_w2_l1_f4x4_cc    {device sg13_hv_nmos W 2 L 1    fingers {4 4} multiplier 1 pattern common_centroid dummies 1 ring ptap}
+tagcells::cell mirror mirror_hvp_w1_l1_f2x8_cc    {device sg13_hv_pmos W 1 L 1    fingers {2 8} multiplier 1 pattern common_centroid dummies 1 ring ntap}
+tagcells::cell mirror mirror_lvn_w1_l0p13_f2x4_cc {device sg13_lv_nmos W 1 L 0.13 fingers {2 4} multiplier 1 pattern common_centroid dummies 1 ring none}
+tagcells::cell mirror mirror_hvn_w1_l0p45_f2x6_id {device sg13_hv_nmos W 1 L 0.45 fingers {2 6} multiplier 1 pattern interdigitated  dummies 1 ring ptap}
+
+# ------------------------------------------------------------------------------
+# Stacked switches
+# ------------------------------------------------------------------------------
+
+tagcells::cell stack stack_hvn_w2_l0p45_s2    {device sg13_hv_nmos W 2   L 0.45 series 2 fingers 1  multiplier 1 dummies 1 ring ptap}
+tagcells::cell stack stack_hvp_w0p4_l4_s2     {device sg13_hv_pmos W 0.4 L 4    series 2 fingers 1  multiplier 1 dummies 1 ring ntap}
+tagcells::cell stack stack_hvn_w2_l0p45_f16   {device sg13_hv_nmos W 2   L 0.45 series 1 fingers 16 multiplier 1 dummies 1 ring ptap}
+tagcells::cell stack stack_lvn_w1_l0p13_f2    {device sg13_lv_nmos W 1   L 0.13 series 1 fingers 2  multiplier 1 dummies 1 ring none}
+tagcells::cell stack stack_hvn_w1_l0p45_s4_f2 {device sg13_hv_nmos W 1   L 0.45 series 4 fingers 2  multiplier 1 dummies 1 ring ptap}

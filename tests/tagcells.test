@@ -406,8 +406,8 @@ test garbled-dict {an odd element count is refused} -body {
     verdict pair [concat $pair extra] dict
 } -result {refused dict}
 
-test kind-not-built {mirror is not built yet} -body {
-    verdict mirror {device sg13_hv_nmos W 2 L 1 fingers 4 multiplier 1} kind
+test kind-not-built {npn_pair is not built yet} -body {
+    verdict npn_pair {device npn13G2 W 0.07 L 0.9 fingers 1 multiplier 8} kind
 } -result {refused kind}
 
 test kind-unknown {an unknown kind is refused} -body {
@@ -508,19 +508,26 @@ foreach {label params} {
         set found
     } -result {1 1}
 
-    # Dummy fingers per end net must match the row plan's end strips
+    # The dummy beside each end strip joins it to S; every other dummy is
+    # shorted on S
     test spice-dummies-$label "dummy lines of $label" -body {
-        set strips [dict get [tagcells::row_plan $params] strips]
+        set strips [dict get [core_plan $params] strips]
+        set dummies [dict get $params dummies]
         set expected {}
         foreach net [list [lindex $strips 0] [lindex $strips end]] {
-            dict incr expected $net [dict get $params dummies]
+            if {$net eq "S"} {
+                dict incr expected S $dummies
+            } else {
+                dict incr expected $net 1
+                dict incr expected S [expr {$dummies - 1}]
+            }
         }
         set fingers {}
         set faults {}
         foreach item [instances [pair_text $params] XD] {
             set net [dict get $item drain]
             if {[dict get $item gate] ne "B" || [dict get $item bulk] ne "B" ||
-                    [dict get $item source] ne $net ||
+                    [dict get $item source] ne "S" ||
                     [nm [dict get $item w]] != [nm [dict get $params W]] * [dict get $item ng] ||
                     [nm [dict get $item l]] != [nm [dict get $params L]] ||
                     [dict get $item m] != 1} {
@@ -617,9 +624,156 @@ foreach {pattern fingers dummies} {
         set inner [lrange $gates $dummies end-$dummies]
         list [lrange $gates 0 [expr {$dummies - 1}]] [lrange $gates end-[expr {$dummies - 1}] end] \
              [lsearch -exact $inner D] \
-             [llength [lsort -unique [lrange $strips 0 $dummies]]] \
-             [llength [lsort -unique [lrange $strips end-$dummies end]]]
-    } -result [list [lrepeat $dummies D] [lrepeat $dummies D] -1 1 1]
+             [lsort -unique [lrange $strips 0 [expr {$dummies - 1}]]] \
+             [lsort -unique [lrange $strips end-[expr {$dummies - 1}] end]]
+    } -result [list [lrepeat $dummies D] [lrepeat $dummies D] -1 S S]
+}
+
+# ------------------------------------------------------------------------------
+# Mirror
+# ------------------------------------------------------------------------------
+
+set mirror {device sg13_hv_nmos W 2 L 1 fingers {2 8} multiplier 1 pattern common_centroid dummies 1 ring ptap}
+
+proc mirror_text {params} {
+    tagcells::spice_text mirror mirror_test [tagcells::validate mirror $params]
+}
+
+foreach {label fingers key} {
+    one_count    {4}       fingers
+    three_counts {2 2 2}   fingers
+    odd_ref      {3 8}     fingers
+    odd_out      {2 5}     fingers
+    zero_count   {0 4}     fingers
+    octal_count  {2 010}   fingers
+} {
+    test mirror-refused-$label "mirror fingers {$fingers} are refused" -body {
+        verdict mirror [dict replace $mirror fingers $fingers] $key
+    } -result "refused $key"
+}
+
+test mirror-odd-units-cc {two odd unit counts can't be common centroid} -body {
+    verdict mirror [dict replace $mirror fingers {2 6}] pattern
+} -result {refused pattern}
+
+test mirror-odd-units-id {two odd unit counts can be interdigitated} -body {
+    verdict mirror [dict replace $mirror fingers {2 6} pattern interdigitated] pattern
+} -result accepted
+
+test mirror-multiplier-evens {multiplier 2 makes odd finger counts whole units} -body {
+    verdict mirror [dict replace $mirror fingers {1 3} multiplier 2 pattern interdigitated] fingers
+} -result accepted
+
+test mirror-nmos-ntap {an NMOS mirror with an ntap ring is refused} -body {
+    verdict mirror [dict replace $mirror ring ntap] ring
+} -result {refused ring}
+
+test mirror-text {1:4 mirror against its expected subcircuit} -body {
+    netlist [mirror_text $mirror]
+} -result {{.subckt mirror_test DIN DOUT S B} {XA DIN DIN S B sg13_hv_nmos w=4u l=1u ng=2 m=1} {XB DOUT DIN S B sg13_hv_nmos w=16u l=1u ng=8 m=1} {XD1 S B S B sg13_hv_nmos w=4u l=1u ng=2 m=1} {.ends mirror_test}}
+
+foreach {fingers multiplier pattern} {
+    {2 8}  1 common_centroid
+    {4 4}  1 common_centroid
+    {2 4}  1 common_centroid
+    {4 12} 1 common_centroid
+    {2 2}  2 common_centroid
+    {2 6}  1 interdigitated
+    {6 2}  1 interdigitated
+} {
+    set params [dict replace $mirror fingers $fingers multiplier $multiplier pattern $pattern]
+    test mirror-plan-$pattern-[join $fingers x]-$multiplier \
+            "mirror gates, drains and centroids, fingers {$fingers} x $multiplier $pattern" -body {
+        set plan [tagcells::row_plan [tagcells::validate mirror $params] mirror]
+        set gates [dict get $plan gates]
+        set strips [dict get $plan strips]
+        set faults {}
+        set index 0
+        foreach gate $gates {
+            set sides [lsort [lrange $strips $index [expr {$index + 1}]]]
+            if {$gate ne "D" && $sides ne [lsort [list D$gate S]]} {
+                lappend faults "gate $index ($gate) between [join $sides { and }]"
+            }
+            incr index
+        }
+        lassign $fingers reference output
+        set counts [list [llength [lsearch -all $gates A]] [llength [lsearch -all $gates B]]]
+        set offsets [tagcells::centroid_offsets [tagcells::validate mirror $params] mirror]
+        set centred [expr {max(abs([dict get $offsets A]), abs([dict get $offsets B])) <= 5.0}]
+        list $faults [expr {$counts eq [list [expr {$reference * $multiplier}] [expr {$output * $multiplier}]]}] \
+             [expr {$pattern eq "common_centroid" ? $centred : 1}]
+    } -result {{} 1 1}
+}
+
+# ------------------------------------------------------------------------------
+# Stacked switch
+# ------------------------------------------------------------------------------
+
+set stack {device sg13_hv_nmos W 2 L 0.45 series 2 fingers 1 multiplier 1 dummies 1 ring ptap}
+
+proc stack_text {params} {
+    tagcells::spice_text stack stack_test [tagcells::validate stack $params]
+}
+
+foreach {label value} {zero 0 five 5 word two} {
+    test stack-series-$label "series $value is refused" -body {
+        verdict stack [dict replace $stack series $value] series
+    } -result {refused series}
+}
+
+test stack-series-four {series 4 is accepted} -body {
+    verdict stack [dict replace $stack series 4] series
+} -result accepted
+
+test stack-pattern-key {a stack has no pattern key} -body {
+    verdict stack [dict replace $stack pattern interdigitated] pattern
+} -result {refused pattern}
+
+test stack-pmos-ptap {a PMOS stack with a ptap ring is refused} -body {
+    verdict stack [dict replace $stack device sg13_hv_pmos] ring
+} -result {refused ring}
+
+test stack-ports {series 3 ports bring out both inner nodes} -body {
+    tagcells::port_list stack [tagcells::validate stack [dict replace $stack series 3]]
+} -result {D X1 X2 G1 G2 G3 S B}
+
+test stack-text-series-2 {series 2 against its expected subcircuit} -body {
+    netlist [stack_text $stack]
+} -result {{.subckt stack_test D X1 G1 G2 S B} {XM1 D G1 X1 B sg13_hv_nmos w=2u l=0.45u ng=1 m=1} {XM2 X1 G2 S B sg13_hv_nmos w=2u l=0.45u ng=1 m=1} {XD1 D B S B sg13_hv_nmos w=2u l=0.45u ng=1 m=1} {XD2 S B S B sg13_hv_nmos w=2u l=0.45u ng=1 m=1} {.ends stack_test}}
+
+test stack-text-series-1 {a 4-finger switch has shorted dummies only} -body {
+    netlist [stack_text [dict replace $stack series 1 fingers 4 multiplier 1]]
+} -result {{.subckt stack_test D G1 S B} {XM1 D G1 S B sg13_hv_nmos w=8u l=0.45u ng=4 m=1} {XD1 S B S B sg13_hv_nmos w=4u l=0.45u ng=2 m=1} {.ends stack_test}}
+
+foreach {series fingers multiplier} {1 1 1  1 16 1  2 1 1  2 3 1  3 2 1  4 2 1  4 1 3} {
+    set params [dict replace $stack series $series fingers $fingers multiplier $multiplier]
+    test stack-plan-$series-$fingers-$multiplier \
+            "each series gate between its own nodes, series $series fingers $fingers x $multiplier" -body {
+        set plan [tagcells::row_plan [tagcells::validate stack $params] stack]
+        set gates [dict get $plan gates]
+        set strips [dict get $plan strips]
+        set faults {}
+        set counts {}
+        set index 0
+        foreach gate $gates {
+            if {$gate ne "D"} {
+                set drain [expr {$gate == 1 ? "D" : "X[expr {$gate - 1}]"}]
+                set source [expr {$gate == $series ? "S" : "X$gate"}]
+                set sides [lsort [lrange $strips $index [expr {$index + 1}]]]
+                if {$sides ne [lsort [list $drain $source]]} {
+                    lappend faults "gate $index ($gate) between [join $sides { and }]"
+                }
+                dict incr counts $gate
+            }
+            incr index
+        }
+        set wanted {}
+        for {set k 1} {$k <= $series} {incr k} {
+            dict set wanted $k [expr {$fingers * $multiplier}]
+        }
+        list $faults [expr {[lsort -stride 2 $counts] eq [lsort -stride 2 $wanted]}] \
+             [lindex $strips 0] [lindex $strips end]
+    } -result [list {} 1 S S]
 }
 
 # ------------------------------------------------------------------------------

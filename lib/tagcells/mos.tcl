@@ -1,5 +1,5 @@
 # ==============================================================================
-# mos.tcl   MOS finger rows and the MOS pair
+# mos.tcl   MOS finger rows, pair, mirror and stacked switch
 # ==============================================================================
 
 namespace eval tagcells {
@@ -16,6 +16,7 @@ namespace eval tagcells {
         cont_enclose 70
         m1_strip     290
         m1_inset     40
+        m1_space     180
         via          200
         m2_width     210
         poly_ext     180
@@ -40,22 +41,46 @@ namespace eval tagcells {
     }
 
     # --------------------------------------------------------------------------
-    # Row plan
+    # Row plans
     # --------------------------------------------------------------------------
 
-    # Gates are listed left to right as A, B or D (dummy). Strips are the
-    # diffusions around them, one more than the gates, each named by its net.
-    # A device's drain strip always sits between two of its own gates, or at a
-    # row end for an odd gate count, so every source strip is shared.
-    proc row_plan {params} {
-        set count [expr {[dict get $params fingers] * [dict get $params multiplier]}]
-        set pattern [dict get $params pattern]
-        set dummies [dict get $params dummies]
+    # A plan lists the gates left to right by device tag (A and B, a series
+    # index, or D for a dummy) and the strips around them by net, one strip
+    # more than there are gates.
 
-        set units {}
+    # Two-finger units S g D g S, so every source strip is shared
+    proc unit_row {units} {
+        set gates {}
+        set strips {S}
+        foreach unit $units {
+            lappend gates $unit $unit
+            lappend strips D$unit S
+        }
+        return [dict create gates $gates strips $strips]
+    }
+
+    # Dummy strips beyond the end strips sit on the source, so that a drain
+    # at a row end keeps a single strip of diffusion.
+    proc add_dummies {plan dummies} {
+        set gates [dict get $plan gates]
+        set strips [dict get $plan strips]
+        for {set k 0} {$k < $dummies} {incr k} {
+            set gates [linsert $gates 0 D]
+            set strips [linsert $strips 0 S]
+            lappend gates D
+            lappend strips S
+        }
+        return [dict create gates $gates strips $strips]
+    }
+
+    # A device's drain strip always sits between two of its own gates, or at
+    # a row end for an odd gate count.
+    proc pair_plan {params} {
+        set count [expr {[dict get $params fingers] * [dict get $params multiplier]}]
         if {$count % 2 == 0} {
             set half [expr {$count / 2}]
-            if {$pattern eq "common_centroid"} {
+            set units {}
+            if {[dict get $params pattern] eq "common_centroid"} {
                 for {set k 0} {$k < $half / 2} {incr k} {
                     lappend units A B B A
                 }
@@ -64,12 +89,7 @@ namespace eval tagcells {
                     lappend units A B
                 }
             }
-            set gates {}
-            set strips {S}
-            foreach unit $units {
-                lappend gates $unit $unit
-                lappend strips D$unit S
-            }
+            set plan [unit_row $units]
         } else {
             set gates {A}
             set strips {DA S}
@@ -80,23 +100,89 @@ namespace eval tagcells {
             }
             lappend gates B
             lappend strips DB
+            set plan [dict create gates $gates strips $strips]
         }
+        return [add_dummies $plan [dict get $params dummies]]
+    }
 
-        # Dummies repeat the end strip's net, so each one is shorted
-        set left [lindex $strips 0]
-        set right [lindex $strips end]
-        for {set k 0} {$k < $dummies} {incr k} {
-            set gates [linsert $gates 0 D]
-            set strips [linsert $strips 0 $left]
-            lappend gates D
-            lappend strips $right
+    # Places count A units evenly over length places, the rest B
+    proc spread {count length} {
+        set units [lrepeat $length B]
+        for {set k 0} {$k < $count} {incr k} {
+            lset units [expr {int(($k + 0.5) * $length / double($count))}] A
         }
-        return [dict create gates $gates strips $strips]
+        return $units
+    }
+
+    # Common centroid is a palindrome of units, which needs at most one
+    # device with an odd unit count; that device takes the middle unit.
+    proc mirror_units {params} {
+        lassign [dict get $params fingers] reference output
+        set multiplier [dict get $params multiplier]
+        set ua [expr {$reference * $multiplier / 2}]
+        set ub [expr {$output * $multiplier / 2}]
+        if {[dict get $params pattern] ne "common_centroid"} {
+            return [spread $ua [expr {$ua + $ub}]]
+        }
+        set ha [expr {$ua / 2}]
+        set hb [expr {$ub / 2}]
+        set half [spread $ha [expr {$ha + $hb}]]
+        set middle {}
+        if {$ua % 2} {
+            set middle A
+        } elseif {$ub % 2} {
+            set middle B
+        }
+        return [concat $half $middle [lreverse $half]]
+    }
+
+    proc mirror_plan {params} {
+        return [add_dummies [unit_row [mirror_units $params]] [dict get $params dummies]]
+    }
+
+    # One finger of every series device per unit, each unit the mirror image
+    # of the one before so that neighbours share a strip. The row starts at
+    # the source.
+    proc stack_plan {params} {
+        set series [dict get $params series]
+        set units [expr {[dict get $params fingers] * [dict get $params multiplier]}]
+        set forward_gates {}
+        set forward_strips {D}
+        for {set k 1} {$k <= $series} {incr k} {
+            lappend forward_gates $k
+            lappend forward_strips [expr {$k < $series ? "X$k" : "S"}]
+        }
+        set reverse_strips [lreverse $forward_strips]
+
+        set gates {}
+        set strips {S}
+        for {set unit 0} {$unit < $units} {incr unit} {
+            if {$unit % 2 == 0} {
+                lappend gates {*}[lreverse $forward_gates]
+                lappend strips {*}[lrange $reverse_strips 1 end]
+            } else {
+                lappend gates {*}$forward_gates
+                lappend strips {*}[lrange $forward_strips 1 end]
+            }
+        }
+        return [add_dummies [dict create gates $gates strips $strips] [dict get $params dummies]]
+    }
+
+    proc row_plan {params {kind pair}} {
+        return [${kind}_plan $params]
+    }
+
+    # Net of a plan strip in the cell's subcircuit
+    proc strip_net {kind net} {
+        if {$kind eq "mirror"} {
+            return [string map {DA DIN DB DOUT} $net]
+        }
+        return $net
     }
 
     # Centroid offset of each device's gates from the row centre, in nm
-    proc centroid_offsets {params} {
-        set plan [row_plan $params]
+    proc centroid_offsets {params {kind pair}} {
+        set plan [row_plan $params $kind]
         set pitch [expr {[rule strip] + [nm [dict get $params L]]}]
         set gates [dict get $plan gates]
         set centre [expr {([llength $gates] - 1) * $pitch / 2.0}]
@@ -118,155 +204,262 @@ namespace eval tagcells {
     }
 
     # --------------------------------------------------------------------------
-    # Row drawing
+    # Wiring of each kind
     # --------------------------------------------------------------------------
 
-    # Draws the finger row with its gate, strap and bus wiring, origin at the
-    # lower left corner of the diffusion. Returns the content box and the
-    # wiring ends that the tie (ring or tap row) must reach.
-    proc draw_row {params} {
+    # gates: device tag to gate net, side and bus level. heads: "both" puts a
+    # poly head at both gate ends, so that the two devices' gates are
+    # translated copies and a vertical poly shift moves them alike. buses:
+    # strip net to its Metal3 buses as side and index from the row outward.
+    # diode: strip nets tied to their own gate bus where the riser crosses it.
+    proc wiring_pair {params} {
+        return {
+            gates {A {GA top 1} B {GB bottom 1}}
+            heads both
+            buses {DA {top 0} DB {bottom 0} S {top 1 bottom 1}}
+            diode {}
+        }
+    }
+
+    proc wiring_mirror {params} {
+        return {
+            gates {A {DIN top 1} B {DIN top 1}}
+            heads both
+            buses {DIN {top 0} DOUT {bottom 0} S {top 1 bottom 1}}
+            diode {DIN}
+        }
+    }
+
+    # G1 and G3 above the row, G2 and G4 below; the inner nodes alternate
+    # sides outside the drain and source buses.
+    proc wiring_stack {params} {
+        set series [dict get $params series]
+        set gates {}
+        for {set k 1} {$k <= $series} {incr k} {
+            dict set gates $k [list G$k [expr {$k % 2 ? "top" : "bottom"}] [expr {($k + 1) / 2}]]
+        }
+        set buses {D {top 0} S {bottom 0}}
+        for {set k 1} {$k < $series} {incr k} {
+            if {$k % 2} {
+                dict set buses X$k [list bottom [expr {($k + 1) / 2}]]
+            } else {
+                dict set buses X$k [list top [expr {$k / 2}]]
+            }
+        }
+        return [dict create gates $gates heads contact buses $buses diode {}]
+    }
+
+    # --------------------------------------------------------------------------
+    # Row geometry
+    # --------------------------------------------------------------------------
+
+    # Every rectangle is given for the top side. The bottom side is its
+    # mirror image about the row's centre line.
+    proc on_side {side W rect} {
+        lassign $rect x1 y1 x2 y2
+        if {$side eq "top"} {
+            return $rect
+        }
+        return [list $x1 [expr {$W - $y2}] $x2 [expr {$W - $y1}]]
+    }
+
+    proc paint_side {type side W rect} {
+        paint_nm $type {*}[on_side $side $W $rect]
+    }
+
+    # Lower edge of the gate bus of one level, above the row
+    proc gate_bus_low {W level} {
+        return [expr {$W + [rule pc_gap] + ($level - 1) * ([rule gate_bus] + [rule m1_space])}]
+    }
+
+    # One gate end: a contacted or bare head at a bus level, or the plain
+    # poly extension when level is 0
+    proc draw_gate_end {x1 x2 W side level contacted} {
+        if {$level == 0} {
+            paint_side poly $side $W [list $x1 $W $x2 [expr {$W + [rule poly_ext]}]]
+            return
+        }
+        set xc [expr {($x1 + $x2) / 2}]
+        set half [expr {max([rule head], $x2 - $x1) / 2}]
+        set low [gate_bus_low $W $level]
+        set y0 [expr {$low - [rule head_gap]}]
+        set span [expr {[rule head_gap] + [rule contact] + [rule head_gap]}]
+        paint_side poly $side $W [list $x1 $W $x2 $y0]
+        paint_side poly $side $W [list [expr {$xc - $half}] $y0 [expr {$xc + $half}] [expr {$y0 + $span}]]
+        if {$contacted} {
+            set cut [expr {[rule contact] / 2}]
+            paint_side pc $side $W [list [expr {$xc - $cut}] $low [expr {$xc + $cut}] [expr {$low + [rule contact]}]]
+        }
+    }
+
+    # Draws the finger row with its gate and strip wiring, origin at the
+    # lower left corner of the diffusion. Returns the content box, the bus
+    # rectangles by net and the dummy line ends that the tie must reach.
+    proc draw_row {kind params} {
         set device [dict get $params device]
         set W [nm [dict get $params W]]
         set L [nm [dict get $params L]]
         set strip [rule strip]
         set pitch [expr {$strip + $L}]
-        set plan [row_plan $params]
+        set plan [row_plan $params $kind]
+        set wiring [wiring_$kind $params]
         set gates [dict get $plan gates]
-        set strips [dict get $plan strips]
+        set strips [lmap net [dict get $plan strips] {strip_net $kind $net}]
         set width [expr {[llength $gates] * $pitch + $strip}]
+        set both [expr {[dict get $wiring heads] eq "both"}]
 
         set fet   [layer $device fet]
         set diff  [layer $device diff]
         set dcont [layer $device dcont]
 
-        # Diffusion and channels
+        # Bus levels used on each side; dummy lines take level 1 on both
+        set levels {top 1 bottom 1}
+        dict for {tag entry} [dict get $wiring gates] {
+            lassign $entry net side level
+            dict set levels $side [expr {max([dict get $levels $side], $level)}]
+        }
+
+        # Diffusion, channels and gate ends
         paint_nm $diff 0 0 $width $W
         set index 0
-        set centres {A {} B {} D {}}
+        set centres {}
         foreach gate $gates {
             set x1 [expr {$index * $pitch + $strip}]
             set x2 [expr {$x1 + $L}]
-            set xc [expr {($x1 + $x2) / 2}]
-            dict lappend centres $gate $xc
             paint_nm $fet $x1 0 $x2 $W
-            draw_gate $gate $x1 $x2 $W
+            if {$gate eq "D"} {
+                dict lappend centres D [expr {($x1 + $x2) / 2}]
+                foreach side {top bottom} {
+                    draw_gate_end $x1 $x2 $W $side 1 1
+                }
+            } else {
+                lassign [dict get $wiring gates $gate] net side level
+                dict lappend centres real [expr {($x1 + $x2) / 2}]
+                foreach end {top bottom} {
+                    if {$end eq $side} {
+                        draw_gate_end $x1 $x2 $W $end $level 1
+                    } elseif {$both} {
+                        draw_gate_end $x1 $x2 $W $end 1 0
+                    } else {
+                        draw_gate_end $x1 $x2 $W $end 0 0
+                    }
+                }
+            }
             incr index
         }
 
-        # Gate buses, dummies to the tie. A bus grows away from the row and
-        # spans at least gate_bus_min, so that one gate alone still meets M1.d.
+        # Gate buses span every real gate, so each is as long as the others.
+        # A bus grows away from the row and spans at least gate_bus_min, so
+        # that one gate alone still meets M1.d.
         set extend [expr {[rule contact] / 2 + [rule pc_m1_ext]}]
         set reach [expr {max($extend, [rule gate_bus_min] / 2)}]
-        set top1 [expr {$W + [rule pc_gap]}]
-        set top2 [expr {$top1 + [rule gate_bus]}]
-        set bottom2 [expr {-[rule pc_gap]}]
-        set bottom1 [expr {$bottom2 - [rule gate_bus]}]
-        set xa [dict get $centres A]
-        set xb [dict get $centres B]
-        set ga [list [expr {[tcl::mathfunc::min {*}$xa] - $reach}] $top1 \
-                     [expr {[tcl::mathfunc::max {*}$xa] + $reach}] $top2]
-        set gb [list [expr {[tcl::mathfunc::min {*}$xb] - $reach}] $bottom1 \
-                     [expr {[tcl::mathfunc::max {*}$xb] + $reach}] $bottom2]
-        paint_nm metal1 {*}$ga
-        paint_nm metal1 {*}$gb
-        set dummy_y [list [expr {$bottom2 - [rule contact]}] $bottom2]
+        set real [dict get $centres real]
+        set bus_x1 [expr {[tcl::mathfunc::min {*}$real] - $reach}]
+        set bus_x2 [expr {[tcl::mathfunc::max {*}$real] + $reach}]
+        set gate_buses {}
+        dict for {tag entry} [dict get $wiring gates] {
+            lassign $entry net side level
+            if {[dict exists $gate_buses $net]} {
+                continue
+            }
+            set low [gate_bus_low $W $level]
+            set rect [on_side $side $W [list $bus_x1 $low $bus_x2 [expr {$low + [rule gate_bus]}]]]
+            paint_nm metal1 {*}$rect
+            dict set gate_buses $net $rect
+        }
+
+        # Dummy lines, level 1 on both sides
+        set low [gate_bus_low $W 1]
+        set dummy_y {}
+        foreach side {top bottom} {
+            lassign [on_side $side $W [list 0 $low 0 [expr {$low + [rule contact]}]]] - ya - yb
+            dict set dummy_y $side [list $ya $yb]
+        }
         set dummies [dict get $params dummies]
         set xd [dict get $centres D]
         set dummy_left  [expr {[lindex $xd [expr {$dummies - 1}]] + $extend}]
         set dummy_right [expr {[lindex $xd $dummies] - $extend}]
 
-        # Strips and buses
-        set bus_base [expr {$top2 + [rule bus_gap]}]
-        set buses {}
-        set level 0
-        foreach net {S DA DB} {
-            set y1 [expr {$bus_base + $level * ([rule bus_width] + [rule bus_space])}]
-            dict set buses $net [list 0 $y1 $width [expr {$y1 + [rule bus_width]}]]
-            incr level
+        # Strip buses outside the outermost gate bus of their side
+        set strip_buses {}
+        dict for {net places} [dict get $wiring buses] {
+            foreach {side position} $places {
+                set outer [expr {[gate_bus_low $W [dict get $levels $side]] + [rule gate_bus]}]
+                set y1 [expr {$outer + [rule bus_gap] + $position * ([rule bus_width] + [rule bus_space])}]
+                set rect [on_side $side $W [list 0 $y1 $width [expr {$y1 + [rule bus_width]}]]]
+                paint_nm metal3 {*}$rect
+                dict lappend strip_buses $net $rect
+            }
         }
+
+        # Straps and risers. A riser runs from its strip to the far edge of
+        # each of its buses, so risers to buses of equal index are equal.
+        set via [expr {[rule via] / 2}]
+        set mid [expr {$W / 2}]
         set index 0
         foreach net $strips {
             set xc [expr {$index * $pitch + $strip / 2}]
-            draw_strap $dcont $xc $W [dict get $buses $net]
+            set y1 [expr {$mid - $via - 50}]
+            set y2 [expr {$mid + $via + 50}]
+            foreach rect [dict get $strip_buses $net] {
+                set y1 [expr {min($y1, [lindex $rect 1])}]
+                set y2 [expr {max($y2, [lindex $rect 3])}]
+            }
+            draw_strap $dcont $xc $W $y1 $y2
             incr index
-        }
-        dict for {net bus} $buses {
-            paint_nm metal3 {*}$bus
         }
 
         # Vias last, so no later metal paint can replace them
         set index 0
         foreach net $strips {
             set xc [expr {$index * $pitch + $strip / 2}]
-            draw_strap_vias $xc $W [dict get $buses $net]
+            paint_nm via1 [expr {$xc - $via}] [expr {$mid - $via}] [expr {$xc + $via}] [expr {$mid + $via}]
+            foreach rect [dict get $strip_buses $net] {
+                set yc [expr {([lindex $rect 1] + [lindex $rect 3]) / 2}]
+                paint_nm via2 [expr {$xc - $via}] [expr {$yc - $via}] [expr {$xc + $via}] [expr {$yc + $via}]
+            }
+            if {$net in [dict get $wiring diode]} {
+                set rect [dict get $gate_buses $net]
+                set yc [expr {([lindex $rect 1] + [lindex $rect 3]) / 2}]
+                paint_nm via1 [expr {$xc - $via}] [expr {$yc - $via}] [expr {$xc + $via}] [expr {$yc + $via}]
+            }
             incr index
         }
 
-        set top [lindex [dict get $buses DB] 3]
-        set bottom [expr {$bottom1 - [rule head_gap]}]
-        return [dict create box [list 0 $bottom $width $top] \
-            ga $ga gb $gb buses $buses \
-            dummy_y $dummy_y \
-            dummy_left $dummy_left dummy_right $dummy_right]
-    }
-
-    # Gate poly with its contact head above (A) or below (B and dummies)
-    proc draw_gate {gate x1 x2 W} {
-        set xc [expr {($x1 + $x2) / 2}]
-        set ext [rule poly_ext]
-        paint_nm poly $x1 $W $x2 [expr {$W + $ext}]
-        paint_nm poly $x1 [expr {-$ext}] $x2 0
-
-        set half [expr {max([rule head], $x2 - $x1) / 2}]
-        set gap [rule head_gap]
-        set span [expr {[rule pc_gap] - $gap + [rule contact] + $gap}]
-        set cut [expr {[rule contact] / 2}]
-        if {$gate eq "A"} {
-            set y0 [expr {$W + $gap}]
-            paint_nm poly $x1 $W $x2 $y0
-            paint_nm poly [expr {$xc - $half}] $y0 [expr {$xc + $half}] [expr {$y0 + $span}]
-            set yc [expr {$W + [rule pc_gap]}]
-            paint_nm pc [expr {$xc - $cut}] $yc [expr {$xc + $cut}] [expr {$yc + [rule contact]}]
-        } else {
-            set y0 [expr {-$gap}]
-            paint_nm poly $x1 $y0 $x2 0
-            paint_nm poly [expr {$xc - $half}] [expr {$y0 - $span}] [expr {$xc + $half}] $y0
-            set yc [expr {-[rule pc_gap]}]
-            paint_nm pc [expr {$xc - $cut}] [expr {$yc - [rule contact]}] [expr {$xc + $cut}] $yc
+        # Content box over buses and heads
+        set top [expr {[gate_bus_low $W [dict get $levels top]] + [rule gate_bus]}]
+        set bottom [expr {$W - [gate_bus_low $W [dict get $levels bottom]] - [rule gate_bus]}]
+        dict for {net rects} $strip_buses {
+            foreach rect $rects {
+                set top [expr {max($top, [lindex $rect 3])}]
+                set bottom [expr {min($bottom, [lindex $rect 1])}]
+            }
         }
+        return [dict create box [list 0 $bottom $width $top] \
+            gate_buses $gate_buses strip_buses $strip_buses \
+            dummy_y $dummy_y dummy_left $dummy_left dummy_right $dummy_right]
     }
 
-    # Contact column, Metal1 strap and the Metal2 riser to the strip's bus
-    proc draw_strap {dcont xc W bus} {
+    # Contact column, Metal1 strap and the Metal2 riser from y1 to y2
+    proc draw_strap {dcont xc W y1 y2} {
         set enclose [rule cont_enclose]
         set cut [expr {[rule contact] / 2}]
         set m1 [expr {[rule m1_strip] / 2}]
         set m2 [expr {[rule m2_width] / 2}]
         set inset [rule m1_inset]
-        set via [expr {[rule via] / 2}]
-        set mid [expr {$W / 2}]
 
         paint_nm metal1 [expr {$xc - $m1}] $inset [expr {$xc + $m1}] [expr {$W - $inset}]
-        paint_nm metal2 [expr {$xc - $m2}] [expr {$mid - $via - 50}] \
-            [expr {$xc + $m2}] [lindex $bus 3]
+        paint_nm metal2 [expr {$xc - $m2}] $y1 [expr {$xc + $m2}] $y2
         paint_nm $dcont [expr {$xc - $cut}] $enclose [expr {$xc + $cut}] [expr {$W - $enclose}]
     }
 
-    proc draw_strap_vias {xc W bus} {
-        set via [expr {[rule via] / 2}]
-        set mid [expr {$W / 2}]
-        set busc [expr {([lindex $bus 1] + [lindex $bus 3]) / 2}]
-        paint_nm via1 [expr {$xc - $via}] [expr {$mid - $via}] [expr {$xc + $via}] [expr {$mid + $via}]
-        paint_nm via2 [expr {$xc - $via}] [expr {$busc - $via}] [expr {$xc + $via}] [expr {$busc + $via}]
-    }
-
     # --------------------------------------------------------------------------
-    # MOS pair
+    # MOS cells
     # --------------------------------------------------------------------------
 
-    proc draw_pair {params} {
-        set device [dict get $params device]
-        set row [draw_row $params]
+    # Row, tie and ports of a pair, mirror or stack
+    proc draw_mos {kind params} {
+        set row [draw_row $kind $params]
         lassign [dict get $row box] x1 y1 x2 y2
         set ring [dict get $params ring]
         set margin [rule ring_margin]
@@ -274,30 +467,45 @@ namespace eval tagcells {
                         [expr {$x2 + $margin}] [expr {$y2 + $margin}]]
         set flavour [expr {[dict get $params kit polarity] eq "n" ? "ptap" : "ntap"}]
         set tie [draw_tie [dict get $params kit oxide] $flavour $inner \
-            [expr {$ring eq "none" ? "bottom" : "all"}]]
+            [expr {$ring eq "none" ? "rows" : "all"}]]
 
-        # Dummy gates to the tie's Metal1
-        lassign [dict get $row dummy_y] ya yb
-        set centre [dict get $tie centre]
-        lassign $centre left_x right_x bottom_y
-        set half [expr {[rule tap_m1] / 2}]
-        paint_nm metal1 $left_x $ya [dict get $row dummy_left] $yb
-        paint_nm metal1 [dict get $row dummy_right] $ya $right_x $yb
+        # Dummy gates to the tie's Metal1, above and below the row
+        lassign [dict get $tie centre] left_x right_x bottom_y top_y
+        dict for {side span} [dict get $row dummy_y] {
+            lassign $span ya yb
+            paint_nm metal1 $left_x $ya [dict get $row dummy_left] $yb
+            paint_nm metal1 [dict get $row dummy_right] $ya $right_x $yb
+        }
         if {$ring eq "none"} {
-            paint_nm metal1 [expr {$left_x - $half}] $bottom_y [expr {$left_x + $half}] $yb
-            paint_nm metal1 [expr {$right_x - $half}] $bottom_y [expr {$right_x + $half}] $yb
+            set half [expr {[rule tap_m1] / 2}]
+            paint_nm metal1 [expr {$left_x - $half}] $bottom_y [expr {$left_x + $half}] $top_y
+            paint_nm metal1 [expr {$right_x - $half}] $bottom_y [expr {$right_x + $half}] $top_y
         }
 
-        # Ports in subcircuit order
-        set buses [dict get $row buses]
+        # Ports in subcircuit order, each on the first bus of its net
         set index 1
-        foreach {port source} [list DA [dict get $buses DA] DB [dict get $buses DB] \
-                GA [dict get $row ga] GB [dict get $row gb] \
-                S [dict get $buses S] B [dict get $tie label]] {
-            set layer [expr {$port in {GA GB B} ? "metal1" : "metal3"}]
-            port_nm $port $layer $index {*}$source
+        foreach port [port_list $kind $params] {
+            if {$port eq "B"} {
+                port_nm B metal1 $index {*}[dict get $tie label]
+            } elseif {[dict exists $row gate_buses $port]} {
+                port_nm $port metal1 $index {*}[dict get $row gate_buses $port]
+            } else {
+                port_nm $port metal3 $index {*}[lindex [dict get $row strip_buses $port] 0]
+            }
             incr index
         }
         return [dict get $tie outer]
+    }
+
+    proc draw_pair {params} {
+        return [draw_mos pair $params]
+    }
+
+    proc draw_mirror {params} {
+        return [draw_mos mirror $params]
+    }
+
+    proc draw_stack {params} {
+        return [draw_mos stack $params]
     }
 }

@@ -20,14 +20,17 @@ namespace eval tagcells {
     variable library_max_length 100.0
 
     variable kinds    {pair ring mirror stack npn_pair res_string cap_array strap}
-    variable built    {pair ring}
+    variable built    {pair ring mirror stack}
+    variable max_series 4
     variable patterns {interdigitated common_centroid}
     variable rings    {none ptap ntap}
 
     variable keys
     array set keys {
-        pair {device W L fingers multiplier pattern dummies ring}
-        ring {device ring W L}
+        pair   {device W L fingers multiplier pattern dummies ring}
+        mirror {device W L fingers multiplier pattern dummies ring}
+        stack  {device W L series fingers multiplier dummies ring}
+        ring   {device ring W L}
     }
 
     proc fail {key message} {
@@ -101,9 +104,9 @@ namespace eval tagcells {
         return [validate_$kind $params $facts]
     }
 
-    proc validate_pair {params facts} {
+    # Checks shared by every MOS row: lengths, counts and the tie
+    proc validate_row {params facts} {
         variable library_wmin
-        variable patterns
         variable rings
 
         set W [snap W [dict get $params W]]
@@ -117,32 +120,79 @@ namespace eval tagcells {
         if {$L < [dict get $facts lmin]} {
             fail L "$L um is below the kit minimum of [dict get $facts lmin] um"
         }
-        set fingers    [count fingers [dict get $params fingers] 1]
         set multiplier [count multiplier [dict get $params multiplier] 1]
         set dummies    [count dummies [dict get $params dummies] 1]
-        set pattern    [choice pattern [dict get $params pattern] $patterns]
         set ring       [choice ring [dict get $params ring] $rings]
-
-        # Common centroid in one row needs an even number of two-finger units
-        set gates [expr {$fingers * $multiplier}]
-        if {$pattern eq "common_centroid" && $gates % 4 != 0} {
-            fail pattern "common_centroid needs fingers x multiplier a multiple of 4 to centre both devices in one row, got $gates"
-        }
 
         # Well and substrate ties
         set polarity [dict get $facts polarity]
         if {$polarity eq "n" && $ring eq "ntap"} {
-            fail ring "an NMOS cell needs a ptap tie (ring ptap, or ring none for a ptap row); ntap leaves N+ active with no ptap (LU.b)"
+            fail ring "an NMOS cell needs a ptap tie (ring ptap, or ring none for ptap rows); ntap leaves N+ active with no ptap (LU.b)"
         }
         if {$polarity eq "p" && $ring eq "ptap"} {
-            fail ring "a PMOS cell needs an ntap tie for its N-well (ring ntap, or ring none for an ntap row)"
+            fail ring "a PMOS cell needs an ntap tie for its N-well (ring ntap, or ring none for ntap rows)"
         }
 
         dict set params W $W
         dict set params L $L
-        dict set params fingers $fingers
         dict set params multiplier $multiplier
         dict set params dummies $dummies
+        return $params
+    }
+
+    proc validate_pair {params facts} {
+        variable patterns
+        set params [validate_row $params $facts]
+        set fingers [count fingers [dict get $params fingers] 1]
+        set pattern [choice pattern [dict get $params pattern] $patterns]
+
+        # Common centroid in one row needs an even number of two-finger units
+        set gates [expr {$fingers * [dict get $params multiplier]}]
+        if {$pattern eq "common_centroid" && $gates % 4 != 0} {
+            fail pattern "common_centroid needs fingers x multiplier a multiple of 4 to centre both devices in one row, got $gates"
+        }
+        dict set params fingers $fingers
+        return $params
+    }
+
+    # Both devices are drawn in two-finger units. Common centroid places the
+    # units as a palindrome, which one device with an odd unit count allows
+    # and two do not.
+    proc validate_mirror {params facts} {
+        variable patterns
+        set params [validate_row $params $facts]
+        set pair [dict get $params fingers]
+        if {[catch {llength $pair} size] || $size != 2} {
+            fail fingers "'$pair' must be two counts, {reference output}"
+        }
+        set multiplier [dict get $params multiplier]
+        set counts {}
+        foreach role {reference output} value $pair {
+            set value [count fingers $value 1]
+            if {$value * $multiplier % 2} {
+                fail fingers "the $role count $value x multiplier $multiplier is odd; a mirror is drawn in two-finger units"
+            }
+            lappend counts $value
+        }
+        set pattern [choice pattern [dict get $params pattern] $patterns]
+        lassign $counts reference output
+        if {$pattern eq "common_centroid" &&
+                ($reference * $multiplier / 2) % 2 && ($output * $multiplier / 2) % 2} {
+            fail pattern "common_centroid needs at most one device with an odd number of two-finger units, got [expr {$reference * $multiplier / 2}] and [expr {$output * $multiplier / 2}]"
+        }
+        dict set params fingers $counts
+        return $params
+    }
+
+    proc validate_stack {params facts} {
+        variable max_series
+        set params [validate_row $params $facts]
+        set series [count series [dict get $params series] 1]
+        if {$series > $max_series} {
+            fail series "'$series' must be 1 to $max_series"
+        }
+        dict set params series $series
+        dict set params fingers [count fingers [dict get $params fingers] 1]
         return $params
     }
 

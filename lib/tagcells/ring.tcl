@@ -8,9 +8,9 @@ namespace eval tagcells {
     # Tie drawing
     # --------------------------------------------------------------------------
 
-    # Draws a closed tap ring (sides all) or the bottom tap row alone (sides
-    # bottom) outside the inner box. Returns the centre lines of the Metal1
-    # sides, a label box on the bottom side and the outer box.
+    # Draws a closed tap ring (sides all) or tap rows above and below the
+    # inner box (sides rows). Returns the centre lines of the Metal1 sides, a
+    # label box on the bottom side and the outer box.
     proc draw_tie {oxide flavour inner sides} {
         lassign [tap_layers $oxide $flavour] tap tapcont
         lassign $inner ix1 iy1 ix2 iy2
@@ -20,10 +20,9 @@ namespace eval tagcells {
         set ox2 [expr {$ix2 + $width}]
         set oy2 [expr {$iy2 + $width}]
 
-        set rects [list [list $ox1 $oy1 $ox2 $iy1]]
+        set rects [list [list $ox1 $oy1 $ox2 $iy1] [list $ox1 $iy2 $ox2 $oy2]]
         if {$sides eq "all"} {
             lappend rects \
-                [list $ox1 $iy2 $ox2 $oy2] \
                 [list $ox1 $oy1 $ix1 $oy2] \
                 [list $ix2 $oy1 $ox2 $oy2]
         }
@@ -51,7 +50,8 @@ namespace eval tagcells {
         set half [expr {$width / 2}]
         set label [shrink [list $ox1 $oy1 $ox2 $iy1] $m1]
         return [dict create \
-            centre [list [expr {$ox1 + $half}] [expr {$ox2 - $half}] [expr {$oy1 + $half}]] \
+            centre [list [expr {$ox1 + $half}] [expr {$ox2 - $half}] \
+                         [expr {$oy1 + $half}] [expr {$oy2 - $half}]] \
             label $label outer $outer]
     }
 

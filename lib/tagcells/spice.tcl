@@ -6,7 +6,8 @@ namespace eval tagcells {
 
     variable ports
     array set ports {
-        pair {DA DB GA GB S B}
+        pair   {DA DB GA GB S B}
+        mirror {DIN DOUT S B}
     }
 
     proc ring_port {params} {
@@ -16,10 +17,24 @@ namespace eval tagcells {
         return WELL
     }
 
+    # A stack brings out its inner nodes, D X1..Xn-1 G1..Gn S B
     proc port_list {kind params} {
         variable ports
-        if {$kind eq "ring"} {
-            return [list [ring_port $params]]
+        switch -- $kind {
+            ring {
+                return [list [ring_port $params]]
+            }
+            stack {
+                set series [dict get $params series]
+                set names D
+                for {set k 1} {$k < $series} {incr k} {
+                    lappend names X$k
+                }
+                for {set k 1} {$k <= $series} {incr k} {
+                    lappend names G$k
+                }
+                return [concat $names S B]
+            }
         }
         return $ports($kind)
     }
@@ -43,22 +58,30 @@ namespace eval tagcells {
             [um $width] [um [dict get $params L]] $fingers [dict get $params multiplier]]
     }
 
-    # Dummies sit at the row ends with their gates on B and both diffusions
-    # on the end strip's net, one device for each end net
-    proc dummy_lines {params} {
-        set plan [row_plan $params]
+    # Dummies sit at the row ends with their gates on B. The one beside an
+    # end strip joins that strip's net to the source, and every other dummy
+    # is shorted on the source.
+    proc dummy_lines {kind params} {
+        set strips [dict get [row_plan $params $kind] strips]
         set dummies [dict get $params dummies]
-        set ends [list [lindex [dict get $plan strips] 0] [lindex [dict get $plan strips] end]]
-        set counts {}
-        foreach net $ends {
-            dict incr counts $net $dummies
-        }
+        set ends [list [lindex $strips $dummies] [lindex $strips end-$dummies]]
         set lines {}
+        set shorted 0
         set index 1
-        dict for {net fingers} $counts {
-            set dummy [dict replace $params fingers $fingers multiplier 1]
-            lappend lines [mos_line XD$index $net B $net B $dummy]
+        foreach end $ends {
+            set net [strip_net $kind $end]
+            if {$net eq "S"} {
+                incr shorted $dummies
+                continue
+            }
+            set dummy [dict replace $params fingers 1 multiplier 1]
+            lappend lines [mos_line XD$index $net B S B $dummy]
+            incr shorted [expr {$dummies - 1}]
             incr index
+        }
+        if {$shorted > 0} {
+            set dummy [dict replace $params fingers $shorted multiplier 1]
+            lappend lines [mos_line XD$index S B S B $dummy]
         }
         return $lines
     }
@@ -69,7 +92,24 @@ namespace eval tagcells {
                 return [list \
                     [mos_line XA DA GA S B $params] \
                     [mos_line XB DB GB S B $params] \
-                    {*}[dummy_lines $params]]
+                    {*}[dummy_lines pair $params]]
+            }
+            mirror {
+                lassign [dict get $params fingers] reference output
+                return [list \
+                    [mos_line XA DIN DIN S B [dict replace $params fingers $reference]] \
+                    [mos_line XB DOUT DIN S B [dict replace $params fingers $output]] \
+                    {*}[dummy_lines mirror $params]]
+            }
+            stack {
+                set series [dict get $params series]
+                set lines {}
+                for {set k 1} {$k <= $series} {incr k} {
+                    set drain [expr {$k == 1 ? "D" : "X[expr {$k - 1}]"}]
+                    set source [expr {$k == $series ? "S" : "X$k"}]
+                    lappend lines [mos_line XM$k $drain G$k $source B $params]
+                }
+                return [concat $lines [dummy_lines stack $params]]
             }
             ring {
                 return {}

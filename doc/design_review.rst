@@ -1,0 +1,560 @@
+.. ==============================================================================
+.. design_review.rst   Design review findings, their fixes and tests
+.. ==============================================================================
+
+===================
+Design review table
+===================
+
+The architecture of rebar-tagcells was reviewed in three rounds, and the MOS
+pair cells were given a layout review once they had landed. Every finding is
+listed here with its failing case, its severity, the fix and the test or run
+that covers it. A finding is closed when its cover exists and passes. Until
+then the part that will add the cover stands as a row of signoff/pending, and
+that row is named in the cover column.
+
+1. Severity
+===========
+
+Each finding is rated on the scale in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - Severity
+     - Meaning
+   * - high
+     - The design fails in use, whether or not a row of the specification
+       shows it.
+   * - medium
+     - A check, bench or planted fault can pass a faulty design, or a cell
+       loses performance that no row judges.
+   * - low
+     - A fault of a budget, of the flow or of a document.
+
+2. First round
+==============
+
+Three reviewers read the architecture side by side, one on ordinary operation,
+one on limits, errors and mode changes, and one on the budgets. They ran small
+ngspice decks and an xschem netlist and read the kit's DRC deck. None of them
+drew a layout or ran signoff. Their twelve findings are given in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 13 31 7 24 21
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - 1
+     - Diode rectifier stays below V_IH
+     - At vpk 1.5 V a diode-connected sg13_hv_nmos (W 20 um, L 0.45 um)
+       ahead of both RC sections leaves a mean of 0.32 V to 0.41 V at the
+       trigger input over tt, sf at -40 C, and ss and ff at 85 C. An npn13G2
+       diode leaves 0.51 V to 0.57 V. V_IH lies above M1's threshold of
+       0.48 V to 0.66 V, so DOUT stays low with the carrier present.
+     - high
+     - The rectifier study comes first in the hand sizing. It picks a
+       low-drop rectifier (for example threshold-compensated and biased from
+       VDD), and its lowest output sets the ceiling of V_IH.
+     - Ripple bench with ``--schematic`` at vpk 1.5 V, sf_fast and ss_slow,
+       edges 0 and dout_min_v at least 2.7 V, before layout. Pending,
+       tagcells:part:hand_sizing and tagcells:part:benches.
+   * - 2
+     - Crowbar current of the trigger
+     - With M4 and M5 at minimum length and the input 50 mV above V_IH at
+       vpk 1.5 V, the static supply current is 53 uA (ss_slow) to 164 uA
+       (ff_fast). Over a modified Miller frame that is about 40 uA to
+       150 uA against the 20 uA rail row.
+     - high
+     - The sizing holds a static current allocation and keeps M3, M4 and M5
+       weak. M4 and M5 at W/L 0.1 gave 2.1 uA to 7.2 uA at the same
+       thresholds.
+     - Current bench with ``--schematic`` at ff_fast and ff_leak, vpk 1.5 V,
+       and a sizing test that fails above the allocation. Pending,
+       tagcells:part:hand_sizing and tagcells:part:benches.
+   * - 3
+     - Missing guard ring passes the layout check
+     - The check looked for open rings only. A cell drawn with no ring at all
+       gave it nothing to report, and it exited 0.
+     - medium
+     - The check reads the rings the cell must have (from the ring key, or
+       written by the ask_demod layout script) and reports each one that is
+       missing or open.
+     - A tcltest case drops one ring call in a copy and must fail with
+       "missing ring", and the clean copy must pass. Pending,
+       tagcells:part:layout_check.
+   * - 4
+     - Bench stimulus overstresses the rectifier
+     - An ideal source driving ANT with vpk sin(wt) swings it to -3.3 V. The
+       ANT junction then carries 3.75 mA peak and the rectifier sees 4.55 V
+       from gate to channel, and signoff judges no device voltage.
+     - medium
+     - The bench source clamps the ANT trough at -0.3 V. A stress bench
+       prints vmax_v, which a row of the project's own holds to the kit's
+       sg13_hv rating.
+     - Stress bench at ff_fast, VDD 3.6 V and vpk 3.3 V. Pending,
+       tagcells:part:benches.
+   * - 5
+     - Wildcard pending row hides a regression
+     - A row such as demod:spec:* covers every item of the check. An area met
+       at one landing and 85,000 um2 at the next still ends SIGNOFF OPEN with
+       exit 0. A bare demod:* covers nothing by itself.
+     - medium
+     - Once a configuration exists, its pending rows name single items.
+       .ci/run calls .ci/pending_guard.tcl, which refuses any row with '*'
+       for that configuration, the bare NAME:* row included.
+     - tests/pending_guard.test, cases check-wildcard and bare-wildcard. In
+       the project.
+   * - 6
+     - Model check runs early and misses a swap
+     - The comparison ran with the tcltest suites, before the sign-off run
+       wrote report.json, so a clean clone failed or read stale figures.
+       Where fall and rise delays cross between vpk 1.5 V and 3.3 V, a model
+       with its edges swapped passes a 25 % band.
+     - medium
+     - ``make model-check`` runs after ``signoff run signoff/demod.toml``,
+       fails on a missing, stale or incomplete report, and uses only points
+       whose fall and rise differ by more than 1.25 times. Finding 16 adds
+       the edge order.
+     - Model patches with swapped edges and with one delay doubled must each
+       fail, and so must a run with no report. Pending,
+       tagcells:part:verilog_a.
+   * - 7
+     - M3 fault caught by LVS
+     - Sizes sat in a generated dict that only the layout script read. The
+       M3 patch changed the layout and not the schematic, LVS failed on size,
+       and spec:hysteresis never ran on a matching extraction.
+     - medium
+     - demod/cells.tcl is the one committed source of sizes for the
+       schematic netlist and the layout. The fault patches it, and its entry
+       rebuilds both.
+     - On the patched copy ``signoff run signoff/demod.toml --only lvs``
+       passes and spec:hysteresis fails with vhys_v below 0.3 V. Pending,
+       tagcells:fault:m3_missized.
+   * - 8
+     - Netlist holds no ask_demod subcircuit
+     - ``xschem -n -s -q -x`` netlists the top level with top_is_subckt 0
+       and writes .subckt and .ends as comments. LVS finds no ask_demod, and
+       every bench stops on an unknown subcircuit.
+     - low
+     - Netlist with ``--tcl 'set top_is_subckt 1'``, and make fails unless
+       the file defines ``.subckt ask_demod ANT VDD VSS DOUT``.
+     - The make rule's own check, and
+       ``signoff run signoff/demod.toml --only lvs``. Pending under demod:*
+       until signoff/demod.toml exists.
+   * - 9
+     - NMOS cell without a ptap fails LU.b
+     - The kit deck flags LU.b on N+ active in PWell with no ptap within
+       20 um. An NMOS stack with ring none, or an NMOS pair in an ntap ring,
+       fails DRC on its own.
+     - high
+     - The library refuses an NMOS dict with an ntap ring, and draws a ptap
+       row when the ring is none.
+     - tests/tagcells.test, cases ntap-on-sg13_lv_nmos and
+       ntap-on-sg13_hv_nmos, and the DRC of
+       ``signoff run signoff/primitives.toml``, clean on all 11 cells at
+       commit ca25894 (primitive datasheet, section 7). In the project.
+   * - 10
+     - rppd spacing fault is clean in DRC
+     - The kit deck has no rppd-to-rppd space rule, and Magic's GDS merges
+       pSD, SalBlock and EXTBlock across small gaps. Only Gat.b (0.18 um)
+       is left, so a gap cut to 0.25 um is clean. EXTBlock added per segment
+       could also raise EXTB.b on the clean string.
+     - medium
+     - The patch cuts the poly gap to 0.10 um. The EXTBlock added to the GDS
+       is merged across gaps under 0.31 um (EXTB.b).
+     - The patched copy fails drc with Gat.b named in report.json, and the
+       clean string passes. Pending, tagcells:cell:res_string and
+       tagcells:fault:rppd_spacing_cut.
+   * - 11
+     - MIM area counted as bare capacitor
+     - Each unit needs its own Metal5 plate with enclosure and wide-metal
+       space, so the pitch is the unit side plus about 1.8 um. With a ring
+       of unit-sized dummies, 36 pF takes 57,800 um2 in 1 pF units and
+       84,100 um2 in 7.5 pF units, beyond the 80,000 um2 area row.
+     - low
+     - Units of 1 pF or less with dummy units at row ends only, which puts
+       36 pF at about 35,000 um2. MIM arrays take at most 36,000 um2, and
+       top plates are reached through TopVia1 and TopMetal1 (MIM.h).
+     - A [[goal]] on the arrays' area, and the floorplan's bounding box
+       checked against the area row before routing. Pending,
+       tagcells:cell:cap_array.
+   * - 12
+     - CI budget set on 8 cores
+     - An estimate of 17 to 30 min on 8 cores is 36 to 58 min on 2. The
+       first trigger of 45 min on 8 cores allowed 110 to 150 min on 2, past
+       the 120 min cut-off. The hysteresis bench ran 80 times (40 samples,
+       then 40 under the M3 fault) with no bound on its length.
+     - low
+     - ``taskset -c 0,1 bash .ci/run`` must end within 45 min, with
+       simulation under 20 CPU min. The hysteresis triangle is short with a
+       step limit of its own, and benches settle for the measured time.
+     - The 2-core stage times in the closing note of each landing that
+       changes a bench, the layout or a fault. Pending for the benches,
+       tagcells:part:benches.
+
+Two points of the first round were noted and not counted. The first plan's
+pause of 3.0 us lay just outside the 28/fc to 40.5/fc of ISO 14443-2, and it is
+now 28/fc (2.065 us). Driving the trigger's inner node by its hierarchical name
+was found to work in ngspice.
+
+3. Second round
+===============
+
+A second reading of the plan against the statement of work found four cases in
+which a bench or check passes a design that fails. Nothing was simulated for
+them. Their figures are the review's arithmetic and example values, not the
+results of a run.
+
+3.1 Findings
+------------
+
+The four findings are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 13 31 7 24 21
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - 13
+     - Slow pause with a residue never applied
+     - The only pause had fast edges and no carrier. ISO 14443-2 allows a
+       slow fall and a 5 % residue for t2 = 10/fc. At 7.5 A/m the carrier
+       is 7.5 V unlimited, so the residue is 0.375 V peak, about 0.3 V after
+       a low-drop detector and above a V_IL of 0.25 V. DOUT never falls,
+       while every row passes.
+     - high
+     - The slow_pause bench (section 3.2), with the project's row
+       low_pulses exactly 1 at every corner.
+     - That row of signoff/demod.toml, first with ``--schematic``. Pending,
+       tagcells:part:benches.
+   * - 14
+     - Mismatch hides the carrier
+     - At vpk 1.5 V and sf_fast the trigger input can peak only 15 mV above
+       V_IH. A sample with M1's threshold 20 mV high raises V_IH by about
+       18 mV, so DOUT never rises, yet its hysteresis grows and the
+       40-sample row passes.
+     - high
+     - The project's row ripple.dout_min_v at least 2.7 V at vpk 1.5 V with
+       samples = 40 at every corner. The ripple bench starts with no
+       carrier, and the whole block is sampled, rectifier included.
+     - That row of signoff/demod.toml. Pending, tagcells:part:benches.
+   * - 15
+     - Trigger delay widens the hysteresis
+     - A 0 V to 3.3 V triangle over 2 us rises at 3.3 V/us. With 40 ns of
+       trigger delay on each edge (3 uA moving 70 fF through 1.65 V) the
+       loop grows by about 0.26 V, so 0.10 V of true hysteresis reads
+       0.36 V in all 40 samples. The M3 fault is judged on the same figure.
+     - medium
+     - The triangle must be slow enough that halving its slope changes
+       vhys_v by less than 10 mV at every corner. With 40 ns of delay that
+       means 0.25 V/us or less.
+     - A run at half the slope at every corner, recorded with the bench.
+       Pending, tagcells:part:benches.
+   * - 16
+     - Model check passes swapped edges
+     - Transistor-level fall 0.40 us and rise 0.30 us give a ratio of 1.33,
+       so the point is used. A model with fall 0.36 us and rise 0.31 us
+       passes the 25 % band, and so does the same model with its edges
+       swapped (-22.5 % and +20 %). The band passes a swap for any ratio
+       below 1.25 / 0.75 = 1.67.
+     - medium
+     - At each point used, the model's longer delay must lie on the same
+       edge as the transistor-level longer delay, and the 25 % band stays.
+     - The swapped-model patch must fail ``make model-check``. Pending,
+       tagcells:part:verilog_a.
+
+3.2 Slow pause
+--------------
+
+The stimulus of finding 13 is set by the figures in the following table. Only
+t1 is fixed at 28/fc by ISO 14443-2, and the limiter compresses the carrier
+but not the residue.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Parameter
+     - Value
+   * - t1, from the 90 % fall to the 5 % rise
+     - 28/fc (2.065 us)
+   * - t2, time below 5 %
+     - 10/fc (0.737 us)
+   * - fall from 90 % to 5 %
+     - 18/fc (1.327 us)
+   * - residue during t2
+     - 5 % of the unlimited amplitude
+   * - residue at vpk 1.5 V
+     - 75 mV peak
+   * - residue at vpk 3.3 V
+     - 0.375 V peak (7.5 V unlimited)
+
+4. Third round
+==============
+
+One reviewer read the later changes to the plan (the mirror and stack keys,
+the kit-rule measurement, the slow pause and the crossings) and ran small
+decks and the kit's DRC deck on test shapes. The four findings are given in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 13 31 7 24 21
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - 17
+     - LU.b script and deck cannot agree both ways
+     - An N+ strip 25 um long with a ptap 1 um past one end reaches 26 um at
+       its far end. The project's script fails it, while the kit deck, which
+       flags only a shape with no part inside 20 um, passes it. A rule that
+       each must agree with the other cannot hold.
+     - medium
+     - Every LU.b failure that the deck reports must also fail the script.
+       The 26 um strip is kept as a recorded case where the script is
+       stricter.
+     - That case in the kit-rule tests. Pending, tagcells:part:kit_rules.
+   * - 18
+     - Highest V_IH lies off the corners
+     - A trial trigger (M1 and M2 at 2/0.45, M3 at 0.4/1, M4 and M5 at
+       0.4/4, M6 at 2/0.45, W/L in um) has V_IH 1.143 V at worst over the
+       six corners and three crossings, and 1.244 V at ss, -40 C and 3.6 V.
+       A design with 15 mV of margin misses by about 85 mV there while every
+       row passes.
+     - high
+     - Slow and cold at 3.6 V (ss and sf, RES and CAP wcs) join the
+       crossings, because V_IH rises with VDD and the detector's level does
+       not.
+     - The crossing run of the ripple bench, and V_IH at that crossing in
+       the sizing report. Pending, tagcells:part:crossings and
+       tagcells:part:hand_sizing.
+   * - 19
+     - M3 fault caught by a void run
+     - The hysteresis bench drives the trigger input, an inner net. Under a
+       layout fault signoff keeps only nets labelled in the top cell, so the
+       source loses its node and ngspice stops. The void run fails
+       spec:hysteresis and counts as caught, as a patch that changes
+       nothing would.
+     - medium
+     - Every net that a bench drives or probes is labelled on metal in the
+       top cell of ask_demod. The fault's item must show vhys_v printed and
+       below 0.3 V.
+     - The fault's item of report.json, quoted in the closing note of its
+       landing. Pending, tagcells:fault:m3_missized.
+   * - 20
+     - Mismatch loses the slow pause
+     - After a low-drop detector the 0.375 V residue leaves 0.250 V
+       (0.261 V at wcs) at the trigger input. V_IL follows the M5 to M6
+       threshold difference with a weight of about 0.83, so its sigma is
+       about 5 mV, and 40 samples of the trial trigger spread it from
+       0.243 V to 0.270 V. A design less than 11.5 mV clear at nominal
+       passes low_pulses = 1 there and loses the pause in low samples.
+     - high
+     - slow_pause.low_pulses is held under samples = 40 at every corner.
+     - That row of signoff/demod.toml. Pending, tagcells:part:benches.
+
+5. Layout review of the MOS pairs
+=================================
+
+The pair cells of cells/primitives.tcl were extracted with ``signoff extract``
+at commit 0a4a36b. In the row as drawn there, the Metal3 buses were stacked S,
+DA, DB upward from the row, the GA bus lay above the row and GB below it, and
+the dummies at each end had both diffusions on the net of the end strip beside
+them.
+
+5.1 Extracted capacitance
+-------------------------
+
+The capacitances read from build/extracted/CELL.spice are given in the
+following table, in fF. DA and DB are each net's total capacitance, and the
+next four columns are the capacitance between two nets. DA / DB is their ratio.
+An empty cell was not read in the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 9 9 9 9 9 9 9
+
+   * - Cell
+     - DA
+     - DB
+     - DA / DB
+     - DA to S
+     - DB to S
+     - DB to GA
+     - DA to GB
+   * - pair_hvn_w2_l1_f4_cc
+     - 7.77
+     - 5.22
+     - 1.49
+     - 3.80
+     - 0.65
+     - 0.197
+     - 0.001
+   * - pair_lvn_w1_l0p13_f8_cc
+     - 9.44
+     - 7.59
+     - 1.24
+     -
+     -
+     - 0.337
+     - 0.136
+   * - pair_hvp_w4_l2_f12_cc
+     - 33.6
+     - 22.1
+     - 1.52
+     -
+     -
+     -
+     -
+   * - pair_hvp_w0p5_l0p4_m2_cc
+     - 5.51
+     - 3.78
+     - 1.46
+     -
+     -
+     - 0.178
+     - 0.000
+
+5.2 Balance in a comparator
+---------------------------
+
+The extracted pair_hvn_w2_l1_f4_cc was run in a transient as an integrating
+comparator, with both drains precharged and a 60 uA tail. The gate difference
+at which both drains crossed together is given in the following table. The DC
+offset bench cannot see this offset, because no capacitance carries current at
+DC.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Netlist
+     - Gate difference (mV)
+   * - schematic
+     - 0.001
+   * - extracted at commit 0a4a36b
+     - 29.5
+   * - random offset sigma at commit ca25894 (primitive datasheet, section 6)
+     - 4.04
+
+5.3 Findings
+------------
+
+The three findings of the layout review are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 13 31 7 24 21
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - 21
+     - Unequal drain wiring
+     - DA ran beside S along the whole row (3.80 fF against 0.65 fF for DB
+       in pair_hvn_w2_l1_f4_cc). DB's Metal2 risers were 0.51 um longer and
+       passed under two other buses. DA carried 1.24 to 1.52 times the
+       capacitance of DB (section 5.1), and with finding 22 the pair needed
+       29.5 mV to balance (section 5.2).
+     - high
+     - The row is redrawn with drain buses of equal length and equal
+       neighbours, and with equal risers for both devices.
+     - Symmetry rows of signoff/primitives.toml (bench
+       cells/benches/symmetry.tcl), cdrain_ratio at most 1.05 for every pair
+       cell, and cells/benches/balance.tcl before and after the redraw
+       (section 5.4).
+   * - 22
+     - Unequal gate wiring
+     - In ABBA the GA bus spanned the whole row and GB only the inner group.
+       Every riser crossed GA, and GA lay over B's poly tips (DB to GA
+       0.197 fF against DA to GB 0.001 fF in pair_hvn_w2_l1_f4_cc). B's gate
+       heads were a mirror image of A's in y, so a vertical poly shift moves
+       the two devices unequally.
+     - high
+     - Gate buses of equal length, and B's gate heads a translated copy of
+       A's.
+     - Symmetry rows, cgate_ratio at most 1.05 and ccross_ff at most
+       0.02 fF for every pair cell, and the balance bench as for finding 21.
+   * - 23
+     - Drain beside a dummy on its own net
+     - With fingers x multiplier odd, each drain's end strip lay beside a
+       dummy whose diffusions were both on that drain's net. In
+       pair_hvn_w0p8_l0p5_f5_id this adds about 90 % to the drain's own
+       capacitance.
+     - medium
+     - Dummy strips beyond a row's end strip are tied to S, so a drain keeps
+       only its end strip.
+     - As for finding 21, and the total capacitance of DA before and after
+       the redraw (section 5.4).
+
+5.4 Figures of the redraw
+-------------------------
+
+The figures that close findings 21 to 23 are given in the following table. The
+balance offset after the redraw must lie below a tenth of the pair's random
+offset sigma, about 0.40 mV for pair_hvn_w2_l1_f4_cc.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 14 26
+
+   * - Figure
+     - Cell
+     - Made by
+     - Limit
+     - Result
+   * - cdrain_ratio
+     - every pair cell
+     - cells/benches/symmetry.tcl
+     - at most 1.05
+     - figures after the redraw: to be entered by the lead
+   * - cgate_ratio
+     - every pair cell
+     - cells/benches/symmetry.tcl
+     - at most 1.05
+     - figures after the redraw: to be entered by the lead
+   * - ccross_ff
+     - every pair cell
+     - cells/benches/symmetry.tcl
+     - at most 0.02 fF
+     - figures after the redraw: to be entered by the lead
+   * - balance offset, before the redraw
+     - pair_hvn_w2_l1_f4_cc
+     - cells/benches/balance.tcl
+     -
+     - to be entered by the lead
+   * - balance offset, after the redraw
+     - pair_hvn_w2_l1_f4_cc
+     - cells/benches/balance.tcl
+     - below 0.40 mV
+     - figures after the redraw: to be entered by the lead
+   * - DA total capacitance, before the redraw
+     - pair_hvn_w0p8_l0p5_f5_id
+     - ``signoff extract``
+     -
+     - to be entered by the lead
+   * - DA total capacitance, after the redraw
+     - pair_hvn_w0p8_l0p5_f5_id
+     - ``signoff extract``
+     -
+     - figures after the redraw: to be entered by the lead

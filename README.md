@@ -66,4 +66,4 @@ The last line of `signoff run` decides the result. Only SIGNOFF PASS is signed o
 
 signoff/pending starts as the locked list and is only narrowed. Parts, cells and faults that are not built yet are rows under the key tagcells. Once a configuration such as signoff/primitives.toml exists, its rows must name single failing items. A row with '*' for it, the locked bare row NAME:* included, is refused by .ci/pending_guard.tcl, which .ci/run calls. .ci/run installs what it uses, runs `make check` and prints signoff/pending.
 
-The project's handling of every finding of the design review of the architecture is listed in docs/design-review.md. The primitive library's datasheet, with the figures of a named run, is docs/primitives.md.
+Every finding of the design review is listed in doc/design_review.rst with its failing case, severity, fix and the test or run that covers it. The primitive library's datasheet, with the figures of a named run, is doc/primitives.md.
