@@ -4,11 +4,13 @@
 # ==============================================================================
 #
 # Usage: tclsh cells/signoff_config.tcl ?-check? ?-cells FILE? ?-out FILE?
-# Writes signoff/primitives.toml from cells/primitives.tcl and the Pelgrom
-# limits of sizing/pelgrom.tcl. With -check it writes nothing and fails when
+# Writes signoff/primitives.toml from cells/primitives.tcl, the Pelgrom
+# limits of sizing/pelgrom.tcl and the symmetry limits of
+# cells/benches/symmetry.tcl. With -check it writes nothing and fails when
 # the file differs from what it would write.
 
 source [file join [file dirname [info script]] .. sizing pelgrom.tcl]
+source [file join [file dirname [info script]] benches symmetry.tcl]
 
 namespace eval signoff_config {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -82,6 +84,39 @@ proc signoff_config::text {calls} {
         append out "unit      = \"mV\"\n"
         append out "about     = \"input offset sigma of $name, Pelgrom estimate [format %.2f $sigma] mV\"\n"
         append out "cell      = \"$name\"\n"
+    }
+
+    append out "\n" [rule "Pair wiring symmetry"] "\n"
+    append out "# Ratios are the larger over the smaller extracted wiring capacitance of\n"
+    append out "# the two drains and of the two gates; ccross is the difference of the two\n"
+    append out "# drain-to-other-gate couplings.\n"
+    foreach {name params} $pairs {
+        set suffix [string range $name 5 end]
+        append out "\n\[\[bench\]\]\n"
+        append out "name       = \"symmetry_$suffix\"\n"
+        append out "command    = \"tclsh cells/benches/symmetry.tcl $name\"\n"
+        append out "cell       = \"$name\"\n"
+        append out "no_corners = \"reads the extracted wiring capacitors, which no corner changes\"\n"
+    }
+    foreach {name params} $pairs {
+        set suffix [string range $name 5 end]
+        foreach {row figure limit unit about} [list \
+                cdrain cdrain_ratio $symmetry::cdrain_max "" \
+                    "larger over smaller wiring capacitance of DA and DB" \
+                cgate cgate_ratio $symmetry::cgate_max "" \
+                    "larger over smaller wiring capacitance of GA and GB" \
+                ccross ccross_ff $symmetry::ccross_max_ff fF \
+                    "difference of the DB-GA and DA-GB coupling"] {
+            append out "\n\[\[spec\]\]\n"
+            append out "name   = \"${row}_$suffix\"\n"
+            append out "figure = \"symmetry_$suffix.$figure\"\n"
+            append out "max    = $limit\n"
+            if {$unit ne ""} {
+                append out "unit   = \"$unit\"\n"
+            }
+            append out "about  = \"$about of $name\"\n"
+            append out "cell   = \"$name\"\n"
+        }
     }
     return $out
 }

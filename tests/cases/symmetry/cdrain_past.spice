@@ -1,0 +1,13 @@
+* ==============================================================================
+* cdrain_past.spice   Drain ratio 1.051, just past the limit
+* ==============================================================================
+.subckt pair_case DA DB GA GB S B
+X1 S GA DA B sg13_hv_nmos w=2u l=1u ng=1 m=1
+X2 S GB DB B sg13_hv_nmos w=2u l=1u ng=1 m=1
+C1 DA S 0.951f
+C2 DB S 0.9f
+C3 GA 0 1.9f
+C4 GB 0 1.9f
+C5 DB GA 0.1f
+C6 DA GB 0.1f
+.ends pair_case

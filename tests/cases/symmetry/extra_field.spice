@@ -1,0 +1,9 @@
+* ==============================================================================
+* extra_field.spice   Capacitor line with a multiplier
+* ==============================================================================
+.subckt pair_case DA DB GA GB S B
+C1 DA S 1.15f
+C2 DB S 0.95f m=2
+C3 GA B 1.45f
+C4 GB B 1.18f
+.ends pair_case

@@ -1,0 +1,9 @@
+* ==============================================================================
+* garbled_value.spice   Capacitor value that is no number
+* ==============================================================================
+.subckt pair_case DA DB GA GB S B
+C1 DA S 1.15f
+C2 DB S 0.95f
+C3 GA B 1.2.3f
+C4 GB B 1.18f
+.ends pair_case

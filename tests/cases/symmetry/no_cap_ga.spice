@@ -1,0 +1,10 @@
+* ==============================================================================
+* no_cap_ga.spice   Gate GA without a capacitor
+* ==============================================================================
+.subckt pair_case DA DB GA GB S B
+X1 S GA DA B sg13_hv_nmos w=2u l=1u ng=1 m=1
+X2 S GB DB B sg13_hv_nmos w=2u l=1u ng=1 m=1
+C1 DA S 1.15f
+C2 DB S 0.95f
+C4 GB B 1.18f
+.ends pair_case

@@ -1,0 +1,13 @@
+* ==============================================================================
+* order_ba.spice   Drain, gate and cross capacitance larger on the B side
+* ==============================================================================
+.subckt pair_case DA DB GA GB S B
+X1 S GA DA B sg13_hv_nmos w=2u l=1u ng=1 m=1
+X2 S GB DB B sg13_hv_nmos w=2u l=1u ng=1 m=1
+C1 DA S 0.95f
+C2 DB S 1.15f
+C3 GA B 1.18f
+C4 GB B 1.45f
+C5 DB GA 0.02f
+C6 DA GB 0.05f
+.ends pair_case

@@ -8,18 +8,18 @@ The library is proved on the ASK pause demodulator of a 13.56 MHz ISO 14443 Type
 
 The primitives are listed in the table below. Each must be signed off at three or more parameter sets, which are listed in cells/primitives.tcl.
 
-| primitive            | kind       | ports              | state                             |
-| -------------------- | ---------- | ------------------ | --------------------------------- |
-| MOS pair             | pair       | DA DB GA GB S B    | built                             |
-| guard ring           | ring       | SUB or WELL        | built                             |
-| mirror               | mirror     | DIN DOUT S B       | pending, tagcells:cell:mirror     |
-| stacked switch       | stack      | D G1..Gn S B       | pending, tagcells:cell:stack      |
-| npn13G2 pair         | npn_pair   | CA CB BA BB E      | pending, tagcells:cell:npn_pair   |
-| rppd resistor string | res_string | A B and taps       | pending, tagcells:cell:res_string |
-| cap_cmim array       | cap_array  | TOP BOT per device | pending, tagcells:cell:cap_array  |
-| via strap            | strap      | A B                | pending, tagcells:cell:strap      |
+| primitive            | kind       | ports                 | state                             |
+| -------------------- | ---------- | --------------------- | --------------------------------- |
+| MOS pair             | pair       | DA DB GA GB S B       | built                             |
+| guard ring           | ring       | SUB or WELL           | built                             |
+| mirror               | mirror     | DIN DOUT S B          | built                             |
+| stacked switch       | stack      | D X1..Xn-1 G1..Gn S B | built                             |
+| npn13G2 pair         | npn_pair   | CA CB BA BB E         | pending, tagcells:cell:npn_pair   |
+| rppd resistor string | res_string | A B and taps          | pending, tagcells:cell:res_string |
+| cap_cmim array       | cap_array  | TOP BOT per device    | pending, tagcells:cell:cap_array  |
+| via strap            | strap      | A B                   | pending, tagcells:cell:strap      |
 
-An NMOS dict must carry a ptap tie (ring ptap, or ring none, which draws a ptap row), because the kit's latch-up rule LU.b flags N+ active with no ptap within 20 um. A dict that breaks a rule leaves no file behind and raises an error naming the key.
+An NMOS dict must carry a ptap tie (ring ptap, or ring none, which draws ptap rows above and below the row), because the kit's latch-up rule LU.b flags N+ active with no ptap within 20 um. A dict that breaks a rule leaves no file behind and raises an error naming the key.
 
 ## 2. Tools
 
