@@ -56,10 +56,16 @@ test cells-listed {every cell is listed in the order of the cell list} -body {
     regexp {cells = \[\n    "pair_a",\n    "ring_b",\n    "pair_c",\n\]} $text
 } -result 1
 
-test rows-per-pair {one bench and one spec row for each pair, none for the ring} -body {
+test rows-per-pair {two benches and four spec rows for each pair, none for the ring} -body {
     list [regexp -all {\[\[bench\]\]} $text] [regexp -all {\[\[spec\]\]} $text] \
          [regexp {ring_b\.} $text]
-} -result {2 2 0}
+} -result {4 8 0}
+
+test symmetry-limits {symmetry rows take the bench's limits} -body {
+    list [regexp "name   = \"cdrain_a\"\nfigure = \"symmetry_a.cdrain_ratio\"\nmax    = $symmetry::cdrain_max\n" $text] \
+         [regexp "name   = \"cgate_c\"\nfigure = \"symmetry_c.cgate_ratio\"\nmax    = $symmetry::cgate_max\n" $text] \
+         [regexp "name   = \"ccross_c\"\nfigure = \"symmetry_c.ccross_ff\"\nmax    = $symmetry::ccross_max_ff\n" $text]
+} -result {1 1 1}
 
 test limit-from-hand {each max is the Pelgrom limit of its pair} -body {
     set wanted [pelgrom::limit_mv [pelgrom::sigma_mv \
