@@ -5,12 +5,13 @@
 #
 # Usage: tclsh cells/signoff_config.tcl ?-check? ?-cells FILE? ?-out FILE?
 # Writes signoff/primitives.toml from cells/primitives.tcl, the Pelgrom
-# limits of sizing/pelgrom.tcl and the symmetry limits of
-# cells/benches/symmetry.tcl. With -check it writes nothing and fails when
+# limits of sizing/pelgrom.tcl, the symmetry limits of
+# cells/benches/symmetry.tcl and the on-resistance limits of sizing/ron.tcl. With -check it writes nothing and fails when
 # the file differs from what it would write.
 
 source [file join [file dirname [info script]] .. sizing pelgrom.tcl]
 source [file join [file dirname [info script]] benches symmetry.tcl]
+source [file join [file dirname [info script]] .. sizing ron.tcl]
 
 namespace eval signoff_config {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -52,11 +53,21 @@ proc signoff_config::text {calls} {
     append out "schematic = \"build/spice/{cell}.spice\"\n"
 
     set pairs {}
+    set stacks {}
     foreach {kind name params} $calls {
         if {$kind eq "pair"} {
             lappend pairs $name $params
+        } elseif {$kind eq "stack"} {
+            lappend stacks $name $params
         }
     }
+    append out [pair_rows $pairs]
+    append out [stack_rows $stacks]
+    return $out
+}
+
+proc signoff_config::pair_rows {pairs} {
+    set out ""
     if {[llength $pairs] == 0} {
         return $out
     }
@@ -117,6 +128,39 @@ proc signoff_config::text {calls} {
             append out "about  = \"$about of $name\"\n"
             append out "cell   = \"$name\"\n"
         }
+    }
+    return $out
+}
+
+proc signoff_config::stack_rows {stacks} {
+    set out ""
+    if {[llength $stacks] == 0} {
+        return $out
+    }
+    set table [kit_fit::read_table [file join $ron::root $kit_fit::table_name]]
+    set corners [ron::corners]
+
+    append out "\n" [rule "Stacked switch on-resistance"] "\n"
+    append out "# Row names are ron_ and the cell name without stack_. Each max is\n"
+    append out "# $ron::limit_factor times the hand value of sizing/ron.tcl at its largest corner,\n"
+    append out "# rounded up to three significant digits.\n"
+    foreach {name params} $stacks {
+        set row ron_[string range $name 6 end]
+        append out "\n\[\[bench\]\]\n"
+        append out "name    = \"$row\"\n"
+        append out "command = \"tclsh cells/benches/ron.tcl $name\"\n"
+        append out "cell    = \"$name\"\n"
+    }
+    foreach {name params} $stacks {
+        set row ron_[string range $name 6 end]
+        lassign [ron::proposal $params $table $corners] values largest limit
+        append out "\n\[\[spec\]\]\n"
+        append out "name   = \"$row\"\n"
+        append out "figure = \"$row.ron_ohm\"\n"
+        append out "max    = $limit\n"
+        append out "unit   = \"Ohm\"\n"
+        append out "about  = \"on-resistance of $name, hand value [format %.4g [dict get $values $largest]] Ohm at $largest\"\n"
+        append out "cell   = \"$name\"\n"
     }
     return $out
 }

@@ -73,6 +73,20 @@ test limit-from-hand {each max is the Pelgrom limit of its pair} -body {
     regexp "name      = \"offset_a\"\n.*?max       = $wanted\n" $text
 } -result 1
 
+test stack-rows {a stack gets one bench and one row, its max from the hand value} -body {
+    set params {device sg13_hv_nmos W 2 L 0.45 series 2 fingers 1 multiplier 1 dummies 1 ring ptap}
+    set stack_text [signoff_config::text [list stack stack_d $params]]
+    set table [kit_fit::read_table [file join $root sizing kit_fit.txt]]
+    set worst 0.0
+    foreach corner [ron::corners] {
+        set worst [expr {max($worst, [ron::hand $params $table $corner])}]
+    }
+    set wanted [ron::limit_ohm $worst]
+    list [regexp -all {\[\[bench\]\]} $stack_text] [regexp -all {\[\[spec\]\]} $stack_text] \
+         [regexp "name   = \"ron_d\"\nfigure = \"ron_d.ron_ohm\"\nmax    = $wanted\n" $stack_text] \
+         [regexp {command = "tclsh cells/benches/ron.tcl stack_d"} $stack_text]
+} -result {1 1 1 1}
+
 test ring-only {a cell list of rings alone has no spec row} -body {
     set calls {ring ring_b {device sg13_hv_nmos ring ptap W 4 L 4}}
     regexp {\[\[spec\]\]} [signoff_config::text $calls]

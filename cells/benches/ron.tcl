@@ -1,0 +1,210 @@
+#!/usr/bin/env tclsh
+# ==============================================================================
+# ron.tcl   On-resistance bench of one stacked switch cell
+# ==============================================================================
+#
+# Usage: tclsh cells/benches/ron.tcl ?-cells FILE? CELL
+
+namespace eval ron_bench {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+
+    variable polarity {
+        sg13_hv_nmos ground
+        sg13_lv_nmos ground
+        sg13_hv_pmos supply
+    }
+}
+
+source [file join $ron_bench::root sizing ron.tcl]
+
+proc ron_bench::fail {message} {
+    puts stderr "ron: $message"
+    exit 1
+}
+
+proc ron_bench::environment {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        fail "$name is not set; this bench runs under signoff"
+    }
+    return $::env($name)
+}
+
+proc ron_bench::write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc ron_bench::read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# ------------------------------------------------------------------------------
+# Bias
+# ------------------------------------------------------------------------------
+
+# Node voltages of the switch. Every gate is at V_GS from the source and the
+# drain 50 mV from it. An NMOS has source and bulk on ground, a PMOS on the
+# rail. The hv gate drive is the corner's VDD, held at the 3.3 V rating at the
+# 3.6 V corners. An lv gate is driven at 1.2 V scaled by VDD / 3.3 V, because
+# the corners' VDD is the hv rail and would overstress the thin oxide.
+proc ron_bench::bias {device vdd} {
+    variable polarity
+    if {![dict exists $polarity $device]} {
+        fail "no bias for device '$device'"
+    }
+    set drive [kit_fit::drive $device $vdd]
+    if {[dict get $polarity $device] eq "ground"} {
+        return [dict create source 0.0 gate $drive drain $ron::vds]
+    }
+    return [dict create source $vdd gate [expr {$vdd - $drive}] drain [expr {$vdd - $ron::vds}]]
+}
+
+# Largest voltage between any two terminals. The inner nodes settle between
+# drain and source, so the applied voltages bound them.
+proc ron_bench::largest_voltage {bias} {
+    set values [dict values $bias]
+    expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}
+}
+
+# ------------------------------------------------------------------------------
+# Circuit
+# ------------------------------------------------------------------------------
+
+proc ron_bench::circuit {cell series header netlist bias} {
+    set text "* On-resistance of $cell\n"
+    append text ".include \"$header\"\n"
+    append text ".include \"$netlist\"\n\n"
+
+    set inner {}
+    set gates {}
+    for {set index 1} {$index <= $series} {incr index} {
+        if {$index < $series} {
+            lappend inner X$index
+        }
+        lappend gates G
+    }
+    append text "* Switch, every gate on one node\n"
+    append text "XDUT D [join [concat $inner $gates] { }] S S $cell\n"
+    append text "VS S 0 dc=[dict get $bias source]\n"
+    append text "VG G 0 dc=[dict get $bias gate]\n"
+    append text "VD D 0 dc=[dict get $bias drain]\n"
+    append text ".end\n"
+    return $text
+}
+
+proc ron_bench::control {deck} {
+    set text ".title On-resistance control\n.control\nset num_threads=1\n"
+    append text "source $deck\n"
+    append text "op\n"
+    append text "let ron = $ron::vds / abs(i(vd))\n"
+    append text "echo figure ron_ohm \$&ron\n"
+    append text ".endc\n.end\n"
+    return $text
+}
+
+# ------------------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------------------
+
+proc ron_bench::main {argv} {
+    set cells ""
+    if {[lindex $argv 0] eq "-cells"} {
+        set cells [lindex $argv 1]
+        set argv [lrange $argv 2 end]
+    }
+    if {[llength $argv] != 1} {
+        fail "usage: tclsh cells/benches/ron.tcl ?-cells FILE? CELL"
+    }
+    set cell [lindex $argv 0]
+
+    set folder  [file normalize [environment SIGNOFF_DIR]]
+    set header  [file normalize [environment SIGNOFF_HEADER]]
+    set netlist [file normalize [environment SIGNOFF_NETLIST]]
+    set vdd     [environment SIGNOFF_VDD]
+    foreach path [list $folder $header $netlist] {
+        if {![file exists $path]} {
+            fail "missing: $path"
+        }
+    }
+    if {![string is double -strict $vdd] || $vdd <= 0} {
+        fail "SIGNOFF_VDD is not a positive number: '$vdd'"
+    }
+
+    # Cell parameters
+    if {[catch {ron::stacks $cells} stacks]} {
+        fail $stacks
+    }
+    if {![dict exists $stacks $cell]} {
+        fail "$cell is no stack cell of [expr {$cells eq "" ? "cells/primitives.tcl" : $cells}]"
+    }
+    set params [dict get $stacks $cell]
+    foreach key {device series} {
+        if {![dict exists $params $key]} {
+            fail "$cell has no '$key'"
+        }
+    }
+    set device [dict get $params device]
+    set series [dict get $params series]
+    if {![string is integer -strict $series] || $series < 1} {
+        fail "$cell has series '$series'"
+    }
+    if {![regexp -nocase -line "^\\s*\\.subckt\\s+[string map {. \\.} $cell]\\s" [read_file $netlist]]} {
+        fail "$netlist defines no subcircuit $cell"
+    }
+
+    # Refused before any deck is written
+    set bias [bias $device $vdd]
+    set largest [largest_voltage $bias]
+    set rating [dict get $kit_fit::devices $device rating]
+    if {$largest > $rating + 1e-9} {
+        fail "$device would see $largest V, above its $rating V rating"
+    }
+
+    # Decks, in the run folder only
+    write_file [file join $folder ron.cir] [circuit $cell $series $header $netlist $bias]
+    write_file [file join $folder ron_control.cir] [control ron.cir]
+
+    # signoff leaves no .spiceinit in a command bench's folder, and the
+    # kit's one loads the OSDI models.
+    set init [file join $folder .spiceinit]
+    if {![file exists $init]} {
+        file copy [file join [environment PDK_ROOT] ihp-sg13g2 libs.tech ngspice .spiceinit] $init
+    }
+
+    # Simulation
+    set ::env(PDK) ihp-sg13g2
+    cd $folder
+    set status [catch {exec ngspice -b ron_control.cir >& ron.log} message]
+    set log [read_file ron.log]
+    if {$status} {
+        fail "ngspice failed (see [file join $folder ron.log]): $message"
+    }
+    foreach line [split $log \n] {
+        if {[regexp -nocase {^\s*(error|fatal)} $line] || [regexp -nocase {simulation\(s\) aborted} $line]} {
+            fail "ngspice: [string trim $line]"
+        }
+    }
+
+    # Figure
+    set value ""
+    foreach line [split $log \n] {
+        if {[regexp {^figure ron_ohm (\S+)\s*$} $line -> value]} {
+            break
+        }
+    }
+    if {$value eq ""} {
+        fail "ngspice printed no ron_ohm"
+    }
+    if {![string is double -strict $value] || $value <= 0} {
+        fail "ngspice printed ron_ohm as '$value'"
+    }
+    puts "ron_ohm = $value"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    ron_bench::main $argv
+}
