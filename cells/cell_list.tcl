@@ -48,3 +48,18 @@ proc cell_list::offset_row {cell} {
     }
     return offset_[string range $cell 5 end]
 }
+
+# Bench and sigma row, and mean row, of a mirror cell's ratio error
+proc cell_list::ratio_row {cell} {
+    if {![string match mirror_* $cell]} {
+        error "$cell is not named as a mirror cell"
+    }
+    return ratio_[string range $cell 7 end]
+}
+
+proc cell_list::ratio_mean_row {cell} {
+    if {![string match mirror_* $cell]} {
+        error "$cell is not named as a mirror cell"
+    }
+    return ratio_mean_[string range $cell 7 end]
+}

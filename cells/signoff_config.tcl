@@ -15,6 +15,9 @@ source [file join [file dirname [info script]] .. sizing ron.tcl]
 
 namespace eval signoff_config {
     variable root [file normalize [file join [file dirname [info script]] ..]]
+
+    # Mismatch samples of every row under mismatch
+    variable samples 40
 }
 
 # ------------------------------------------------------------------------------
@@ -52,21 +55,66 @@ proc signoff_config::text {calls} {
     append out "layout    = \"build/gds/{cell}.gds\"\n"
     append out "schematic = \"build/spice/{cell}.spice\"\n"
 
-    set pairs {}
-    set stacks {}
+    set cells {pair {} mirror {} stack {}}
     foreach {kind name params} $calls {
-        if {$kind eq "pair"} {
-            lappend pairs $name $params
-        } elseif {$kind eq "stack"} {
-            lappend stacks $name $params
+        if {[dict exists $cells $kind]} {
+            dict lappend cells $kind $name $params
         }
     }
-    append out [pair_rows $pairs]
-    append out [stack_rows $stacks]
+    append out [pair_rows [dict get $cells pair]]
+    append out [mirror_rows [dict get $cells mirror]]
+    append out [stack_rows [dict get $cells stack]]
+    return $out
+}
+
+# Ratio error sigma against the Pelgrom value, and its mean over the same
+# samples within three standard errors of a mean at the sigma limit
+proc signoff_config::mirror_rows {mirrors} {
+    variable samples
+    set out ""
+    if {[llength $mirrors] == 0} {
+        return $out
+    }
+    append out "\n" [rule "Mirror ratio under mismatch"] "\n"
+    append out "# Row names are ratio_ and ratio_mean_ and the cell name without mirror_,\n"
+    append out "# which sizing/offset_check.tcl relies on. Each sigma max is\n"
+    append out "# $pelgrom::limit_factor times the hand sigma of sizing/pelgrom.tcl, rounded up to 0.01 %.\n"
+    foreach {name params} $mirrors {
+        set row [cell_list::ratio_row $name]
+        append out "\n\[\[bench\]\]\n"
+        append out "name    = \"$row\"\n"
+        append out "command = \"tclsh cells/benches/mirror.tcl $name\"\n"
+        append out "cell    = \"$name\"\n"
+    }
+    foreach {name params} $mirrors {
+        set row [cell_list::ratio_row $name]
+        set sigma [pelgrom::ratio_sigma_pct $params]
+        set bound [pelgrom::mean_limit_pct $sigma $samples]
+        append out "\n\[\[spec\]\]\n"
+        append out "name      = \"$row\"\n"
+        append out "figure    = \"$row.ratio_error_pct\"\n"
+        append out "samples   = $samples\n"
+        append out "statistic = \"sigma\"\n"
+        append out "max       = [pelgrom::limit_pct $sigma]\n"
+        append out "unit      = \"%\"\n"
+        append out "about     = \"current ratio error sigma of $name, Pelgrom estimate [format %.2f $sigma] %\"\n"
+        append out "cell      = \"$name\"\n"
+        append out "\n\[\[spec\]\]\n"
+        append out "name      = \"[cell_list::ratio_mean_row $name]\"\n"
+        append out "figure    = \"$row.ratio_error_pct\"\n"
+        append out "samples   = $samples\n"
+        append out "statistic = \"mean\"\n"
+        append out "min       = -$bound\n"
+        append out "max       = $bound\n"
+        append out "unit      = \"%\"\n"
+        append out "about     = \"mean current ratio error of $name\"\n"
+        append out "cell      = \"$name\"\n"
+    }
     return $out
 }
 
 proc signoff_config::pair_rows {pairs} {
+    variable samples
     set out ""
     if {[llength $pairs] == 0} {
         return $out
@@ -89,7 +137,7 @@ proc signoff_config::pair_rows {pairs} {
         append out "\n\[\[spec\]\]\n"
         append out "name      = \"$row\"\n"
         append out "figure    = \"$row.vos_mv\"\n"
-        append out "samples   = 40\n"
+        append out "samples   = $samples\n"
         append out "statistic = \"sigma\"\n"
         append out "max       = [pelgrom::limit_mv $sigma]\n"
         append out "unit      = \"mV\"\n"

@@ -1,10 +1,10 @@
 #!/usr/bin/env tclsh
 # ==============================================================================
-# offset_check.tcl   Simulated pair offset sigma against the hand value
+# offset_check.tcl   Simulated mismatch sigmas against their hand values
 # ==============================================================================
 #
 # Usage: tclsh sizing/offset_check.tcl ?-report FILE? ?-built FILE? ?-cells FILE?
-#        ?-models DIR?
+#        ?-config FILE? ?-models DIR?
 # after `signoff run signoff/primitives.toml`.
 
 package require json
@@ -19,6 +19,15 @@ namespace eval offset_check {
     # factor of 2 either way lies 3 errors past its edge.
     variable band_low  0.70
     variable band_high 1.43
+
+    # Pooled over every cell. A common error of the hand formula moves the
+    # geometric mean, and the library's 8 pairs and 4 mirrors put 12 % at 3.5
+    # standard errors of it.
+    # Errors that cancel in the mean show in the spread, held at the 99.9 %
+    # point of the chi-square of the cells' log ratios in standard errors.
+    variable mean_low  0.88
+    variable mean_high 1.12
+    variable spread_z  3.09
 }
 
 # ------------------------------------------------------------------------------
@@ -65,7 +74,7 @@ proc offset_check::simulated {report row} {
         error "report has no figure spec.$row"
     }
     set value [dict get $report figures spec.$row]
-    if {![string is double -strict $value] || $value < 0} {
+    if {![string is double -strict $value] || $value <= 0} {
         error "figure spec.$row is not a sigma: '$value'"
     }
     return [list $value $samples]
@@ -82,61 +91,201 @@ proc offset_check::check_fresh {report_path built_path} {
 }
 
 # ------------------------------------------------------------------------------
+# Configuration
+# ------------------------------------------------------------------------------
+
+# Samples of every [[spec]] row of the sign-off configuration that has them.
+# Only the name and samples keys are read, and both must be plain values.
+proc offset_check::configured {path} {
+    if {![file readable $path]} {
+        error "configuration missing: $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set rows [dict create]
+    set inside 0
+    set number 0
+    foreach line [concat [split $text \n] {{[end]}}] {
+        incr number
+        set line [string trim $line]
+        if {[string index $line 0] eq "\["} {
+            if {$inside} {
+                if {![dict exists $entry name]} {
+                    error "\[\[spec\]\] entry without a name before line $number of $path"
+                }
+                set name [dict get $entry name]
+                if {[dict exists $rows $name]} {
+                    error "row $name is configured twice in $path"
+                }
+                dict set rows $name [expr {[dict exists $entry samples] ? [dict get $entry samples] : ""}]
+            }
+            set inside [expr {$line eq {[[spec]]}}]
+            set entry [dict create]
+            continue
+        }
+        if {!$inside || ![regexp {^(name|samples)\s*=\s*(.*?)\s*(#.*)?$} $line -> key value]} {
+            continue
+        }
+        if {$key eq "name" && [regexp {^"([^"\\]+)"$} $value -> name]} {
+            dict set entry name $name
+        } elseif {$key eq "samples" && [regexp {^[1-9][0-9]*$} $value]} {
+            dict set entry samples $value
+        } else {
+            error "line $number of $path: $key is not a plain value: '$value'"
+        }
+    }
+    return $rows
+}
+
+proc offset_check::check_samples {configuration config_path row samples} {
+    if {![dict exists $configuration $row]} {
+        error "row $row is not in the configuration $config_path"
+    }
+    set wanted [dict get $configuration $row]
+    if {$wanted eq ""} {
+        error "row $row has no samples in the configuration $config_path"
+    }
+    if {$samples != $wanted} {
+        error "row $row ran $samples samples, the configuration asks for $wanted"
+    }
+}
+
+# ------------------------------------------------------------------------------
 # Comparison
 # ------------------------------------------------------------------------------
 
+# Pair and mirror cells of a cell list, as kind, name and dict
+proc offset_check::cells {path} {
+    variable root
+    if {$path eq ""} {
+        set path [file join $root cells primitives.tcl]
+    }
+    set result {}
+    foreach {kind name params} [cell_list::read $path] {
+        if {$kind in {pair mirror}} {
+            lappend result $kind $name $params
+        }
+    }
+    return $result
+}
+
+# Row, hand sigma and unit of one cell
+proc offset_check::hand {kind cell params} {
+    if {$kind eq "pair"} {
+        return [list [cell_list::offset_row $cell] [pelgrom::sigma_mv $params] mV]
+    }
+    return [list [cell_list::ratio_row $cell] [pelgrom::ratio_sigma_pct $params] %]
+}
+
+# Chi-square point of a probability given by its normal quantile z, after
+# Wilson and Hilferty, over the degrees of freedom
+proc offset_check::chi_square_point {z freedom} {
+    set term [expr {2.0 / (9.0 * $freedom)}]
+    return [expr {$freedom * (1.0 - $term + $z * sqrt($term)) ** 3}]
+}
+
+# Returns the pooled lines and the number of their misses
+proc offset_check::pooled {logs errors} {
+    variable mean_low
+    variable mean_high
+    variable spread_z
+
+    set count [llength $logs]
+    set sum 0.0
+    set squares 0.0
+    foreach log $logs error $errors {
+        set sum [expr {$sum + $log}]
+        set squares [expr {$squares + ($log / $error) ** 2}]
+    }
+    set mean [expr {exp($sum / $count)}]
+    set spread [expr {sqrt($squares / $count)}]
+    set spread_max [expr {sqrt([chi_square_point $spread_z $count] / $count)}]
+
+    set lines {}
+    set misses 0
+    set verdict [expr {$mean >= $mean_low && $mean <= $mean_high ? "pass" : "miss"}]
+    incr misses [expr {$verdict eq "miss"}]
+    lappend lines [format "%-4s pooled geometric mean of %d ratios %.3f, within %.2f to %.2f" \
+                       $verdict $count $mean $mean_low $mean_high]
+    set verdict [expr {$spread <= $spread_max ? "pass" : "miss"}]
+    incr misses [expr {$verdict eq "miss"}]
+    lappend lines [format "%-4s pooled spread of %d ratios %.2f standard errors rms, at most %.2f" \
+                       $verdict $count $spread $spread_max]
+    return [list $lines $misses]
+}
+
 # Returns the result lines and the number of misses. The worst cell is the one
 # farthest from 1 on a log scale.
-proc offset_check::compare {report cells} {
+proc offset_check::compare {report cells configuration config_path} {
     variable band_low
     variable band_high
     if {[llength $cells] == 0} {
-        error "no pair cell to check"
+        error "no pair or mirror cell to check"
     }
 
     set lines {}
     set misses 0
     set worst ""
     set worst_distance -1.0
-    foreach {cell params} $cells {
-        set row [cell_list::offset_row $cell]
+    set logs {}
+    set errors {}
+    set totals [dict create pair 0 mirror 0]
+    set passed [dict create pair 0 mirror 0]
+    foreach {kind cell params} $cells {
+        lassign [hand $kind $cell $params] row sigma unit
         lassign [simulated $report $row] value samples
-        set hand [pelgrom::sigma_mv $params]
-        set ratio [expr {$value / $hand}]
+        check_samples $configuration $config_path $row $samples
+        set ratio [expr {$value / $sigma}]
+        dict incr totals $kind
         if {$ratio >= $band_low && $ratio <= $band_high} {
             set verdict pass
+            dict incr passed $kind
         } else {
             set verdict miss
             incr misses
         }
-        lappend lines [format "%-4s %-26s simulated %8.3f mV (%s samples)  hand %8.3f mV  ratio %.3f" \
-                           $verdict $cell $value $samples $hand $ratio]
+        lappend lines [format "%-4s %-28s simulated %8.3f %-2s (%s samples)  hand %8.3f %-2s  ratio %.3f" \
+                           $verdict $cell $value $unit $samples $sigma $unit $ratio]
 
-        set distance [expr {$ratio > 0 ? abs(log($ratio)) : Inf}]
+        set distance [expr {abs(log($ratio))}]
         if {$distance > $worst_distance} {
             set worst_distance $distance
             set worst [list $cell $ratio]
         }
+        lappend logs [expr {log($ratio)}]
+        lappend errors [expr {1.0 / sqrt(2.0 * ($samples - 1))}]
     }
 
+    lassign [pooled $logs $errors] pooled_lines pooled_misses
+    lappend lines {*}$pooled_lines
+
+    set counts {}
+    foreach kind {pair mirror} {
+        if {[dict get $totals $kind]} {
+            lappend counts "[dict get $passed $kind] of [dict get $totals $kind] ${kind}s"
+        }
+    }
     lassign $worst cell ratio
-    set status [expr {$misses ? "FAIL" : "PASS"}]
-    lappend lines [format "%s: %d of %d pairs within %.2f to %.2f, worst %s at ratio %.3f" \
-                       $status [expr {[llength $cells] / 2 - $misses}] [expr {[llength $cells] / 2}] \
-                       $band_low $band_high $cell $ratio]
-    return [list $lines $misses]
+    set status [expr {$misses + $pooled_misses ? "FAIL" : "PASS"}]
+    lappend lines [format "%s: %s within %.2f to %.2f, worst %s at ratio %.3f" \
+                       $status [join $counts " and "] $band_low $band_high $cell $ratio]
+    return [list $lines [expr {$misses + $pooled_misses}]]
 }
 
 proc offset_check::main {argv} {
     variable root
     set report_path [file join $root build signoff primitives report.json]
     set built_path [file join $root build primitives.stamp]
+    set config_path [file join $root signoff primitives.toml]
     set cells_path ""
     foreach {option value} $argv {
         switch -- $option {
             -report { set report_path $value }
             -built  { set built_path $value }
             -cells  { set cells_path $value }
+            -config { set config_path $value }
             -models { set pelgrom::models $value }
             default { error "unknown option '$option'" }
         }
@@ -147,7 +296,8 @@ proc offset_check::main {argv} {
 
     set report [read_report $report_path]
     check_fresh $report_path $built_path
-    lassign [compare $report [pelgrom::pairs $cells_path]] lines misses
+    set configuration [configured $config_path]
+    lassign [compare $report [cells $cells_path] $configuration $config_path] lines misses
     puts [join $lines \n]
     return [expr {$misses > 0}]
 }

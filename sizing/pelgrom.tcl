@@ -1,12 +1,13 @@
 #!/usr/bin/env tclsh
 # ==============================================================================
-# pelgrom.tcl   Hand sigma of MOS pair input offset
+# pelgrom.tcl   Hand sigmas of pair offset and mirror ratio
 # ==============================================================================
 
 namespace eval pelgrom {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
-    # Gate overdrive of the offset bench, and the limit rule of the spec rows
+    # Gate overdrive of the offset and mirror benches, and the limit rule of
+    # the spec rows
     variable overdrive    0.25
     variable limit_factor 1.4
 
@@ -126,8 +127,77 @@ proc pelgrom::limit_mv {sigma} {
     return [format %.2f [expr {ceil($limit_factor * $sigma * 100.0 - 1e-6) / 100.0}]]
 }
 
+# Reference and output draws of a mirror, fingers times multiplier each
+proc pelgrom::mirror_units {params} {
+    foreach key {device W L fingers multiplier} {
+        if {![dict exists $params $key]} {
+            error "parameter dict lacks '$key'"
+        }
+    }
+    dict with params {}
+    foreach {key value} [list W $W L $L multiplier $multiplier] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "parameter $key must be a positive number, not '$value'"
+        }
+    }
+    if {[catch {llength $fingers} count] || $count != 2} {
+        error "mirror fingers must be two counts {reference output}, not '$fingers'"
+    }
+    foreach count $fingers {
+        if {![string is integer -strict $count] || $count < 1 || [string index $count 0] eq "0"} {
+            error "mirror fingers must be two counts {reference output}, not '$fingers'"
+        }
+    }
+    lassign $fingers reference output
+    return [list [expr {$reference * $multiplier}] [expr {$output * $multiplier}]]
+}
+
+# Ratio error of a mirror with its DOUT held at V(DIN), in %. Both devices sit
+# at one gate voltage, so
+#   dI/I = dbeta/beta - (gm/Id) dvt   with gm/Id = 2/Vov
+# for each of them, and
+#   sigma(ratio)^2 = (2/Vov)^2 dvt^2 (1/A_a + 1/A_b)
+#                  + fu^2 (1/A_a + 1/A_b) + ((dw/W)^2 + (dl/L)^2) (1/n_a + 1/n_b)
+# with the draws n and areas A = n W L of sigma_mv. This is the pair's variance
+# over (Vov/2)^2 when n_a = n_b. The bench's reference device shows gm/Id of
+# 6.5 to 7.3 /V at tt rather than 8 /V, which alone puts this value 9 to 24 %
+# high. Over 40 samples of the extracted netlists the library's mirrors lay
+# 0.78 to 1.12 times it.
+proc pelgrom::ratio_sigma_pct {params} {
+    variable overdrive
+    lassign [mirror_units $params] units_a units_b
+    dict with params {}
+
+    set kit     [coefficients $device]
+    set areas   [expr {1.0 / ($units_a * $W * $L) + 1.0 / ($units_b * $W * $L)}]
+    set counts  [expr {1.0 / $units_a + 1.0 / $units_b}]
+
+    set threshold [expr {(2.0 / $overdrive) ** 2 * [dict get $kit delvto] ** 2 * $areas}]
+    set beta [expr {[dict get $kit factuo] ** 2 * $areas
+                    + (([dict get $kit dw] / $W) ** 2 + ([dict get $kit dl] / $L) ** 2) * $counts}]
+    return [expr {100.0 * sqrt($threshold + $beta)}]
+}
+
+# Spec limit of a ratio sigma, rounded up to 0.01 %
+proc pelgrom::limit_pct {sigma} {
+    return [limit_mv $sigma]
+}
+
+# Bound of the mean ratio error over a row's samples, in %: three standard
+# errors of that mean at the largest sigma the sigma row passes, rounded up to
+# 0.01 %. A matched mirror with DOUT at V(DIN) has no systematic error beyond
+# sigma^2/4, so only sampling noise and a layout fault move the mean.
+proc pelgrom::mean_limit_pct {sigma samples} {
+    variable limit_factor
+    if {![string is integer -strict $samples] || $samples < 2} {
+        error "samples must be a count of 2 or more, not '$samples'"
+    }
+    set bound [expr {3.0 * $limit_factor * $sigma / sqrt($samples)}]
+    return [format %.2f [expr {ceil($bound * 100.0 - 1e-6) / 100.0}]]
+}
+
 # ------------------------------------------------------------------------------
-# Pair cells of the library
+# Pair and mirror cells of the library
 # ------------------------------------------------------------------------------
 
 # Returns name and parameter dict of every pair cell of a cell list
@@ -145,6 +215,21 @@ proc pelgrom::pairs {{path ""}} {
     return $result
 }
 
+# Returns name and parameter dict of every mirror cell of a cell list
+proc pelgrom::mirrors {{path ""}} {
+    variable root
+    if {$path eq ""} {
+        set path [file join $root cells primitives.tcl]
+    }
+    set result {}
+    foreach {kind name params} [cell_list::read $path] {
+        if {$kind eq "mirror"} {
+            lappend result $name $params
+        }
+    }
+    return $result
+}
+
 # ------------------------------------------------------------------------------
 # Table
 # ------------------------------------------------------------------------------
@@ -152,32 +237,48 @@ proc pelgrom::pairs {{path ""}} {
 proc pelgrom::main {argv} {
     variable models
     set path ""
+    set kind pair
     if {[llength $argv] % 2} {
-        error "usage: tclsh sizing/pelgrom.tcl ?-cells FILE? ?-models DIR?"
+        error "usage: tclsh sizing/pelgrom.tcl ?-kind pair|mirror? ?-cells FILE? ?-models DIR?"
     }
     foreach {option value} $argv {
         switch -- $option {
+            -kind   { set kind $value }
             -cells  { set path $value }
             -models { set models $value }
             default { error "unknown option '$option'" }
         }
     }
+    if {$kind ni {pair mirror}} {
+        error "kind must be pair or mirror, not '$kind'"
+    }
 
-    set cells [pairs $path]
+    set cells [expr {$kind eq "pair" ? [pairs $path] : [mirrors $path]}]
     if {[llength $cells] == 0} {
-        error "no pair cell in the cell list"
+        error "no $kind cell in the cell list"
     }
     set rows {}
     foreach {name params} $cells {
-        set sigma [sigma_mv $params]
-        lappend rows [list $name [dict get $params device] \
-                          [dict get $params W] [dict get $params L] \
-                          [dict get $params fingers] [dict get $params multiplier] \
-                          [format %.3f $sigma] [limit_mv $sigma]]
+        set row [list $name [dict get $params device] \
+                     [dict get $params W] [dict get $params L] \
+                     [join [dict get $params fingers] :] [dict get $params multiplier]]
+        if {$kind eq "pair"} {
+            set sigma [sigma_mv $params]
+            lappend row [format %.3f $sigma] [limit_mv $sigma]
+        } else {
+            set sigma [ratio_sigma_pct $params]
+            lappend row [format %.3f $sigma] [limit_pct $sigma] [mean_limit_pct $sigma 40]
+        }
+        lappend rows $row
     }
 
-    set format "%-26s %-14s %6s %6s %8s %11s %10s %10s"
-    puts [format $format cell device W_um L_um fingers multiplier sigma_mV limit_mV]
+    if {$kind eq "pair"} {
+        set format "%-26s %-14s %6s %6s %8s %11s %10s %10s"
+        puts [format $format cell device W_um L_um fingers multiplier sigma_mV limit_mV]
+    } else {
+        set format "%-28s %-14s %6s %6s %8s %11s %10s %10s %10s"
+        puts [format $format cell device W_um L_um fingers multiplier sigma_pct limit_pct mean_pct]
+    }
     foreach row $rows {
         puts [format $format {*}$row]
     }

@@ -1,5 +1,5 @@
 # ==============================================================================
-# pelgrom.test   Hand sigma of the pair offset and its limit rule
+# pelgrom.test   Hand sigmas of pair offset and mirror ratio, and limits
 # ==============================================================================
 
 package require tcltest
@@ -37,6 +37,8 @@ proc with_models {folder body} {
 
 set hvn {device sg13_hv_nmos W 2 L 0.5 fingers 2 multiplier 1}
 set lvn {device sg13_lv_nmos W 1 L 1   fingers 1 multiplier 4}
+set mirror_hvn {device sg13_hv_nmos W 2 L 0.5 fingers {1 2} multiplier 1}
+set mirror_lvn {device sg13_lv_nmos W 1 L 1   fingers {2 2} multiplier 1}
 
 # ------------------------------------------------------------------------------
 # Hand values
@@ -174,5 +176,123 @@ test pelgrom-4.5 {script exits non-zero on a missing cell list} -body {
                  -models [file join $cases models]] status output
     list $status [string match "*cell list missing*" $output]
 } -result {1 1}
+
+# ------------------------------------------------------------------------------
+# Mirror ratio
+# ------------------------------------------------------------------------------
+
+# The sg13_hv_nmos coefficients of pelgrom-1.1, W 2, L 0.5, fingers {1 2}:
+# n_a = 1, n_b = 2, A_a = 1 um2, A_b = 2 um2, so 1/A_a + 1/A_b = 1/n_a + 1/n_b = 1.5.
+#   (2/Vov)^2 delvto^2 * 1.5      = 64 * 1e-4 * 1.5          = 9.6e-3
+#   factuo^2 * 1.5                = 4e-4 * 1.5               = 6.0e-4
+#   ((dw/W)^2 + (dl/L)^2) * 1.5   = (1e-4 + 1e-4) * 1.5      = 3.0e-4
+#   sigma = 100 * sqrt(1.05e-2)                              = 10.247 %
+test pelgrom-5.1 {hand sigma of a 1:2 mirror with every term, worked above} -body {
+    with_models [file join $cases models] {
+        format %.3f [pelgrom::ratio_sigma_pct $mirror_hvn]
+    }
+} -result 10.247
+
+# sg13_lv_nmos, delvto 0.004 V um alone, fingers {2 2} of 1 um2:
+# sigma = 100 * 8 * 0.004 * sqrt(1/2 + 1/2) = 3.200 %.
+test pelgrom-5.2 {threshold term alone} -body {
+    with_models [file join $cases models] {
+        format %.3f [pelgrom::ratio_sigma_pct $mirror_lvn]
+    }
+} -result 3.200
+
+test pelgrom-5.3 {four times the fingers of both devices halve the sigma} -body {
+    with_models [file join $cases models] {
+        set small [pelgrom::ratio_sigma_pct $mirror_hvn]
+        set large [pelgrom::ratio_sigma_pct [dict replace $mirror_hvn fingers {4 8}]]
+        format %.3f [expr {$small / $large}]
+    }
+} -result 2.000
+
+test pelgrom-5.4 {the multiplier counts as fingers do} -body {
+    with_models [file join $cases models] {
+        set fingers [pelgrom::ratio_sigma_pct [dict replace $mirror_hvn fingers {2 4}]]
+        set units [pelgrom::ratio_sigma_pct [dict replace $mirror_hvn multiplier 2]]
+        expr {abs($fingers - $units) < 1e-12}
+    }
+} -result 1
+
+# With equal devices the ratio variance is the pair's over (Vov/2)^2, so the
+# ratio sigma in % is 100 * 2/Vov * 1e-3 = 0.8 times the offset in mV.
+test pelgrom-5.5 {a 1:1 mirror agrees with the pair of the same devices} -body {
+    with_models [file join $cases models] {
+        set ratio [pelgrom::ratio_sigma_pct [dict replace $mirror_hvn fingers {2 2}]]
+        set offset [pelgrom::sigma_mv $hvn]
+        format %.6f [expr {$ratio / $offset}]
+    }
+} -result 0.800000
+
+test pelgrom-5.6 {one finger count is refused} -body {
+    with_models [file join $cases models] {
+        pelgrom::ratio_sigma_pct [dict replace $mirror_hvn fingers 4]
+    }
+} -returnCodes error -result {mirror fingers must be two counts {reference output}, not '4'}
+
+test pelgrom-5.7 {a zero finger count is refused} -body {
+    with_models [file join $cases models] {
+        pelgrom::ratio_sigma_pct [dict replace $mirror_hvn fingers {2 0}]
+    }
+} -returnCodes error -result {mirror fingers must be two counts {reference output}, not '2 0'}
+
+test pelgrom-5.8 {a mirror dict without W is refused} -body {
+    with_models [file join $cases models] {
+        pelgrom::ratio_sigma_pct [dict remove $mirror_hvn W]
+    }
+} -returnCodes error -result {parameter dict lacks 'W'}
+
+test pelgrom-5.9 {missing kit file fails the mirror too} -body {
+    with_models [file join $cases nokit] {
+        pelgrom::ratio_sigma_pct $mirror_hvn
+    }
+} -returnCodes error -match glob -result {kit mismatch library missing: *}
+
+test pelgrom-5.10 {ratio limit is 1.4 times the hand sigma, rounded up} -body {
+    pelgrom::limit_pct 10.246951
+} -result 14.35
+
+# 3 * 1.4 * 10.246951 / sqrt(40) = 6.8048
+test pelgrom-5.11 {mean limit is three standard errors at the sigma limit} -body {
+    pelgrom::mean_limit_pct 10.246951 40
+} -result 6.81
+
+test pelgrom-5.12 {mean limit refuses a sample count that is no count} -body {
+    pelgrom::mean_limit_pct 1.0 forty
+} -returnCodes error -result {samples must be a count of 2 or more, not 'forty'}
+
+test pelgrom-5.13 {mirror rows are ratio_ and the cell name without mirror_} -body {
+    list [cell_list::ratio_row mirror_hvn_w2_l1_f4x4_cc] [cell_list::ratio_mean_row mirror_hvn_w2_l1_f4x4_cc]
+} -result {ratio_hvn_w2_l1_f4x4_cc ratio_mean_hvn_w2_l1_f4x4_cc}
+
+test pelgrom-5.14 {a pair name has no ratio row} -body {
+    cell_list::ratio_row pair_hvn_w2_l1_f4_cc
+} -returnCodes error -result {pair_hvn_w2_l1_f4_cc is not named as a mirror cell}
+
+test pelgrom-5.15 {mirrors are picked from a list and pairs are not} -body {
+    list [dict keys [pelgrom::mirrors [file join $cases cells_mirrors.tcl]]] \
+         [pelgrom::mirrors [file join $cases cells.tcl]]
+} -result {{mirror_hvn_w2_l0p5_f1x2_id mirror_lvn_w1_l1_f2x2_cc} {}}
+
+test pelgrom-5.16 {mirror table has one row per mirror cell} -body {
+    lassign [run [info nameofexecutable] $script -kind mirror -cells [file join $cases cells_mirrors.tcl] \
+                 -models [file join $cases models]] status output
+    set rows [lrange [split [string trim $output] \n] 1 end]
+    list $status [lmap row $rows {lindex $row 0}] [lmap row $rows {lrange $row end-2 end}]
+} -result {0 {mirror_hvn_w2_l0p5_f1x2_id mirror_lvn_w1_l1_f2x2_cc} {{10.247 14.35 6.81} {3.200 4.48 2.13}}}
+
+test pelgrom-5.17 {mirror table fails on a list without a mirror} -body {
+    lassign [run [info nameofexecutable] $script -kind mirror -cells [file join $cases cells.tcl] \
+                 -models [file join $cases models]] status output
+    list $status [string trim $output]
+} -result {1 {pelgrom: no mirror cell in the cell list}}
+
+test pelgrom-5.18 {unknown kind fails} -body {
+    lassign [run [info nameofexecutable] $script -kind stack -cells [file join $cases cells.tcl]] status output
+    list $status [string trim $output]
+} -result {1 {pelgrom: kind must be pair or mirror, not 'stack'}}
 
 cleanupTests

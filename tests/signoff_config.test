@@ -87,6 +87,17 @@ test stack-rows {a stack gets one bench and one row, its max from the hand value
          [regexp {command = "tclsh cells/benches/ron.tcl stack_d"} $stack_text]
 } -result {1 1 1 1}
 
+test mirror-rows {a mirror gets one bench, a sigma row and a mean row from its hand sigma} -body {
+    set params {device sg13_hv_nmos W 2 L 1 fingers {2 8} multiplier 1 pattern common_centroid dummies 1 ring ptap}
+    set mirror_text [signoff_config::text [list mirror mirror_e $params]]
+    set sigma [pelgrom::ratio_sigma_pct $params]
+    set limit [pelgrom::limit_pct $sigma]
+    set bound [pelgrom::mean_limit_pct $sigma 40]
+    list [regexp -all {\[\[bench\]\]} $mirror_text] [regexp -all {\[\[spec\]\]} $mirror_text] \
+         [regexp "name      = \"ratio_e\"\nfigure    = \"ratio_e.ratio_error_pct\"\nsamples   = 40\nstatistic = \"sigma\"\nmax       = $limit\n" $mirror_text] \
+         [regexp "name      = \"ratio_mean_e\"\nfigure    = \"ratio_e.ratio_error_pct\"\nsamples   = 40\nstatistic = \"mean\"\nmin       = -$bound\nmax       = $bound\n" $mirror_text]
+} -result {1 2 1 1}
+
 test ring-only {a cell list of rings alone has no spec row} -body {
     set calls {ring ring_b {device sg13_hv_nmos ring ptap W 4 L 4}}
     regexp {\[\[spec\]\]} [signoff_config::text $calls]

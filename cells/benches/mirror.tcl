@@ -1,0 +1,255 @@
+#!/usr/bin/env tclsh
+# ==============================================================================
+# mirror.tcl   Current ratio bench of one MOS mirror cell
+# ==============================================================================
+#
+# Usage: tclsh cells/benches/mirror.tcl ?-cells FILE? CELL
+
+namespace eval mirror {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+
+    # Servo passes and settling limit
+    variable passes        8
+    variable overdrive_tol 1e-3
+
+    # Polarity, source rail and largest terminal voltage of every device
+    # the library draws
+    variable devices {
+        sg13_hv_nmos {sign  1 rail ground rating 3.3}
+        sg13_lv_nmos {sign  1 rail ground rating 1.5}
+        sg13_hv_pmos {sign -1 rail supply rating 3.3}
+    }
+
+    # Figures of the last pass, in the order the control script prints them
+    variable figures {ratio ratio_error_pct input_a output_a overdrive_v gate_v gm_id}
+}
+
+source [file join $mirror::root sizing pelgrom.tcl]
+
+proc mirror::fail {message} {
+    puts stderr "mirror: $message"
+    exit 1
+}
+
+proc mirror::environment {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        fail "$name is not set; this bench runs under signoff"
+    }
+    return $::env($name)
+}
+
+proc mirror::write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# ------------------------------------------------------------------------------
+# Circuit
+# ------------------------------------------------------------------------------
+
+# DIN is fed by a current-controlled current source that copies the drain
+# current of the mismatch-free reference device, so every operating point is
+# one bias solution and the cell's own reference settles at whatever gate
+# voltage its mismatch asks for. DOUT is held at V(DIN) by a unity VCVS, so
+# both devices see the same VDS and channel-length modulation cancels.
+proc mirror::circuit {cell params header netlist vdd reference} {
+    variable devices
+    set device [dict get $params device]
+    set sign   [dict get $devices $device sign]
+    set input  [lindex [dict get $params fingers] 0]
+    set width  [expr {[dict get $params W] * $input}]
+    set start  [expr {$sign * 0.7}]
+
+    set text "* Current ratio of $cell\n"
+    append text ".include \"$header\"\n"
+    append text ".include \"$netlist\"\n"
+    if {$reference ne "0"} {
+        append text "VRAIL RAIL 0 dc=$vdd\n"
+    }
+
+    append text "\n* Device under test, source and bulk on the rail\n"
+    append text "XDUT DIN DOUT $reference $reference $cell\n"
+    append text "FIN FEED $reference VDR 1\n"
+    append text "VIN FEED DIN dc=0\n"
+    append text "EOUT HOLD 0 DIN 0 1\n"
+    append text "VOUT HOLD DOUT dc=0\n"
+
+    append text "\n* Bias reference, free of mismatch, sized as the cell's reference\n"
+    append text "XREF DR GR $reference $reference $device w=${width}u l=[dict get $params L]u"
+    append text " ng=$input m=[dict get $params multiplier] mm_ok=0\n"
+    append text "VGR GR $reference dc=$start\n"
+    append text "VDR DR $reference dc=$start\n"
+    append text ".end\n"
+    return $text
+}
+
+# Each pass moves the reference device's gate and drain to its threshold plus
+# the overdrive. The cell's input current follows through FIN in the same
+# operating point.
+proc mirror::control {deck seed device sign reference nominal} {
+    variable passes
+    variable figures
+    set instance "@n.xref.n$device"
+    set vgs [expr {$reference eq "0" ? "abs(v(gr))" : "abs(v(gr)-v($reference))"}]
+    set vin [expr {$reference eq "0" ? "abs(v(din))" : "abs(v(din)-v($reference))"}]
+
+    set text ".title Current ratio control\n.control\nset num_threads=1\n"
+    if {$seed ne ""} {
+        append text "setseed $seed\n"
+    }
+    append text "source $deck\n"
+    append text "op\n"
+    append text "repeat $passes\n"
+    append text "  let vgs = abs($instance\[vth\]) + $pelgrom::overdrive\n"
+    foreach source {VGR VDR} {
+        append text "  alter $source dc = $sign*vgs\n"
+    }
+    append text "  op\n"
+    append text "end\n"
+
+    append text "\n* Figures of the last pass\n"
+    append text "let ratio = i(vout) / i(vin)\n"
+    append text "let ratio_error_pct = 100*(ratio / $nominal - 1)\n"
+    append text "let input_a = $sign*i(vin)\n"
+    append text "let output_a = $sign*i(vout)\n"
+    append text "let overdrive_v = $vgs - abs($instance\[vth\])\n"
+    append text "let gate_v = $vin\n"
+    append text "let gm_id = abs($instance\[gm\] / i(vdr))\n"
+    foreach name $figures {
+        append text "echo figure $name \$&$name\n"
+    }
+    append text ".endc\n.end\n"
+    return $text
+}
+
+# ------------------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------------------
+
+proc mirror::main {argv} {
+    variable devices
+    variable figures
+    variable overdrive_tol
+
+    set cells_path ""
+    if {[lindex $argv 0] eq "-cells" && [llength $argv] == 3} {
+        set cells_path [lindex $argv 1]
+        set argv [lrange $argv 2 end]
+    }
+    if {[llength $argv] != 1} {
+        fail "usage: tclsh cells/benches/mirror.tcl ?-cells FILE? CELL"
+    }
+    set cell [lindex $argv 0]
+
+    set folder  [file normalize [environment SIGNOFF_DIR]]
+    set header  [file normalize [environment SIGNOFF_HEADER]]
+    set netlist [file normalize [environment SIGNOFF_NETLIST]]
+    set vdd     [environment SIGNOFF_VDD]
+    set seed    [expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : ""}]
+    foreach path [list $folder $header $netlist] {
+        if {![file exists $path]} {
+            fail "missing: $path"
+        }
+    }
+    if {$seed ne "" && ![string is integer -strict $seed]} {
+        fail "SIGNOFF_SEED is not an integer: '$seed'"
+    }
+
+    # Cell parameters
+    if {[catch {pelgrom::mirrors $cells_path} cells]} {
+        fail $cells
+    }
+    if {![dict exists $cells $cell]} {
+        fail "$cell is no mirror cell of [expr {$cells_path eq "" ? "cells/primitives.tcl" : $cells_path}]"
+    }
+    set params [dict get $cells $cell]
+    if {[catch {pelgrom::mirror_units $params} units]} {
+        fail "$cell: $units"
+    }
+    set device [dict get $params device]
+    if {![dict exists $devices $device]} {
+        fail "no bias for device '$device'"
+    }
+    lassign [dict get $params fingers] input output
+    set nominal [expr {double($output) / $input}]
+
+    set channel [open $netlist r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -nocase -line "^\\s*\\.subckt\\s+[string map {. \\.} $cell]\\s" $text]} {
+        fail "$netlist defines no subcircuit $cell"
+    }
+
+    # Decks, in the run folder only
+    set sign [dict get $devices $device sign]
+    set reference [expr {[dict get $devices $device rail] eq "ground" ? "0" : "RAIL"}]
+    write_file [file join $folder mirror.cir] \
+        [circuit $cell $params $header $netlist $vdd $reference]
+    write_file [file join $folder mirror_control.cir] \
+        [control mirror.cir $seed $device $sign $reference $nominal]
+
+    # signoff leaves the kit's .spiceinit in the run folder, which loads the
+    # OSDI models; a folder without one gets a copy.
+    set init [file join $folder .spiceinit]
+    if {![file exists $init]} {
+        file copy [file join [environment PDK_ROOT] ihp-sg13g2 libs.tech ngspice .spiceinit] $init
+    }
+
+    # Simulation
+    set ::env(PDK) ihp-sg13g2
+    cd $folder
+    set status [catch {exec ngspice -b mirror_control.cir >& mirror.log} message]
+    set channel [open mirror.log r]
+    set log [read $channel]
+    close $channel
+    if {$status} {
+        fail "ngspice failed (see [file join $folder mirror.log]): $message"
+    }
+    foreach line [split $log \n] {
+        if {[regexp -nocase {^\s*(error|fatal)} $line] || [regexp -nocase {simulation\(s\) aborted} $line]} {
+            fail "ngspice: [string trim $line]"
+        }
+    }
+
+    # Figures
+    set found [dict create]
+    foreach line [split $log \n] {
+        if {[regexp {^figure (\S+) (\S+)\s*$} $line -> name value]} {
+            if {![string is double -strict $value]} {
+                fail "ngspice printed $name as '$value'"
+            }
+            dict set found $name $value
+        }
+    }
+    foreach name $figures {
+        if {![dict exists $found $name]} {
+            fail "ngspice printed no $name"
+        }
+    }
+    dict with found {}
+    if {abs($overdrive_v - $pelgrom::overdrive) > $overdrive_tol} {
+        fail "bias not settled: overdrive $overdrive_v V"
+    }
+    if {$input_a <= 0 || $output_a <= 0} {
+        fail "currents flow the wrong way: input $input_a A, output $output_a A"
+    }
+
+    # Source and bulk share a rail and both drains sit at the shared gate, so
+    # the largest voltage across a device is the gate-source voltage.
+    if {$gate_v > [dict get $devices $device rating]} {
+        fail "$device would see $gate_v V"
+    }
+
+    set lines {}
+    foreach name $figures {
+        lappend lines "$name [dict get $found $name]"
+    }
+    lappend lines "nominal_ratio $nominal"
+    write_file [file join $folder mirror_figures.log] "[join $lines \n]\n"
+
+    # Signed, against the finger ratio
+    puts "ratio_error_pct = $ratio_error_pct"
+}
+
+mirror::main $argv

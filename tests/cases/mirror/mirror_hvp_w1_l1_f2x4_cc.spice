@@ -1,0 +1,8 @@
+* ==============================================================================
+* mirror_hvp_w1_l1_f2x4_cc.spice   Hand-written 1:2 PMOS mirror
+* ==============================================================================
+.subckt mirror_hvp_w1_l1_f2x4_cc DIN DOUT S B
+XA DIN DIN S B sg13_hv_pmos w=2u l=1u ng=2 m=1
+XB DOUT DIN S B sg13_hv_pmos w=4u l=1u ng=4 m=1
+XD1 S B S B sg13_hv_pmos w=1u l=1u ng=1 m=1
+.ends mirror_hvp_w1_l1_f2x4_cc
