@@ -511,8 +511,14 @@ The three findings of the layout review are given in the following table.
 -------------------------
 
 The figures that close findings 21 to 23 are given in the following table. The
-balance offset after the redraw must lie below a tenth of the pair's random
-offset sigma, about 0.40 mV for pair_hvn_w2_l1_f4_cc.
+symmetry figures after the redraw are from ``signoff run
+signoff/primitives.toml`` on a clean clone at commit d59946c, where every
+symmetry row passed. The balance figures are from ``tclsh
+cells/benches/balance.tcl NETLIST pair_hvn_w2_l1_f4_cc FOLDER`` on the
+netlists kept in tests/fixtures/balance, and the capacitances from ``signoff
+extract`` at 0a4a36b and d59946c. The balance offset after the redraw must lie
+below a tenth of the pair's random offset sigma, 0.40 mV for
+pair_hvn_w2_l1_f4_cc.
 
 .. list-table::
    :header-rows: 1
@@ -523,38 +529,72 @@ offset sigma, about 0.40 mV for pair_hvn_w2_l1_f4_cc.
      - Made by
      - Limit
      - Result
-   * - cdrain_ratio
+   * - cdrain_ratio, before and after
      - every pair cell
      - cells/benches/symmetry.tcl
      - at most 1.05
-     - figures after the redraw: to be entered by the lead
-   * - cgate_ratio
+     - 1.244 to 1.522 before, 1.0000 to 1.0003 after
+   * - cgate_ratio, before and after
      - every pair cell
      - cells/benches/symmetry.tcl
      - at most 1.05
-     - figures after the redraw: to be entered by the lead
-   * - ccross_ff
+     - 1.030 to 1.652 before, 1.000 to 1.028 after
+   * - ccross_ff, before and after
      - every pair cell
      - cells/benches/symmetry.tcl
      - at most 0.02 fF
-     - figures after the redraw: to be entered by the lead
+     - 0.002 to 0.363 fF before, 0.0000 to 0.0029 fF after
    * - balance offset, before the redraw
      - pair_hvn_w2_l1_f4_cc
      - cells/benches/balance.tcl
      -
-     - to be entered by the lead
+     - -62.02 mV
    * - balance offset, after the redraw
      - pair_hvn_w2_l1_f4_cc
      - cells/benches/balance.tcl
      - below 0.40 mV
-     - figures after the redraw: to be entered by the lead
-   * - DA total capacitance, before the redraw
+     - 0.025 mV
+   * - DA total capacitance, before and after
      - pair_hvn_w0p8_l0p5_f5_id
      - ``signoff extract``
      -
-     - to be entered by the lead
-   * - DA total capacitance, after the redraw
-     - pair_hvn_w0p8_l0p5_f5_id
-     - ``signoff extract``
-     -
-     - figures after the redraw: to be entered by the lead
+     - 7.84 fF before, 4.99 fF after
+
+The balance bench gives -62.02 mV before the redraw where the layout review
+quoted 29.5 mV. The hand estimate from the wiring capacitances alone is about
+53 mV, and with the tail's source node held by 10 pF the bench gives
+-58.1 mV, so the review's figure may have been the shift of each gate rather
+than the full difference. This has not been settled. The limit of 0.40 mV is
+held against the full difference, which the redraw meets under either reading.
+The figures of every cell are given in the primitive datasheet, section 7.
+
+6. Later findings
+=================
+
+The work that built the mirror and the stacked switch gave one more finding,
+given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 13 31 7 24 21
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - 24
+     - Corners above the hv rating
+     - The locked corners ff_fast, fs_slow and ff_leak put VDD at 3.6 V,
+       while the kit's process specification rates the sg13_hv gate at
+       3.3 V at most (HV-NMOS and HV-PMOS sections). An on-resistance bench
+       at V_GS = VDD would apply 3.6 V to every hv gate, and any bench that
+       checks ratings would refuse the corner.
+     - medium
+     - The on-resistance bench and the kit fit hold the hv gate drive at
+       3.3 V at the 3.6 V corners, and the bench refuses more than the
+       rating. The demodulator's stress row will meet the same limit and
+       must say how it treats a 3.6 V rail.
+     - tests/ron.test (the refusal above the rating), and
+       tagcells:part:benches for the stress bench.
