@@ -4,6 +4,7 @@
 
 namespace eval cell_list {
     variable found {}
+    variable home [file dirname [file normalize [info script]]]
 }
 
 # Every tagcells::cell call of the file as kind, name and dict, evaluated in
@@ -39,6 +40,22 @@ proc cell_list::record {kind name params} {
         }
     }
     lappend found $kind $name $params
+}
+
+# Name and parameter dict of every cell of one kind, from cells/primitives.tcl
+# when no path is given
+proc cell_list::of_kind {kind {path ""}} {
+    variable home
+    if {$path eq ""} {
+        set path [file join $home primitives.tcl]
+    }
+    set result {}
+    foreach {other name params} [read $path] {
+        if {$other eq $kind} {
+            lappend result $name $params
+        }
+    }
+    return $result
 }
 
 # Bench and spec row of a pair cell's offset in signoff/primitives.toml

@@ -200,34 +200,13 @@ proc pelgrom::mean_limit_pct {sigma samples} {
 # Pair and mirror cells of the library
 # ------------------------------------------------------------------------------
 
-# Returns name and parameter dict of every pair cell of a cell list
+# Name and parameter dict of every pair or mirror cell of a cell list
 proc pelgrom::pairs {{path ""}} {
-    variable root
-    if {$path eq ""} {
-        set path [file join $root cells primitives.tcl]
-    }
-    set result {}
-    foreach {kind name params} [cell_list::read $path] {
-        if {$kind eq "pair"} {
-            lappend result $name $params
-        }
-    }
-    return $result
+    return [cell_list::of_kind pair $path]
 }
 
-# Returns name and parameter dict of every mirror cell of a cell list
 proc pelgrom::mirrors {{path ""}} {
-    variable root
-    if {$path eq ""} {
-        set path [file join $root cells primitives.tcl]
-    }
-    set result {}
-    foreach {kind name params} [cell_list::read $path] {
-        if {$kind eq "mirror"} {
-            lappend result $name $params
-        }
-    }
-    return $result
+    return [cell_list::of_kind mirror $path]
 }
 
 # ------------------------------------------------------------------------------

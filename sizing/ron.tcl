@@ -69,17 +69,7 @@ proc ron::limit_ohm {hand} {
 # ------------------------------------------------------------------------------
 
 proc ron::stacks {{path ""}} {
-    variable root
-    if {$path eq ""} {
-        set path [file join $root cells primitives.tcl]
-    }
-    set result {}
-    foreach {kind name params} [cell_list::read $path] {
-        if {$kind eq "stack"} {
-            lappend result $name $params
-        }
-    }
-    return $result
+    return [cell_list::of_kind stack $path]
 }
 
 # Corners at which the primitives are signed off

@@ -34,22 +34,10 @@ namespace eval balance {
                       t_a_ps t_b_ps source_v}
 }
 
-proc balance::fail {message} {
-    puts stderr "balance: $message"
-    exit 1
-}
-
-proc balance::write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-proc balance::read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
+source [file join $balance::root cells benches bench.tcl]
+set bench::name balance
+namespace eval balance {
+    namespace import ::bench::*
 }
 
 # ------------------------------------------------------------------------------
@@ -307,40 +295,12 @@ proc balance::main {argv} {
     # Decks
     write_file [file join $folder balance.cir] [circuit $cell $netlist $models]
     write_file [file join $folder balance_control.cir] [control balance.cir]
-    file copy -force $init [file join $folder .spiceinit]
 
-    # Simulation
-    set ::env(PDK) ihp-sg13g2
-    set log_path [file join $folder balance.log]
-    cd $folder
-    set status [catch {exec ngspice -b balance_control.cir >& $log_path} message]
-    set log [read_file $log_path]
-    if {$status} {
-        fail "ngspice failed (see $log_path): $message"
-    }
-    foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*(error|fatal)} $line]
-                || [regexp -nocase {simulation\(s\) aborted|timestep too small|failed!|not available} $line]} {
-            fail "ngspice: [string trim $line] (see $log_path)"
-        }
-    }
-
-    # Figures
+    # Simulation and figures. A failed time step or measure voids the run.
     variable figures
-    set found [dict create]
-    foreach line [split $log \n] {
-        if {[regexp {^figure (\S+) (\S+)\s*$} $line -> name value]} {
-            if {![string is double -strict $value]} {
-                fail "ngspice printed $name as '$value'"
-            }
-            dict set found $name $value
-        }
-    }
-    foreach name $figures {
-        if {![dict exists $found $name]} {
-            fail "ngspice printed no $name (see $log_path)"
-        }
-    }
+    set log [bench::ngspice $folder balance_control.cir balance.log \
+        {timestep too small|failed!|not available}]
+    set found [bench::figures $log $figures]
     dict with found {}
 
     if {!($f_low > 0 && $f_high < 0)} {

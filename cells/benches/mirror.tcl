@@ -25,23 +25,10 @@ namespace eval mirror {
 }
 
 source [file join $mirror::root sizing pelgrom.tcl]
-
-proc mirror::fail {message} {
-    puts stderr "mirror: $message"
-    exit 1
-}
-
-proc mirror::environment {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "$name is not set; this bench runs under signoff"
-    }
-    return $::env($name)
-}
-
-proc mirror::write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
+source [file join $mirror::root cells benches bench.tcl]
+set bench::name mirror
+namespace eval mirror {
+    namespace import ::bench::*
 }
 
 # ------------------------------------------------------------------------------
@@ -142,19 +129,8 @@ proc mirror::main {argv} {
     }
     set cell [lindex $argv 0]
 
-    set folder  [file normalize [environment SIGNOFF_DIR]]
-    set header  [file normalize [environment SIGNOFF_HEADER]]
-    set netlist [file normalize [environment SIGNOFF_NETLIST]]
-    set vdd     [environment SIGNOFF_VDD]
-    set seed    [expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : ""}]
-    foreach path [list $folder $header $netlist] {
-        if {![file exists $path]} {
-            fail "missing: $path"
-        }
-    }
-    if {$seed ne "" && ![string is integer -strict $seed]} {
-        fail "SIGNOFF_SEED is not an integer: '$seed'"
-    }
+    set inputs [bench::signoff_inputs]
+    dict with inputs {}
 
     # Cell parameters
     if {[catch {pelgrom::mirrors $cells_path} cells]} {
@@ -174,12 +150,7 @@ proc mirror::main {argv} {
     lassign [dict get $params fingers] input output
     set nominal [expr {double($output) / $input}]
 
-    set channel [open $netlist r]
-    set text [read $channel]
-    close $channel
-    if {![regexp -nocase -line "^\\s*\\.subckt\\s+[string map {. \\.} $cell]\\s" $text]} {
-        fail "$netlist defines no subcircuit $cell"
-    }
+    bench::require_subckt $netlist $cell
 
     # Decks, in the run folder only
     set sign [dict get $devices $device sign]
@@ -189,44 +160,9 @@ proc mirror::main {argv} {
     write_file [file join $folder mirror_control.cir] \
         [control mirror.cir $seed $device $sign $reference $nominal]
 
-    # signoff leaves the kit's .spiceinit in the run folder, which loads the
-    # OSDI models; a folder without one gets a copy.
-    set init [file join $folder .spiceinit]
-    if {![file exists $init]} {
-        file copy [file join [environment PDK_ROOT] ihp-sg13g2 libs.tech ngspice .spiceinit] $init
-    }
-
-    # Simulation
-    set ::env(PDK) ihp-sg13g2
-    cd $folder
-    set status [catch {exec ngspice -b mirror_control.cir >& mirror.log} message]
-    set channel [open mirror.log r]
-    set log [read $channel]
-    close $channel
-    if {$status} {
-        fail "ngspice failed (see [file join $folder mirror.log]): $message"
-    }
-    foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*(error|fatal)} $line] || [regexp -nocase {simulation\(s\) aborted} $line]} {
-            fail "ngspice: [string trim $line]"
-        }
-    }
-
-    # Figures
-    set found [dict create]
-    foreach line [split $log \n] {
-        if {[regexp {^figure (\S+) (\S+)\s*$} $line -> name value]} {
-            if {![string is double -strict $value]} {
-                fail "ngspice printed $name as '$value'"
-            }
-            dict set found $name $value
-        }
-    }
-    foreach name $figures {
-        if {![dict exists $found $name]} {
-            fail "ngspice printed no $name"
-        }
-    }
+    # Simulation and figures
+    set log [bench::ngspice $folder mirror_control.cir mirror.log]
+    set found [bench::figures $log $figures]
     dict with found {}
     if {abs($overdrive_v - $pelgrom::overdrive) > $overdrive_tol} {
         fail "bias not settled: overdrive $overdrive_v V"

@@ -23,23 +23,10 @@ namespace eval offset {
 }
 
 source [file join $offset::root sizing pelgrom.tcl]
-
-proc offset::fail {message} {
-    puts stderr "offset: $message"
-    exit 1
-}
-
-proc offset::environment {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "$name is not set; this bench runs under signoff"
-    }
-    return $::env($name)
-}
-
-proc offset::write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
+source [file join $offset::root cells benches bench.tcl]
+set bench::name offset
+namespace eval offset {
+    namespace import ::bench::*
 }
 
 # ------------------------------------------------------------------------------
@@ -132,19 +119,8 @@ proc offset::main {argv} {
     }
     set cell [lindex $argv 0]
 
-    set folder  [file normalize [environment SIGNOFF_DIR]]
-    set header  [file normalize [environment SIGNOFF_HEADER]]
-    set netlist [file normalize [environment SIGNOFF_NETLIST]]
-    set vdd     [environment SIGNOFF_VDD]
-    set seed    [expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : ""}]
-    foreach path [list $folder $header $netlist] {
-        if {![file exists $path]} {
-            fail "missing: $path"
-        }
-    }
-    if {$seed ne "" && ![string is integer -strict $seed]} {
-        fail "SIGNOFF_SEED is not an integer: '$seed'"
-    }
+    set inputs [bench::signoff_inputs]
+    dict with inputs {}
 
     # Cell parameters
     if {[catch {pelgrom::pairs} cells]} {
@@ -158,12 +134,7 @@ proc offset::main {argv} {
     if {![dict exists $devices $device]} {
         fail "no bias for device '$device'"
     }
-    set channel [open $netlist r]
-    set text [read $channel]
-    close $channel
-    if {![regexp -nocase -line "^\\s*\\.subckt\\s+[string map {. \\.} $cell]\\s" $text]} {
-        fail "$netlist defines no subcircuit $cell"
-    }
+    bench::require_subckt $netlist $cell
 
     # Decks, in the run folder only
     set sign [dict get $devices $device sign]
@@ -173,44 +144,9 @@ proc offset::main {argv} {
     write_file [file join $folder offset_control.cir] \
         [control offset.cir $seed $device $sign $reference]
 
-    # signoff leaves the kit's .spiceinit in the run folder, which loads the
-    # OSDI models; a folder without one gets a copy.
-    set init [file join $folder .spiceinit]
-    if {![file exists $init]} {
-        file copy [file join [environment PDK_ROOT] ihp-sg13g2 libs.tech ngspice .spiceinit] $init
-    }
-
-    # Simulation
-    set ::env(PDK) ihp-sg13g2
-    cd $folder
-    set status [catch {exec ngspice -b offset_control.cir >& offset.log} message]
-    set channel [open offset.log r]
-    set log [read $channel]
-    close $channel
-    if {$status} {
-        fail "ngspice failed (see [file join $folder offset.log]): $message"
-    }
-    foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*(error|fatal)} $line] || [regexp -nocase {simulation\(s\) aborted} $line]} {
-            fail "ngspice: [string trim $line]"
-        }
-    }
-
-    # Figures
-    set figures [dict create]
-    foreach line [split $log \n] {
-        if {[regexp {^figure (\S+) (\S+)\s*$} $line -> name value]} {
-            if {![string is double -strict $value]} {
-                fail "ngspice printed $name as '$value'"
-            }
-            dict set figures $name $value
-        }
-    }
-    foreach name {vos_mv step_v overdrive_v gate_v} {
-        if {![dict exists $figures $name]} {
-            fail "ngspice printed no $name"
-        }
-    }
+    # Simulation and figures
+    set log [bench::ngspice $folder offset_control.cir offset.log]
+    set figures [bench::figures $log {vos_mv step_v overdrive_v gate_v}]
     dict with figures {}
     if {abs($step_v) > $step_tol} {
         fail "offset servo not settled: last step $step_v V"

@@ -16,30 +16,10 @@ namespace eval ron_bench {
 }
 
 source [file join $ron_bench::root sizing ron.tcl]
-
-proc ron_bench::fail {message} {
-    puts stderr "ron: $message"
-    exit 1
-}
-
-proc ron_bench::environment {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "$name is not set; this bench runs under signoff"
-    }
-    return $::env($name)
-}
-
-proc ron_bench::write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-proc ron_bench::read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
+source [file join $ron_bench::root cells benches bench.tcl]
+set bench::name ron
+namespace eval ron_bench {
+    namespace import ::bench::*
 }
 
 # ------------------------------------------------------------------------------
@@ -121,18 +101,8 @@ proc ron_bench::main {argv} {
     }
     set cell [lindex $argv 0]
 
-    set folder  [file normalize [environment SIGNOFF_DIR]]
-    set header  [file normalize [environment SIGNOFF_HEADER]]
-    set netlist [file normalize [environment SIGNOFF_NETLIST]]
-    set vdd     [environment SIGNOFF_VDD]
-    foreach path [list $folder $header $netlist] {
-        if {![file exists $path]} {
-            fail "missing: $path"
-        }
-    }
-    if {![string is double -strict $vdd] || $vdd <= 0} {
-        fail "SIGNOFF_VDD is not a positive number: '$vdd'"
-    }
+    set inputs [bench::signoff_inputs]
+    dict with inputs {}
 
     # Cell parameters
     if {[catch {ron::stacks $cells} stacks]} {
@@ -152,9 +122,7 @@ proc ron_bench::main {argv} {
     if {![string is integer -strict $series] || $series < 1} {
         fail "$cell has series '$series'"
     }
-    if {![regexp -nocase -line "^\\s*\\.subckt\\s+[string map {. \\.} $cell]\\s" [read_file $netlist]]} {
-        fail "$netlist defines no subcircuit $cell"
-    }
+    bench::require_subckt $netlist $cell
 
     # Refused before any deck is written
     set bias [bias $device $vdd]
@@ -168,38 +136,10 @@ proc ron_bench::main {argv} {
     write_file [file join $folder ron.cir] [circuit $cell $series $header $netlist $bias]
     write_file [file join $folder ron_control.cir] [control ron.cir]
 
-    # signoff leaves no .spiceinit in a command bench's folder, and the
-    # kit's one loads the OSDI models.
-    set init [file join $folder .spiceinit]
-    if {![file exists $init]} {
-        file copy [file join [environment PDK_ROOT] ihp-sg13g2 libs.tech ngspice .spiceinit] $init
-    }
-
-    # Simulation
-    set ::env(PDK) ihp-sg13g2
-    cd $folder
-    set status [catch {exec ngspice -b ron_control.cir >& ron.log} message]
-    set log [read_file ron.log]
-    if {$status} {
-        fail "ngspice failed (see [file join $folder ron.log]): $message"
-    }
-    foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*(error|fatal)} $line] || [regexp -nocase {simulation\(s\) aborted} $line]} {
-            fail "ngspice: [string trim $line]"
-        }
-    }
-
-    # Figure
-    set value ""
-    foreach line [split $log \n] {
-        if {[regexp {^figure ron_ohm (\S+)\s*$} $line -> value]} {
-            break
-        }
-    }
-    if {$value eq ""} {
-        fail "ngspice printed no ron_ohm"
-    }
-    if {![string is double -strict $value] || $value <= 0} {
+    # Simulation and figure
+    set log [bench::ngspice $folder ron_control.cir ron.log]
+    set value [dict get [bench::figures $log ron_ohm] ron_ohm]
+    if {$value <= 0} {
         fail "ngspice printed ron_ohm as '$value'"
     }
     puts "ron_ohm = $value"

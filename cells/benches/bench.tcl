@@ -1,0 +1,124 @@
+# ==============================================================================
+# bench.tcl   Steps shared by the project's ngspice benches
+# ==============================================================================
+
+namespace eval bench {
+    # Prefix of every message, set by the bench that sources this file
+    variable name bench
+
+    # ngspice lines that void a run
+    variable errors {^\s*(error|fatal)|simulation\(s\) aborted}
+
+    namespace export fail environment write_file read_file
+}
+
+proc bench::fail {message} {
+    variable name
+    puts stderr "$name: $message"
+    exit 1
+}
+
+proc bench::environment {variable} {
+    if {![info exists ::env($variable)] || $::env($variable) eq ""} {
+        fail "$variable is not set; this bench runs under signoff"
+    }
+    return $::env($variable)
+}
+
+proc bench::write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc bench::read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# ------------------------------------------------------------------------------
+# Inputs from signoff
+# ------------------------------------------------------------------------------
+
+# Run folder, kit header, netlist, supply and seed of a command bench
+proc bench::signoff_inputs {} {
+    set inputs [dict create \
+        folder  [file normalize [environment SIGNOFF_DIR]] \
+        header  [file normalize [environment SIGNOFF_HEADER]] \
+        netlist [file normalize [environment SIGNOFF_NETLIST]] \
+        vdd     [environment SIGNOFF_VDD] \
+        seed    [expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : ""}]]
+    foreach key {folder header netlist} {
+        if {![file exists [dict get $inputs $key]]} {
+            fail "missing: [dict get $inputs $key]"
+        }
+    }
+    set vdd [dict get $inputs vdd]
+    if {![string is double -strict $vdd] || $vdd <= 0} {
+        fail "SIGNOFF_VDD is not a positive number: '$vdd'"
+    }
+    set seed [dict get $inputs seed]
+    if {$seed ne "" && ![string is integer -strict $seed]} {
+        fail "SIGNOFF_SEED is not an integer: '$seed'"
+    }
+    return $inputs
+}
+
+proc bench::require_subckt {netlist cell} {
+    set pattern "^\\s*\\.subckt\\s+[string map {. \\.} $cell]\\s"
+    if {![regexp -nocase -line $pattern [read_file $netlist]]} {
+        fail "$netlist defines no subcircuit $cell"
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Simulation
+# ------------------------------------------------------------------------------
+
+# Runs one control deck in the run folder and returns the log. The kit's
+# .spiceinit loads the OSDI models, so a folder without one gets a copy.
+# More patterns that void a run can be given as one regular expression.
+proc bench::ngspice {folder control log {voids ""}} {
+    variable errors
+    set init [file join $folder .spiceinit]
+    if {![file exists $init]} {
+        file copy [file join [environment PDK_ROOT] ihp-sg13g2 libs.tech ngspice .spiceinit] $init
+    }
+
+    set ::env(PDK) ihp-sg13g2
+    set log_path [file join $folder $log]
+    cd $folder
+    set status [catch {exec ngspice -b $control >& $log_path} message]
+    set text [read_file $log_path]
+    if {$status} {
+        fail "ngspice failed (see $log_path): $message"
+    }
+    foreach line [split $text \n] {
+        if {[regexp -nocase $errors $line] || ($voids ne "" && [regexp -nocase $voids $line])} {
+            fail "ngspice: [string trim $line] (see $log_path)"
+        }
+    }
+    return $text
+}
+
+# Values of the "figure NAME VALUE" lines of a log; every name must be there
+# and be a number
+proc bench::figures {text names} {
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^figure (\S+) (\S+)\s*$} $line -> name value]} {
+            if {![string is double -strict $value]} {
+                fail "ngspice printed $name as '$value'"
+            }
+            dict set found $name $value
+        }
+    }
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            fail "ngspice printed no $name"
+        }
+    }
+    return $found
+}
