@@ -6,6 +6,14 @@ namespace eval bench {
     # Prefix of every message, set by the bench that sources this file
     variable name bench
 
+    # Polarity, source rail and largest terminal voltage of every device
+    # the library draws
+    variable devices {
+        sg13_hv_nmos {sign  1 rail ground rating 3.3}
+        sg13_lv_nmos {sign  1 rail ground rating 1.5}
+        sg13_hv_pmos {sign -1 rail supply rating 3.3}
+    }
+
     # ngspice lines that void a run
     variable errors {^\s*(error|fatal)|simulation\(s\) aborted}
 

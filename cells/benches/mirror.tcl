@@ -12,14 +12,6 @@ namespace eval mirror {
     variable passes        8
     variable overdrive_tol 1e-3
 
-    # Polarity, source rail and largest terminal voltage of every device
-    # the library draws
-    variable devices {
-        sg13_hv_nmos {sign  1 rail ground rating 3.3}
-        sg13_lv_nmos {sign  1 rail ground rating 1.5}
-        sg13_hv_pmos {sign -1 rail supply rating 3.3}
-    }
-
     # Figures of the last pass, in the order the control script prints them
     variable figures {ratio ratio_error_pct input_a output_a overdrive_v gate_v gm_id}
 }
@@ -29,6 +21,7 @@ source [file join $mirror::root cells benches bench.tcl]
 set bench::name mirror
 namespace eval mirror {
     namespace import ::bench::*
+    variable devices $::bench::devices
 }
 
 # ------------------------------------------------------------------------------

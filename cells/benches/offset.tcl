@@ -12,14 +12,6 @@ namespace eval offset {
     variable passes        8
     variable step_tol      1e-6
     variable overdrive_tol 1e-3
-
-    # Polarity, source rail and largest terminal voltage of every device
-    # the library draws
-    variable devices {
-        sg13_hv_nmos {sign  1 rail ground rating 3.3}
-        sg13_lv_nmos {sign  1 rail ground rating 1.5}
-        sg13_hv_pmos {sign -1 rail supply rating 3.3}
-    }
 }
 
 source [file join $offset::root sizing pelgrom.tcl]
@@ -27,6 +19,7 @@ source [file join $offset::root cells benches bench.tcl]
 set bench::name offset
 namespace eval offset {
     namespace import ::bench::*
+    variable devices $::bench::devices
 }
 
 # ------------------------------------------------------------------------------
