@@ -515,7 +515,7 @@ symmetry figures after the redraw are from ``signoff run
 signoff/primitives.toml`` on a clean clone at commit d59946c, where every
 symmetry row passed. The balance figures are from ``tclsh
 cells/benches/balance.tcl NETLIST pair_hvn_w2_l1_f4_cc FOLDER`` on the
-netlists kept in tests/fixtures/balance, and the capacitances from ``signoff
+netlists kept in tests/fixtures/pair, and the capacitances from ``signoff
 extract`` at 0a4a36b and d59946c. The balance offset after the redraw must lie
 below a tenth of the pair's random offset sigma, 0.40 mV for
 pair_hvn_w2_l1_f4_cc.

@@ -9,7 +9,7 @@ set here     [file dirname [file normalize [info script]]]
 set root     [file dirname $here]
 set script   [file join $root cells benches balance.tcl]
 set cases    [file join $here cases balance]
-set fixtures [file join $here fixtures balance]
+set fixtures [file join $here fixtures pair]
 set cell     pair_hvn_w2_l1_f4_cc
 
 # The bench refuses run folders in the source tree, and the runner's

@@ -9,7 +9,7 @@ set here     [file dirname [file normalize [info script]]]
 set root     [file dirname $here]
 set script   [file join $root cells benches symmetry.tcl]
 set cases    [file join $here cases symmetry]
-set fixtures [file join $here fixtures symmetry]
+set fixtures [file join $here fixtures pair]
 set work     [file join [temporaryDirectory] symmetry]
 file mkdir $work
 
@@ -132,7 +132,7 @@ foreach {number name figure limit wanted above} {
 # Extraction before the redraw
 # ------------------------------------------------------------------------------
 
-set extracted [file join $fixtures pair_hvn_w2_l1_f4_cc.spice]
+set extracted [file join $fixtures pair_hvn_w2_l1_f4_cc.extracted.spice]
 
 # Hand sums of the fixture's lines, in fF:
 #   DA     Cw0 + Cw5 + Cw6 + Cw7 + Cw8   = 7.76499

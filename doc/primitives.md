@@ -169,7 +169,7 @@ The figures before the redraw are from the bench run on `signoff extract signoff
 
 The interdigitated and odd pairs come out exactly equal, because their rows map onto themselves under a half turn with A and B exchanged. The common-centroid pairs keep up to 2.8 % between the gates, because device A's outer units sit beside the dummies. The odd pair pair_hvn_w0p8_l0p5_f5_id lost 36 % of its drain capacitance, most of it the two dummy strips that used to sit on each drain.
 
-The figures were compared with a second simulation. cells/benches/balance.tcl runs the extracted pair_hvn_w2_l1_f4_cc as an integrating comparator at tt: a 60 uA tail, both drains precharged to 3.3 V and released, the gates at 1.5 V plus and minus half a difference, which a 20-pass bisection sets so that both drains cross 1.65 V at the same instant. The balance offset V(GB) - V(GA) is given below for `tclsh cells/benches/balance.tcl NETLIST pair_hvn_w2_l1_f4_cc FOLDER` on the netlists kept in tests/fixtures/balance. It must lie below a tenth of the pair's random sigma of 4.04 mV after the redraw.
+The figures were compared with a second simulation. cells/benches/balance.tcl runs the extracted pair_hvn_w2_l1_f4_cc as an integrating comparator at tt: a 60 uA tail, both drains precharged to 3.3 V and released, the gates at 1.5 V plus and minus half a difference, which a 20-pass bisection sets so that both drains cross 1.65 V at the same instant. The balance offset V(GB) - V(GA) is given below for `tclsh cells/benches/balance.tcl NETLIST pair_hvn_w2_l1_f4_cc FOLDER` on the netlists kept in tests/fixtures/pair. It must lie below a tenth of the pair's random sigma of 4.04 mV after the redraw.
 
 | netlist                                   | balance (mV) |
 | ----------------------------------------- | ------------ |
