@@ -562,8 +562,8 @@ pair_hvn_w2_l1_f4_cc.
 
 The balance bench gives -62.02 mV before the redraw where the layout review
 quoted 29.5 mV. The hand estimate from the wiring capacitances alone is about
-53 mV, and with the tail's source node held by 10 pF the bench gives
--58.1 mV, so the review's figure may have been the shift of each gate rather
+53 mV, and a one-off run of the bench with 10 pF added from the source node
+to ground, not kept in the project, gave -58.1 mV, so the review's figure may have been the shift of each gate rather
 than the full difference. This has not been settled. The limit of 0.40 mV is
 held against the full difference, which the redraw meets under either reading.
 The figures of every cell are given in the primitive datasheet, section 7.

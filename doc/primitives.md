@@ -177,11 +177,11 @@ The figures were compared with a second simulation. cells/benches/balance.tcl ru
 | schematic netlist                         | 0.0002       |
 | extracted at 624f37f, after the redraw    | 0.025        |
 
-Before the redraw DA carried 4.55 fF of wiring and DB 2.01 fF, so the hand estimate (dC / C) / (gm / I_D) gives about 53 mV, and the 3.8 fF from DA to S adds to it by pulling the source down. The layout review that found the fault quoted 29.5 mV for the same cell, which is about half of this figure. A run with the source held by 10 pF gave -58.1 mV, so the review's figure may have been the shift of each gate rather than their difference. This has not been settled. With 2 fF added to one drain of the schematic netlist the bench gives 65.70 mV against 64.46 mV by hand, and tests/balance.test holds that case, its mirror image and the 4 fF case.
+Before the redraw DA carried 4.55 fF of wiring and DB 2.01 fF besides the 3.21 fF between them, which both drains share, so the hand estimate (dC / C) / (gm / I_D) gives about 53 mV, and the 3.8 fF from DA to S adds to it by pulling the source down. The layout review that found the fault quoted 29.5 mV for the same cell, which is about half of this figure. A one-off run of the bench with 10 pF added from S to ground, not kept in the project, gave -58.1 mV, so the review's figure may have been the shift of each gate rather than their difference. This has not been settled. With 2 fF added to one drain of the schematic netlist the bench gives 65.70 mV against 64.46 mV from the hand formula, and tests/balance.test holds that case, its mirror image and the 4 fF case.
 
 ## 8. Mirror ratio
 
-cells/benches/mirror.tcl feeds DIN from a current that a mismatch-free copy of the reference draws at its threshold plus 0.25 V, holds DOUT at the DIN voltage, and prints the signed ratio error 100 ((I_DOUT / I_DIN) / N - 1) in %, with N the output over the reference fingers. Two own rows judge it at tt over 40 mismatch samples: the sigma, at most 1.4 times the hand value, and the mean, within three standard errors of a 40-sample mean at that limit. With DOUT held at the DIN voltage a matched mirror has no systematic error, and the nominal error on the extracted netlists was below 1e-5 % at tt, ss_slow and ff_fast.
+cells/benches/mirror.tcl feeds DIN from a current that a mismatch-free copy of the reference draws at its threshold plus 0.25 V, holds DOUT at the DIN voltage, and prints the signed ratio error 100 ((I_DOUT / I_DIN) / N - 1) in %, with N the output over the reference fingers. Two own rows judge it at tt over 40 mismatch samples: the sigma, at most 1.4 times the hand value, and the mean, within three standard errors of a 40-sample mean at that limit. With DOUT held at the DIN voltage a matched mirror has no systematic error. Without mismatch (`signoff sim signoff/primitives.toml ratio_NAME --samples 0` on the clean clone of section 6) the error on the extracted netlists was at most 7e-6 % at tt, ss_slow and ff_fast, the largest for the lv mirror.
 
 The hand value of sizing/pelgrom.tcl takes the reference of n_a = fingers x multiplier units and the output of n_b, with A = n W L and gm / I_D = 2 / Vov:
 
