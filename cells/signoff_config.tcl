@@ -67,6 +67,23 @@ proc signoff_config::text {calls} {
     return $out
 }
 
+# One TOML table entry, keys aligned on the longest. Values of the keys
+# samples, min and max are numbers, every other value a string.
+proc signoff_config::entry {table fields} {
+    set width 0
+    foreach {key value} $fields {
+        set width [expr {max($width, [string length $key])}]
+    }
+    set out "\n\[\[$table\]\]\n"
+    foreach {key value} $fields {
+        if {$key ni {samples min max}} {
+            set value "\"$value\""
+        }
+        append out [format "%-*s = %s\n" $width $key $value]
+    }
+    return $out
+}
+
 # Ratio error sigma against the Pelgrom value, and its mean over the same
 # samples within three standard errors of a mean at the sigma limit
 proc signoff_config::mirror_rows {mirrors} {
@@ -81,34 +98,19 @@ proc signoff_config::mirror_rows {mirrors} {
     append out "# $pelgrom::limit_factor times the hand sigma of sizing/pelgrom.tcl, rounded up to 0.01 %.\n"
     foreach {name params} $mirrors {
         set row [cell_list::ratio_row $name]
-        append out "\n\[\[bench\]\]\n"
-        append out "name    = \"$row\"\n"
-        append out "command = \"tclsh cells/benches/mirror.tcl $name\"\n"
-        append out "cell    = \"$name\"\n"
+        append out [entry bench [list name $row command "tclsh cells/benches/mirror.tcl $name" cell $name]]
     }
     foreach {name params} $mirrors {
         set row [cell_list::ratio_row $name]
         set sigma [pelgrom::ratio_sigma_pct $params]
         set bound [pelgrom::mean_limit_pct $sigma $samples]
-        append out "\n\[\[spec\]\]\n"
-        append out "name      = \"$row\"\n"
-        append out "figure    = \"$row.ratio_error_pct\"\n"
-        append out "samples   = $samples\n"
-        append out "statistic = \"sigma\"\n"
-        append out "max       = [pelgrom::limit_pct $sigma]\n"
-        append out "unit      = \"%\"\n"
-        append out "about     = \"current ratio error sigma of $name, Pelgrom estimate [format %.2f $sigma] %\"\n"
-        append out "cell      = \"$name\"\n"
-        append out "\n\[\[spec\]\]\n"
-        append out "name      = \"[cell_list::ratio_mean_row $name]\"\n"
-        append out "figure    = \"$row.ratio_error_pct\"\n"
-        append out "samples   = $samples\n"
-        append out "statistic = \"mean\"\n"
-        append out "min       = -$bound\n"
-        append out "max       = $bound\n"
-        append out "unit      = \"%\"\n"
-        append out "about     = \"mean current ratio error of $name\"\n"
-        append out "cell      = \"$name\"\n"
+        append out [entry spec [list name $row figure $row.ratio_error_pct samples $samples \
+            statistic sigma max [pelgrom::limit_pct $sigma] unit % \
+            about "current ratio error sigma of $name, Pelgrom estimate [format %.2f $sigma] %" \
+            cell $name]]
+        append out [entry spec [list name [cell_list::ratio_mean_row $name] \
+            figure $row.ratio_error_pct samples $samples statistic mean \
+            min -$bound max $bound unit % about "mean current ratio error of $name" cell $name]]
     }
     return $out
 }
@@ -126,23 +128,15 @@ proc signoff_config::pair_rows {pairs} {
     append out "# hand sigma of sizing/pelgrom.tcl, rounded up to 0.01 mV.\n"
     foreach {name params} $pairs {
         set row [cell_list::offset_row $name]
-        append out "\n\[\[bench\]\]\n"
-        append out "name    = \"$row\"\n"
-        append out "command = \"tclsh cells/benches/offset.tcl $name\"\n"
-        append out "cell    = \"$name\"\n"
+        append out [entry bench [list name $row command "tclsh cells/benches/offset.tcl $name" cell $name]]
     }
     foreach {name params} $pairs {
         set row [cell_list::offset_row $name]
         set sigma [pelgrom::sigma_mv $params]
-        append out "\n\[\[spec\]\]\n"
-        append out "name      = \"$row\"\n"
-        append out "figure    = \"$row.vos_mv\"\n"
-        append out "samples   = $samples\n"
-        append out "statistic = \"sigma\"\n"
-        append out "max       = [pelgrom::limit_mv $sigma]\n"
-        append out "unit      = \"mV\"\n"
-        append out "about     = \"input offset sigma of $name, Pelgrom estimate [format %.2f $sigma] mV\"\n"
-        append out "cell      = \"$name\"\n"
+        append out [entry spec [list name $row figure $row.vos_mv samples $samples \
+            statistic sigma max [pelgrom::limit_mv $sigma] unit mV \
+            about "input offset sigma of $name, Pelgrom estimate [format %.2f $sigma] mV" \
+            cell $name]]
     }
 
     append out "\n" [rule "Pair wiring symmetry"] "\n"
@@ -151,11 +145,9 @@ proc signoff_config::pair_rows {pairs} {
     append out "# drain-to-other-gate couplings.\n"
     foreach {name params} $pairs {
         set suffix [string range $name 5 end]
-        append out "\n\[\[bench\]\]\n"
-        append out "name       = \"symmetry_$suffix\"\n"
-        append out "command    = \"tclsh cells/benches/symmetry.tcl $name\"\n"
-        append out "cell       = \"$name\"\n"
-        append out "no_corners = \"reads the extracted wiring capacitors, which no corner changes\"\n"
+        append out [entry bench [list name symmetry_$suffix \
+            command "tclsh cells/benches/symmetry.tcl $name" cell $name \
+            no_corners "reads the extracted wiring capacitors, which no corner changes"]]
     }
     foreach {name params} $pairs {
         set suffix [string range $name 5 end]
@@ -166,15 +158,11 @@ proc signoff_config::pair_rows {pairs} {
                     "larger over smaller wiring capacitance of GA and GB" \
                 ccross ccross_ff $symmetry::ccross_max_ff fF \
                     "difference of the DB-GA and DA-GB coupling"] {
-            append out "\n\[\[spec\]\]\n"
-            append out "name   = \"${row}_$suffix\"\n"
-            append out "figure = \"symmetry_$suffix.$figure\"\n"
-            append out "max    = $limit\n"
+            set fields [list name ${row}_$suffix figure symmetry_$suffix.$figure max $limit]
             if {$unit ne ""} {
-                append out "unit   = \"$unit\"\n"
+                lappend fields unit $unit
             }
-            append out "about  = \"$about of $name\"\n"
-            append out "cell   = \"$name\"\n"
+            append out [entry spec [concat $fields [list about "$about of $name" cell $name]]]
         }
     }
     return $out
@@ -194,21 +182,14 @@ proc signoff_config::stack_rows {stacks} {
     append out "# rounded up to three significant digits.\n"
     foreach {name params} $stacks {
         set row ron_[string range $name 6 end]
-        append out "\n\[\[bench\]\]\n"
-        append out "name    = \"$row\"\n"
-        append out "command = \"tclsh cells/benches/ron.tcl $name\"\n"
-        append out "cell    = \"$name\"\n"
+        append out [entry bench [list name $row command "tclsh cells/benches/ron.tcl $name" cell $name]]
     }
     foreach {name params} $stacks {
         set row ron_[string range $name 6 end]
         lassign [ron::proposal $params $table $corners] values largest limit
-        append out "\n\[\[spec\]\]\n"
-        append out "name   = \"$row\"\n"
-        append out "figure = \"$row.ron_ohm\"\n"
-        append out "max    = $limit\n"
-        append out "unit   = \"Ohm\"\n"
-        append out "about  = \"on-resistance of $name, hand value [format %.4g [dict get $values $largest]] Ohm at $largest\"\n"
-        append out "cell   = \"$name\"\n"
+        append out [entry spec [list name $row figure $row.ron_ohm max $limit unit Ohm \
+            about "on-resistance of $name, hand value [format %.4g [dict get $values $largest]] Ohm at $largest" \
+            cell $name]]
     }
     return $out
 }

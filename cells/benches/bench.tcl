@@ -2,6 +2,8 @@
 # bench.tcl   Steps shared by the project's ngspice benches
 # ==============================================================================
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] cell_list.tcl]
+
 namespace eval bench {
     # Prefix of every message, set by the bench that sources this file
     variable name bench
@@ -72,6 +74,31 @@ proc bench::signoff_inputs {} {
         fail "SIGNOFF_SEED is not an integer: '$seed'"
     }
     return $inputs
+}
+
+# Cell name and cell list path from the arguments ?-cells FILE? CELL; no
+# path means cells/primitives.tcl
+proc bench::arguments {script argv} {
+    set path ""
+    if {[lindex $argv 0] eq "-cells" && [llength $argv] == 3} {
+        set path [lindex $argv 1]
+        set argv [lrange $argv 2 end]
+    }
+    if {[llength $argv] != 1 || [string index [lindex $argv 0] 0] eq "-"} {
+        fail "usage: tclsh cells/benches/$script ?-cells FILE? CELL"
+    }
+    return [list [lindex $argv 0] $path]
+}
+
+# Parameter dict of the named cell of one kind in the cell list
+proc bench::cell {kind name path} {
+    if {[catch {cell_list::of_kind $kind $path} cells]} {
+        fail $cells
+    }
+    if {![dict exists $cells $name]} {
+        fail "$name is no $kind cell of [expr {$path eq "" ? "cells/primitives.tcl" : $path}]"
+    }
+    return [dict get $cells $name]
 }
 
 proc bench::require_subckt {netlist cell} {

@@ -112,27 +112,12 @@ proc mirror::main {argv} {
     variable figures
     variable overdrive_tol
 
-    set cells_path ""
-    if {[lindex $argv 0] eq "-cells" && [llength $argv] == 3} {
-        set cells_path [lindex $argv 1]
-        set argv [lrange $argv 2 end]
-    }
-    if {[llength $argv] != 1} {
-        fail "usage: tclsh cells/benches/mirror.tcl ?-cells FILE? CELL"
-    }
-    set cell [lindex $argv 0]
-
+    lassign [bench::arguments mirror.tcl $argv] cell path
     set inputs [bench::signoff_inputs]
     dict with inputs {}
+    set params [bench::cell mirror $cell $path]
 
     # Cell parameters
-    if {[catch {pelgrom::mirrors $cells_path} cells]} {
-        fail $cells
-    }
-    if {![dict exists $cells $cell]} {
-        fail "$cell is no mirror cell of [expr {$cells_path eq "" ? "cells/primitives.tcl" : $cells_path}]"
-    }
-    set params [dict get $cells $cell]
     if {[catch {pelgrom::mirror_units $params} units]} {
         fail "$cell: $units"
     }

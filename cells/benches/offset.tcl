@@ -3,7 +3,7 @@
 # offset.tcl   Input offset bench of one MOS pair cell
 # ==============================================================================
 #
-# Usage: tclsh cells/benches/offset.tcl CELL
+# Usage: tclsh cells/benches/offset.tcl ?-cells FILE? CELL
 
 namespace eval offset {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
@@ -103,26 +103,14 @@ proc offset::control {deck seed device sign reference} {
 
 proc offset::main {argv} {
     variable devices
-    variable root
     variable step_tol
     variable overdrive_tol
 
-    if {[llength $argv] != 1} {
-        fail "usage: tclsh cells/benches/offset.tcl CELL"
-    }
-    set cell [lindex $argv 0]
-
+    lassign [bench::arguments offset.tcl $argv] cell path
     set inputs [bench::signoff_inputs]
     dict with inputs {}
+    set params [bench::cell pair $cell $path]
 
-    # Cell parameters
-    if {[catch {pelgrom::pairs} cells]} {
-        fail $cells
-    }
-    if {![dict exists $cells $cell]} {
-        fail "$cell is no pair cell of cells/primitives.tcl"
-    }
-    set params [dict get $cells $cell]
     set device [dict get $params device]
     if {![dict exists $devices $device]} {
         fail "no bias for device '$device'"

@@ -91,27 +91,12 @@ proc ron_bench::control {deck} {
 # ------------------------------------------------------------------------------
 
 proc ron_bench::main {argv} {
-    set cells ""
-    if {[lindex $argv 0] eq "-cells"} {
-        set cells [lindex $argv 1]
-        set argv [lrange $argv 2 end]
-    }
-    if {[llength $argv] != 1} {
-        fail "usage: tclsh cells/benches/ron.tcl ?-cells FILE? CELL"
-    }
-    set cell [lindex $argv 0]
-
+    lassign [bench::arguments ron.tcl $argv] cell path
     set inputs [bench::signoff_inputs]
     dict with inputs {}
+    set params [bench::cell stack $cell $path]
 
     # Cell parameters
-    if {[catch {ron::stacks $cells} stacks]} {
-        fail $stacks
-    }
-    if {![dict exists $stacks $cell]} {
-        fail "$cell is no stack cell of [expr {$cells eq "" ? "cells/primitives.tcl" : $cells}]"
-    }
-    set params [dict get $stacks $cell]
     foreach key {device series} {
         if {![dict exists $params $key]} {
             fail "$cell has no '$key'"
