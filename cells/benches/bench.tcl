@@ -109,6 +109,33 @@ proc bench::require_subckt {netlist cell} {
 }
 
 # ------------------------------------------------------------------------------
+# Deck parts
+# ------------------------------------------------------------------------------
+
+# Title, kit header, cell netlist and, for a rail other than ground, the
+# rail source
+proc bench::deck_head {title header netlist vdd reference} {
+    set text "* $title\n"
+    append text ".include \"$header\"\n"
+    append text ".include \"$netlist\"\n"
+    if {$reference ne "0"} {
+        append text "VRAIL RAIL 0 dc=$vdd\n"
+    }
+    return $text
+}
+
+# Mismatch-free copy of a device of the cell, gate GR and drain DR, which a
+# bench servos to its threshold plus an overdrive
+proc bench::reference_device {device W L fingers multiplier reference start} {
+    set width [expr {$W * $fingers}]
+    set text "XREF DR GR $reference $reference $device w=${width}u l=${L}u"
+    append text " ng=$fingers m=$multiplier mm_ok=0\n"
+    append text "VGR GR $reference dc=$start\n"
+    append text "VDR DR $reference dc=$start\n"
+    return $text
+}
+
+# ------------------------------------------------------------------------------
 # Simulation
 # ------------------------------------------------------------------------------
 

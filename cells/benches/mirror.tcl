@@ -38,15 +38,9 @@ proc mirror::circuit {cell params header netlist vdd reference} {
     set device [dict get $params device]
     set sign   [dict get $devices $device sign]
     set input  [lindex [dict get $params fingers] 0]
-    set width  [expr {[dict get $params W] * $input}]
     set start  [expr {$sign * 0.7}]
 
-    set text "* Current ratio of $cell\n"
-    append text ".include \"$header\"\n"
-    append text ".include \"$netlist\"\n"
-    if {$reference ne "0"} {
-        append text "VRAIL RAIL 0 dc=$vdd\n"
-    }
+    set text [bench::deck_head "Current ratio of $cell" $header $netlist $vdd $reference]
 
     append text "\n* Device under test, source and bulk on the rail\n"
     append text "XDUT DIN DOUT $reference $reference $cell\n"
@@ -56,10 +50,8 @@ proc mirror::circuit {cell params header netlist vdd reference} {
     append text "VOUT HOLD DOUT dc=0\n"
 
     append text "\n* Bias reference, free of mismatch, sized as the cell's reference\n"
-    append text "XREF DR GR $reference $reference $device w=${width}u l=[dict get $params L]u"
-    append text " ng=$input m=[dict get $params multiplier] mm_ok=0\n"
-    append text "VGR GR $reference dc=$start\n"
-    append text "VDR DR $reference dc=$start\n"
+    append text [bench::reference_device $device [dict get $params W] [dict get $params L] \
+        $input [dict get $params multiplier] $reference $start]
     append text ".end\n"
     return $text
 }

@@ -35,15 +35,9 @@ proc offset::circuit {cell params header netlist vdd reference} {
     variable devices
     set device [dict get $params device]
     set sign   [dict get $devices $device sign]
-    set width  [expr {[dict get $params W] * [dict get $params fingers]}]
     set start  [expr {$sign * 0.7}]
 
-    set text "* Input offset of $cell\n"
-    append text ".include \"$header\"\n"
-    append text ".include \"$netlist\"\n"
-    if {$reference ne "0"} {
-        append text "VRAIL RAIL 0 dc=$vdd\n"
-    }
+    set text [bench::deck_head "Input offset of $cell" $header $netlist $vdd $reference]
 
     append text "\n* Device under test, source and bulk on the rail\n"
     append text "XDUT DA DB GA GB $reference $reference $cell\n"
@@ -52,10 +46,8 @@ proc offset::circuit {cell params header netlist vdd reference} {
     }
 
     append text "\n* Bias reference, free of mismatch\n"
-    append text "XREF DR GR $reference $reference $device w=${width}u l=[dict get $params L]u"
-    append text " ng=[dict get $params fingers] m=[dict get $params multiplier] mm_ok=0\n"
-    append text "VGR GR $reference dc=$start\n"
-    append text "VDR DR $reference dc=$start\n"
+    append text [bench::reference_device $device [dict get $params W] [dict get $params L] \
+        [dict get $params fingers] [dict get $params multiplier] $reference $start]
     append text ".end\n"
     return $text
 }
