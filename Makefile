@@ -8,6 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 TCLSH   := tclsh
+PYTHON  := $(or $(PYTHON_EXE),python3)
 
 LIBRARY := $(wildcard lib/tagcells/*.tcl)
 STAMP   := build/primitives.stamp
@@ -20,11 +21,15 @@ STAMP   := build/primitives.stamp
 
 all: $(STAMP)
 
-$(STAMP): $(LIBRARY) cells/primitives.tcl cells/build.tcl
-	rm -rf build/mag build/spice build/gds
-	mkdir -p build
+# The npn13G2 devices come from the kit's KLayout PCell, and Magic leaves
+# EXTBlock off every rppd body, so KLayout adds it to the written GDS.
+$(STAMP): $(LIBRARY) cells/primitives.tcl cells/build.tcl cells/kit_npn.py cells/extblock.py
+	rm -rf build/mag build/spice build/gds build/kit
+	mkdir -p build/kit
+	$(PYTHON) cells/kit_npn.py build/kit/npn13G2.gds > build/kit.log 2>&1 || { tail -20 build/kit.log; exit 1; }
 	$(MAGIC) cells/build.tcl > build/primitives.log 2>&1 || { tail -20 build/primitives.log; exit 1; }
 	grep -q '^tagcells: built' build/primitives.log || { tail -20 build/primitives.log; exit 1; }
+	$(PYTHON) cells/extblock.py build/gds/*.gds > build/extblock.log 2>&1 || { tail -20 build/extblock.log; exit 1; }
 	touch $@
 
 # ------------------------------------------------------------------------------

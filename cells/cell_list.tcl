@@ -80,3 +80,23 @@ proc cell_list::ratio_mean_row {cell} {
     }
     return ratio_mean_[string range $cell 7 end]
 }
+
+# Cell name without its kind's prefix, for the row names of its bench
+proc cell_list::suffix {cell prefix} {
+    if {![string match $prefix* $cell] || [string length $cell] == [string length $prefix]} {
+        error "$cell does not begin with $prefix"
+    }
+    return [string range $cell [string length $prefix] end]
+}
+
+# Cell list path from the arguments ?-cells FILE? of a sizing script; an
+# empty path means cells/primitives.tcl
+proc cell_list::cells_option {argv usage} {
+    if {[llength $argv] == 0} {
+        return ""
+    }
+    if {[llength $argv] == 2 && [lindex $argv 0] eq "-cells"} {
+        return [lindex $argv 1]
+    }
+    error "usage: $usage"
+}

@@ -41,3 +41,19 @@ tagcells::cell stack stack_hvp_w0p4_l4_s2     {device sg13_hv_pmos W 0.4 L 4    
 tagcells::cell stack stack_hvn_w2_l0p45_f16   {device sg13_hv_nmos W 2   L 0.45 series 1 fingers 16 multiplier 1 dummies 1 ring ptap}
 tagcells::cell stack stack_lvn_w1_l0p13_f2    {device sg13_lv_nmos W 1   L 0.13 series 1 fingers 2  multiplier 1 dummies 1 ring none}
 tagcells::cell stack stack_hvn_w1_l0p45_s4_f2 {device sg13_hv_nmos W 1   L 0.45 series 4 fingers 2  multiplier 1 dummies 1 ring ptap}
+
+# ------------------------------------------------------------------------------
+# npn13G2 pairs
+# ------------------------------------------------------------------------------
+
+tagcells::cell npn_pair npn_1x1_nx1_id {device npn13G2 fingers 1 multiplier 1 pattern interdigitated  dummies 1}
+tagcells::cell npn_pair npn_1x8_nx1_cc {device npn13G2 fingers 1 multiplier 8 pattern common_centroid dummies 1}
+tagcells::cell npn_pair npn_1x1_nx2_id {device npn13G2 fingers 2 multiplier 1 pattern interdigitated  dummies 1}
+
+# ------------------------------------------------------------------------------
+# rppd resistor strings
+# ------------------------------------------------------------------------------
+
+tagcells::cell res_string res_5k_w2_f4        {device rppd W 2   L 9.38  fingers 4 multiplier 1 dummies 1}
+tagcells::cell res_string res_10k_w2_f8       {device rppd W 2   L 9.38  fingers 8 multiplier 1 dummies 1}
+tagcells::cell res_string res_wmin_w0p5_f3_m2 {device rppd W 0.5 L 2     fingers 3 multiplier 2 dummies 1}

@@ -6,18 +6,41 @@
 # Usage: tclsh cells/signoff_config.tcl ?-check? ?-cells FILE? ?-out FILE?
 # Writes signoff/primitives.toml from cells/primitives.tcl, the Pelgrom
 # limits of sizing/pelgrom.tcl, the symmetry limits of
-# cells/benches/symmetry.tcl and the on-resistance limits of sizing/ron.tcl. With -check it writes nothing and fails when
-# the file differs from what it would write.
+# cells/benches/symmetry.tcl, the on-resistance limits of sizing/ron.tcl and
+# the hand values of sizing/dvbe.tcl and sizing/rppd.tcl. With -check it
+# writes nothing and fails when the file differs from what it would write.
 
 source [file join [file dirname [info script]] .. sizing pelgrom.tcl]
 source [file join [file dirname [info script]] benches symmetry.tcl]
 source [file join [file dirname [info script]] .. sizing ron.tcl]
+source [file join [file dirname [info script]] .. sizing dvbe.tcl]
+source [file join [file dirname [info script]] .. sizing rppd.tcl]
 
 namespace eval signoff_config {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
     # Mismatch samples of every row under mismatch
     variable samples 40
+
+    # Limits of the npn13G2 pair and rppd string rows
+    variable dvbe_max_pct  3
+    variable slope_max_pct 3
+    variable dvbe_abs_mv   0.1
+    variable r_max_pct     2
+    variable tap_max_pct   0.5
+
+    # Rows out of reach, each with the records of its three attempts. The
+    # locked pending list takes no primitives:spec row, so these rows print
+    # as stretch rows and tagcells:cell:npn_pair keeps the cell open.
+    variable out_of_reach {
+        dvbe_85_1x8_nx1_cc {doc/out_of_reach/npn_1x8_nx2_cc.md doc/out_of_reach/npn_1x8_nx4_cc.md doc/out_of_reach/npn_1x24_nx1_cc.md}
+        slope_1x8_nx1_cc   {doc/out_of_reach/npn_1x8_nx2_cc.md doc/out_of_reach/npn_1x8_nx4_cc.md doc/out_of_reach/npn_1x24_nx1_cc.md}
+    }
+
+    # Planted faults, each a patch of tests/faults/ and the item it must fail
+    variable faults {
+        rppd_spacing_cut {patch tests/faults/rppd_spacing_cut.patch build make fails drc}
+    }
 }
 
 # ------------------------------------------------------------------------------
@@ -55,7 +78,7 @@ proc signoff_config::text {calls} {
     append out "layout    = \"build/gds/{cell}.gds\"\n"
     append out "schematic = \"build/spice/{cell}.spice\"\n"
 
-    set cells {pair {} mirror {} stack {}}
+    set cells {pair {} mirror {} stack {} npn_pair {} res_string {}}
     foreach {kind name params} $calls {
         if {[dict exists $cells $kind]} {
             dict lappend cells $kind $name $params
@@ -64,11 +87,15 @@ proc signoff_config::text {calls} {
     append out [pair_rows [dict get $cells pair]]
     append out [mirror_rows [dict get $cells mirror]]
     append out [stack_rows [dict get $cells stack]]
+    append out [npn_rows [dict get $cells npn_pair]]
+    append out [res_rows [dict get $cells res_string]]
+    append out [fault_rows]
     return $out
 }
 
 # One TOML table entry, keys aligned on the longest. Values of the keys
-# samples, min and max are numbers, every other value a string.
+# samples, min and max are numbers, stretch a boolean, out_of_reach an array
+# of strings and every other value a string.
 proc signoff_config::entry {table fields} {
     set width 0
     foreach {key value} $fields {
@@ -76,12 +103,28 @@ proc signoff_config::entry {table fields} {
     }
     set out "\n\[\[$table\]\]\n"
     foreach {key value} $fields {
-        if {$key ni {samples min max}} {
+        if {$key eq "stretch"} {
+            set value [expr {$value ? "true" : "false"}]
+        } elseif {$key eq "out_of_reach"} {
+            set items [lmap item $value {string cat "    \"" $item "\""}]
+            set value "\[\n[join $items ,\n],\n\]"
+        } elseif {$key ni {samples min max}} {
             set value "\"$value\""
         }
         append out [format "%-*s = %s\n" $width $key $value]
     }
     return $out
+}
+
+# A spec entry, marked as a stretch row with its attempts' records when the
+# row is listed out of reach
+proc signoff_config::spec_entry {fields} {
+    variable out_of_reach
+    set row [dict get $fields name]
+    if {[dict exists $out_of_reach $row]} {
+        lappend fields stretch 1 out_of_reach [dict get $out_of_reach $row]
+    }
+    return [entry spec $fields]
 }
 
 # Ratio error sigma against the Pelgrom value, and its mean over the same
@@ -190,6 +233,93 @@ proc signoff_config::stack_rows {stacks} {
         append out [entry spec [list name $row figure $row.ron_ohm max $limit unit Ohm \
             about "on-resistance of $name, hand value [format %.4g [dict get $values $largest]] Ohm at $largest" \
             cell $name]]
+    }
+    return $out
+}
+
+# Delta-V_BE against V_T ln(multiplier), and its slope over -40 to 85 C
+# against (k/q) ln(multiplier). A pair of equal sides has a hand value of 0,
+# so its row bounds the largest delta-V_BE itself.
+proc signoff_config::npn_rows {pairs} {
+    variable dvbe_max_pct
+    variable slope_max_pct
+    variable dvbe_abs_mv
+    set out ""
+    if {[llength $pairs] == 0} {
+        return $out
+    }
+
+    append out "\n" [rule "npn13G2 pair delta-V_BE"] "\n"
+    append out "# Row names are dvbe_, dvbe_TEMP_ and slope_ and the cell name without\n"
+    append out "# npn_. The bench runs -40, 27 and 85 C at every corner.\n"
+    foreach {name params} $pairs {
+        set row dvbe_[cell_list::suffix $name npn_]
+        append out [entry bench [list name $row command "tclsh cells/benches/dvbe.tcl $name" cell $name]]
+    }
+    foreach {name params} $pairs {
+        set suffix [cell_list::suffix $name npn_]
+        set multiplier [dict get $params multiplier]
+        if {$multiplier == 1} {
+            append out [entry spec [list name dvbe_$suffix figure dvbe_$suffix.dvbe_abs_mv \
+                max $dvbe_abs_mv unit mV \
+                about "delta-V_BE of $name at equal currents, hand value 0 mV" cell $name]]
+            continue
+        }
+        foreach {celsius tag} $dvbe::temperatures {
+            set hand [format %.1f [dvbe::hand_mv $multiplier $celsius]]
+            append out [spec_entry [list name dvbe_${tag}_$suffix figure dvbe_$suffix.dvbe_err_${tag}_pct \
+                max $dvbe_max_pct unit % \
+                about "delta-V_BE of $name at $celsius C against V_T ln $multiplier, $hand mV" cell $name]]
+        }
+        set slope [format %.3f [dvbe::slope_mv_k $multiplier]]
+        append out [spec_entry [list name slope_$suffix figure dvbe_$suffix.slope_err_pct \
+            max $slope_max_pct unit % \
+            about "delta-V_BE slope of $name against (k/q) ln $multiplier, $slope mV/K" cell $name]]
+    }
+    return $out
+}
+
+# Resistance against the hand value at the corner, and tap positions against
+# k / fingers of the drop
+proc signoff_config::res_rows {strings} {
+    variable r_max_pct
+    variable tap_max_pct
+    set out ""
+    if {[llength $strings] == 0} {
+        return $out
+    }
+
+    append out "\n" [rule "rppd string resistance and taps"] "\n"
+    append out "# Row names are r_ and taps_ and the cell name without res_. The hand\n"
+    append out "# value of sizing/rppd.tcl follows the corner's resistor case and temperature.\n"
+    foreach {name params} $strings {
+        set row r_[cell_list::suffix $name res_]
+        append out [entry bench [list name $row command "tclsh cells/benches/rstring.tcl $name" cell $name]]
+    }
+    set reference [rppd::reference_c]
+    foreach {name params} $strings {
+        set suffix [cell_list::suffix $name res_]
+        set hand [format %.1f [rppd::hand_ohm $params typ 27 $reference]]
+        append out [entry spec [list name r_$suffix figure r_$suffix.r_err_pct \
+            max $r_max_pct unit % \
+            about "resistance of $name against the process specification, $hand Ohm typical at 27 C" \
+            cell $name]]
+        if {[dict get $params fingers] > 1} {
+            append out [entry spec [list name taps_$suffix figure r_$suffix.tap_err_pct \
+                max $tap_max_pct unit % \
+                about "largest tap offset of $name from k / [dict get $params fingers] of the drop" \
+                cell $name]]
+        }
+    }
+    return $out
+}
+
+# The build step remakes the library, which rereads every file a patch touches
+proc signoff_config::fault_rows {} {
+    variable faults
+    set out "\n[rule "Planted faults"]"
+    dict for {name fields} $faults {
+        append out [entry fault [concat [list name $name] $fields]]
     }
     return $out
 }

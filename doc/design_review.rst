@@ -171,8 +171,10 @@ table.
      - The patch cuts the poly gap to 0.10 um. The EXTBlock added to the GDS
        is merged across gaps under 0.31 um (EXTB.b).
      - The patched copy fails drc with Gat.b named in report.json, and the
-       clean string passes. Pending, tagcells:cell:res_string and
-       tagcells:fault:rppd_spacing_cut.
+       clean string passes: faults item rppd_spacing_cut of
+       ``signoff run signoff/primitives.toml`` at commit @RUN@, caught by
+       drc at res_10k_w2_f8/Gat.b (18 places), with all three strings
+       clean (primitive datasheet, section 11). In the project.
    * - 11
      - MIM area counted as bare capacitor
      - Each unit needs its own Metal5 plate with enclosure and wide-metal
@@ -571,8 +573,9 @@ The figures of every cell are given in the primitive datasheet, section 7.
 6. Later findings
 =================
 
-The work that built the mirror and the stacked switch gave one more finding,
-given in the following table.
+The work that built the mirror and the stacked switch gave finding 24, and
+the work that built the npn13G2 pair and the rppd string gave findings 25 to
+28. They are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -598,3 +601,53 @@ given in the following table.
        must say how it treats a 3.6 V rail.
      - tests/ron.test (the refusal above the rating), and
        tagcells:part:benches for the stress bench.
+   * - 25
+     - delta-V_BE rows out of reach, and no pending row for them
+     - The rows of npn_1x8_nx1_cc compare delta-V_BE with V_T ln 8 and its
+       slope with (k/q) ln 8 within 3 %. The kit's npn13G2 model has an
+       emission coefficient of 1.018 rising by 1.5e-4 per K and a reverse
+       Early voltage of 5.3 V, so the extracted pair reads 3.37 % high at
+       85 C and 7.31 % steep. The locked pending list takes no
+       primitives:spec row, so a plain row would fail the run.
+     - medium
+     - None in the layout: Nx 2, Nx 4 and a 1:24 array moved neither figure
+       by more than 0.05 % (doc/out_of_reach). The two rows are stretch
+       rows with those records, simulated and printed on every run, and
+       tagcells:cell:npn_pair stays in signoff/pending with both figures.
+       The rows at -40 C and 27 C gate. A hand value with the model's
+       emission coefficient lies within 0.65 % of the simulation.
+     - The spec check of ``signoff run signoff/primitives.toml`` at commit
+       @RUN@ (primitive datasheet, section 10), and
+       tests/signoff_config.test, case out-of-reach-rows.
+   * - 26
+     - rppd bar off the generator's grid
+     - The kit's rppd generator centres each bar on its origin, so a W or L
+       that is an odd multiple of 5 nm is rounded by Magic. L 9.375 um was
+       drawn and extracted as 9.38 um against 9.375 um in the schematic,
+       and W 0.505 um stopped the drawing.
+     - low
+     - The library refuses a res_string W or L off the 0.01 um grid, naming
+       the key, and the 5 kOhm and 10 kOhm sets take L 9.38 um.
+     - tests/res.test, the W and L grid cases.
+   * - 27
+     - Equal-sided npn rows blind to the emitter wiring
+     - Magic extracts no wire resistance to an npn13G2, so the rows of the
+       1:1 pairs read exactly 0 mV and would not see an emitter path of
+       one device that is longer than the other's.
+     - low
+     - None yet. Every unit's emitter runs to the ring on its left in the
+       same way (primitive datasheet, section 10). A bench on an extraction
+       with wire resistance would need the project's own extracted netlist.
+     - None; named here as a known weakness.
+   * - 28
+     - Tied substrate of the npn pair is E
+     - The npn_pair cell has no substrate port, so its substrate ring and
+       every npn13G2's fourth terminal sit on E. A bandgap that puts E
+       above ground would bias the substrate ring away from the chip's
+       substrate.
+     - low
+     - The ports follow the architecture (CA CB BA BB E), and the datasheet
+       says that E carries the ring. A core with E on ground is the use
+       intended.
+     - The LVS of ``signoff run signoff/primitives.toml`` at commit @RUN@,
+       which matches the fourth terminal on E.

@@ -98,6 +98,51 @@ test mirror-rows {a mirror gets one bench, a sigma row and a mean row from its h
          [regexp "name      = \"ratio_mean_e\"\nfigure    = \"ratio_e.ratio_error_pct\"\nsamples   = 40\nstatistic = \"mean\"\nmin       = -$bound\nmax       = $bound\n" $mirror_text]
 } -result {1 2 1 1}
 
+test npn-rows {an npn pair gets one bench; ratio 8 a delta-V_BE row per temperature and a slope row, ratio 1 an absolute row} -body {
+    set calls {
+        npn_pair npn_f {device npn13G2 fingers 1 multiplier 8 pattern common_centroid dummies 1}
+        npn_pair npn_g {device npn13G2 fingers 2 multiplier 1 pattern interdigitated dummies 1}
+    }
+    set npn_text [signoff_config::text $calls]
+    list [regexp -all {\[\[bench\]\]} $npn_text] [regexp -all {\[\[spec\]\]} $npn_text] \
+         [regexp {command = "tclsh cells/benches/dvbe.tcl npn_f"} $npn_text] \
+         [regexp "name   = \"dvbe_27_f\"\nfigure = \"dvbe_f.dvbe_err_27_pct\"\nmax    = 3\nunit   = \"%\"\nabout  = \"\[^\"\]*at 27 C\[^\"\]*53.8 mV\"" $npn_text] \
+         [regexp "name   = \"dvbe_m40_f\"\nfigure = \"dvbe_f.dvbe_err_m40_pct\"\nmax    = 3\n" $npn_text] \
+         [regexp "name   = \"dvbe_85_f\"\nfigure = \"dvbe_f.dvbe_err_85_pct\"\nmax    = 3\n" $npn_text] \
+         [regexp "name   = \"slope_f\"\nfigure = \"dvbe_f.slope_err_pct\"\nmax    = 3\nunit   = \"%\"\nabout  = \"\[^\"\]*0.179 mV/K\"" $npn_text] \
+         [regexp "name   = \"dvbe_g\"\nfigure = \"dvbe_g.dvbe_abs_mv\"\nmax    = 0.1\nunit   = \"mV\"\n" $npn_text] \
+         [regexp {slope_g|dvbe_g\.dvbe_err_pct} $npn_text]
+} -result {2 5 1 1 1 1 1 1 0}
+
+test out-of-reach-rows {a row out of reach prints as a stretch row with its three records, the others gate} -body {
+    set calls {
+        npn_pair npn_1x8_nx1_cc {device npn13G2 fingers 1 multiplier 8 pattern common_centroid dummies 1}
+    }
+    set text [signoff_config::text $calls]
+    set records [regexp -all -inline {doc/out_of_reach/[a-z0-9_]+\.md} $text]
+    list [regexp "name         = \"dvbe_85_1x8_nx1_cc\"\n\[^\\\[\]*stretch      = true\nout_of_reach = \\\[\n" $text] \
+         [regexp "name         = \"slope_1x8_nx1_cc\"\n\[^\\\[\]*stretch      = true\n" $text] \
+         [regexp -all {stretch} $text] [llength [lsort -unique $records]] \
+         [llength [lmap record [lsort -unique $records] {expr {[file size [file join $root $record]] > 0 ? 1 : [continue]}}]]
+} -result {1 1 2 3 3}
+
+test res-rows {a string gets one bench, a resistance row and a tap row when it has taps} -body {
+    set calls {
+        res_string res_h {device rppd W 2 L 9.375 fingers 4 multiplier 1 dummies 1}
+        res_string res_i {device rppd W 2 L 9.375 fingers 1 multiplier 1 dummies 1}
+    }
+    set res_text [signoff_config::text $calls]
+    list [regexp -all {\[\[bench\]\]} $res_text] [regexp -all {\[\[spec\]\]} $res_text] \
+         [regexp {command = "tclsh cells/benches/rstring.tcl res_h"} $res_text] \
+         [regexp "name   = \"r_h\"\nfigure = \"r_h.r_err_pct\"\nmax    = 2\nunit   = \"%\"\nabout  = \"\[^\"\]*5000.4 Ohm typical at 27 C\"" $res_text] \
+         [regexp "name   = \"taps_h\"\nfigure = \"r_h.tap_err_pct\"\nmax    = 0.5\nunit   = \"%\"\n" $res_text] \
+         [regexp {taps_i} $res_text]
+} -result {2 3 1 1 1 0}
+
+test npn-misnamed {an npn pair not named npn_ fails} -body {
+    signoff_config::text {npn_pair pair_q {device npn13G2 fingers 1 multiplier 8 pattern common_centroid dummies 1}}
+} -returnCodes error -result {pair_q does not begin with npn_}
+
 test ring-only {a cell list of rings alone has no spec row} -body {
     set calls {ring ring_b {device sg13_hv_nmos ring ptap W 4 L 4}}
     regexp {\[\[spec\]\]} [signoff_config::text $calls]

@@ -406,8 +406,8 @@ test garbled-dict {an odd element count is refused} -body {
     verdict pair [concat $pair extra] dict
 } -result {refused dict}
 
-test kind-not-built {npn_pair is not built yet} -body {
-    verdict npn_pair {device npn13G2 W 0.07 L 0.9 fingers 1 multiplier 8} kind
+test kind-not-built {cap_array is not built yet} -body {
+    verdict cap_array {device cap_cmim W 10 L 10 multiplier 4 pattern common_centroid dummies 1} kind
 } -result {refused kind}
 
 test kind-unknown {an unknown kind is refused} -body {
@@ -793,6 +793,19 @@ test draw-list {cells/primitives.tcl can be read} -body {
 } -result {}
 
 set draw_folder [makeDirectory primitives]
+
+# The npn13G2 cells are read from the kit's PCell GDS, written as make does
+proc write_kit_npn {build} {
+    set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+    file mkdir [file join $build kit]
+    exec $python [file join $::root cells kit_npn.py] [file join $build kit npn13G2.gds] 2>@1
+}
+
+test draw-kit-npn {the npn13G2 PCell GDS of the Magic run is written} -body {
+    catch {write_kit_npn [file join $draw_folder build]} message
+    file isfile [file join $draw_folder build kit npn13G2.gds]
+} -result 1
+
 set body "set calls [list $calls]\n"
 append body {
     foreach call $calls {
@@ -826,6 +839,7 @@ set refusals [dict create \
     nmos_ntap   [list pair [dict replace $pair ring ntap] ring] \
     no_fingers  [list pair [dict remove $pair fingers] fingers] \
     small_ring  [list ring [dict replace $ring L 0.5] L] \
+    no_kit_npn  [list npn_pair {device npn13G2 fingers 1 multiplier 1 pattern interdigitated dummies 1} npn13G2] \
     9bad        [list pair $pair name]]
 set body "set refusals [list $refusals]\n"
 append body {

@@ -108,6 +108,26 @@ proc bench::require_subckt {netlist cell} {
     }
 }
 
+# Port names of the cell's subcircuit, continuation lines joined, which must
+# number exactly as many as the bench connects
+proc bench::subckt_ports {netlist cell count} {
+    require_subckt $netlist $cell
+    set text [regsub -all {\n\s*\+} [read_file $netlist] " "]
+    set pattern "^\\s*\\.subckt\\s+[string map {. \\.} $cell]\\s+(\[^\n\]*)$"
+    regexp -nocase -line $pattern $text -> rest
+    set ports {}
+    foreach word [regexp -all -inline {\S+} [regsub -all {\s*=\s*} $rest =]] {
+        if {[string first = $word] >= 0 || [string equal -nocase $word params:]} {
+            break
+        }
+        lappend ports $word
+    }
+    if {[llength $ports] != $count} {
+        fail "$cell in $netlist has [llength $ports] ports ([join $ports { }]), the bench connects $count"
+    }
+    return $ports
+}
+
 # ------------------------------------------------------------------------------
 # Deck parts
 # ------------------------------------------------------------------------------
@@ -166,12 +186,12 @@ proc bench::ngspice {folder control log {voids ""}} {
 }
 
 # Values of the "figure NAME VALUE" lines of a log; every name must be there
-# and be a number
+# and be a finite number
 proc bench::figures {text names} {
     set found [dict create]
     foreach line [split $text \n] {
         if {[regexp {^figure (\S+) (\S+)\s*$} $line -> name value]} {
-            if {![string is double -strict $value]} {
+            if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
                 fail "ngspice printed $name as '$value'"
             }
             dict set found $name $value

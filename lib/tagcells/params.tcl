@@ -15,12 +15,21 @@ namespace eval tagcells {
         sg13_lv_nmos {polarity n oxide lv lmin 0.13 wmin 0.15}
         sg13_hv_nmos {polarity n oxide hv lmin 0.45 wmin 0.15}
         sg13_hv_pmos {polarity p oxide hv lmin 0.40 wmin 0.15}
+        npn13G2      {family bipolar nxmax 10}
+        rppd         {family resistor lmin 0.50 wmin 0.50}
+    }
+
+    # The kit devices that each kind draws
+    variable mos_devices {sg13_lv_nmos sg13_hv_nmos sg13_hv_pmos}
+    variable kind_devices {
+        npn_pair   {npn13G2}
+        res_string {rppd}
     }
     variable library_wmin 0.40
     variable library_max_length 100.0
 
     variable kinds    {pair ring mirror stack npn_pair res_string cap_array strap}
-    variable built    {pair ring mirror stack}
+    variable built    {pair ring mirror stack npn_pair res_string}
     variable max_series 4
     variable patterns {interdigitated common_centroid}
     variable rings    {none ptap ntap}
@@ -31,6 +40,8 @@ namespace eval tagcells {
         mirror {device W L fingers multiplier pattern dummies ring}
         stack  {device W L series fingers multiplier dummies ring}
         ring   {device ring W L}
+        npn_pair   {device fingers multiplier pattern dummies}
+        res_string {device W L fingers multiplier dummies}
     }
 
     proc fail {key message} {
@@ -98,10 +109,19 @@ namespace eval tagcells {
             }
         }
 
-        set device [choice device [dict get $params device] [dict keys $devices]]
+        set device [choice device [dict get $params device] [devices_of $kind]]
         set facts [dict get $devices $device]
         dict set params kit $facts
         return [validate_$kind $params $facts]
+    }
+
+    proc devices_of {kind} {
+        variable mos_devices
+        variable kind_devices
+        if {[dict exists $kind_devices $kind]} {
+            return [dict get $kind_devices $kind]
+        }
+        return $mos_devices
     }
 
     # Checks shared by every MOS row: lengths, counts and the tie

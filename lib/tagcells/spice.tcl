@@ -6,8 +6,9 @@ namespace eval tagcells {
 
     variable ports
     array set ports {
-        pair   {DA DB GA GB S B}
-        mirror {DIN DOUT S B}
+        pair     {DA DB GA GB S B}
+        mirror   {DIN DOUT S B}
+        npn_pair {CA CB BA BB E}
     }
 
     proc ring_port {params} {
@@ -34,6 +35,13 @@ namespace eval tagcells {
                     lappend names G$k
                 }
                 return [concat $names S B]
+            }
+            res_string {
+                set names {A B}
+                for {set k 1} {$k < [dict get $params fingers]} {incr k} {
+                    lappend names T$k
+                }
+                return $names
             }
         }
         return $ports($kind)
@@ -113,6 +121,12 @@ namespace eval tagcells {
             }
             ring {
                 return {}
+            }
+            npn_pair {
+                return [npn_lines $params]
+            }
+            res_string {
+                return [res_lines $params]
             }
         }
     }

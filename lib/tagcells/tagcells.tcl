@@ -7,7 +7,7 @@ namespace eval tagcells {
     variable build_dir build
 }
 
-foreach part {params spice draw mos ring} {
+foreach part {params spice draw mos ring npn res} {
     source [file join $tagcells::home $part.tcl]
 }
 

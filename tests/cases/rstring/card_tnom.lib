@@ -1,0 +1,8 @@
+* Made-up rppd card that sets its own reference temperature
+.subckt rppd 1 2 bn
+NR1 1 bn 2 dt res_rppd L=1u W=1u
+.model res_rppd r3_cmc
++rsh=260
++tnom=25
++tc1=170e-6
+.ends rppd

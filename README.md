@@ -8,16 +8,18 @@ The library is proved on the ASK pause demodulator of a 13.56 MHz ISO 14443 Type
 
 The primitives are listed in the table below. Each must be signed off at three or more parameter sets, which are listed in cells/primitives.tcl.
 
-| primitive            | kind       | ports                 | state                             |
-| -------------------- | ---------- | --------------------- | --------------------------------- |
-| MOS pair             | pair       | DA DB GA GB S B       | built                             |
-| guard ring           | ring       | SUB or WELL           | built                             |
-| mirror               | mirror     | DIN DOUT S B          | built                             |
-| stacked switch       | stack      | D X1..Xn-1 G1..Gn S B | built                             |
-| npn13G2 pair         | npn_pair   | CA CB BA BB E         | pending, tagcells:cell:npn_pair   |
-| rppd resistor string | res_string | A B and taps          | pending, tagcells:cell:res_string |
-| cap_cmim array       | cap_array  | TOP BOT per device    | pending, tagcells:cell:cap_array  |
-| via strap            | strap      | A B                   | pending, tagcells:cell:strap      |
+| primitive            | kind       | ports                 | state                               |
+| -------------------- | ---------- | --------------------- | ----------------------------------- |
+| MOS pair             | pair       | DA DB GA GB S B       | built                               |
+| guard ring           | ring       | SUB or WELL           | built                               |
+| mirror               | mirror     | DIN DOUT S B          | built                               |
+| stacked switch       | stack      | D X1..Xn-1 G1..Gn S B | built                               |
+| npn13G2 pair         | npn_pair   | CA CB BA BB E         | built, open: tagcells:cell:npn_pair |
+| rppd resistor string | res_string | A B and taps          | built                               |
+| cap_cmim array       | cap_array  | TOP BOT per device    | pending, tagcells:cell:cap_array    |
+| via strap            | strap      | A B                   | pending, tagcells:cell:strap        |
+
+The npn13G2 devices are the kit's KLayout PCell, which `make` writes to GDS with KLayout's Python module and Magic reads after `gds readonly true`. The PCell passes the kit's DRC deck, so the kit's device cell in sg13g2_pr.gds is not used, and nothing from the kit is committed. Two delta-V_BE rows of the 1:8 pair are out of reach with the kit's model, so the npn13G2 pair stays open in signoff/pending (primitive datasheet, section 10).
 
 An NMOS dict must carry a ptap tie (ring ptap, or ring none, which draws ptap rows above and below the row), because the kit's latch-up rule LU.b flags N+ active with no ptap within 20 um. A dict that breaks a rule leaves no file behind and raises an error naming the key.
 
@@ -25,20 +27,21 @@ An NMOS dict must carry a ptap tie (ring ptap, or ring none, which draws ptap ro
 
 The project uses the tools below. The EDA tools and `signoff` come with the machine image in /usr/local/bin. The versions are those printed by each tool on the current image, and the Debian column gives the version that `apt-cache policy` reports from the Debian archive after `apt-get update`.
 
-| tool           | used for                              | version on the image | Debian package, archive   | taken from |
-| -------------- | ------------------------------------- | -------------------- | ------------------------- | ---------- |
-| Magic          | drawing, GDS output, extraction       | 8.3.629              | magic, none               | image      |
-| Netgen         | LVS inside signoff                    | 1.5.321              | netgen-lvs, 1.5.133-1.2   | image      |
-| KLayout        | kit DRC deck inside signoff           | 0.30.8               | klayout, 0.30.0-1+b1      | image      |
-| ngspice        | benches                               | 45                   | ngspice, 44.2+ds-1        | image      |
-| xschem         | ask_demod schematic and netlist       | 3.4.7                | xschem, 3.4.4-1           | image      |
-| OpenVAF        | Verilog-A model of ask_demod          | OpenVAF-reloaded     | none                      | image      |
-| tclsh, tcltest | library, scripts, test suites         | 8.6.16, 2.5.9        | tcl, 8.6.16               | Debian     |
-| tcllib         | json and csv packages for own checks  | 2.0                  | tcllib, 2.0+dfsg-4        | Debian     |
-| GNU make       | build and check targets               | 4.4.1                | make, 4.4.1-2             | Debian     |
-| signoff        | DRC, LVS, extraction, benches, faults | with the image       | none                      | image      |
+| tool           | used for                              | version on the image | Debian package, archive | taken from |
+| -------------- | ------------------------------------- | -------------------- | ----------------------- | ---------- |
+| Magic          | drawing, GDS output, extraction       | 8.3.629              | magic, none             | image      |
+| Netgen         | LVS inside signoff                    | 1.5.321              | netgen-lvs, 1.5.133-1.2 | image      |
+| KLayout        | kit DRC deck inside signoff           | 0.30.8               | klayout, 0.30.0-1+b1    | image      |
+| KLayout Python | npn13G2 PCell GDS, rppd EXTBlock      | 0.30.12              | none                    | image      |
+| ngspice        | benches                               | 45                   | ngspice, 44.2+ds-1      | image      |
+| xschem         | ask_demod schematic and netlist       | 3.4.7                | xschem, 3.4.4-1         | image      |
+| OpenVAF        | Verilog-A model of ask_demod          | OpenVAF-reloaded     | none                    | image      |
+| tclsh, tcltest | library, scripts, test suites         | 8.6.16, 2.5.9        | tcl, 8.6.16             | Debian     |
+| tcllib         | json and csv packages for own checks  | 2.0                  | tcllib, 2.0+dfsg-4      | Debian     |
+| GNU make       | build and check targets               | 4.4.1                | make, 4.4.1-2           | Debian     |
+| signoff        | DRC, LVS, extraction, benches, faults | with the image       | none                    | image      |
 
-Magic and OpenVAF are not served by the Debian registry reached here (magic has no candidate, openvaf is unknown), so the image's builds are used. The Debian package named netgen is an unrelated mesh generator, and the LVS tool is packaged as netgen-lvs. Debian's netgen-lvs, ngspice and xschem are older than the image's and are not installed, because /usr/local/bin comes first on PATH and the image's builds would be used anyway. KLayout 0.30.8 is installed on the image as a package built from upstream source. Only tcl, tcllib and make are taken from Debian.
+Magic and OpenVAF are not served by the Debian registry reached here (magic has no candidate, openvaf is unknown), so the image's builds are used. The Debian package named netgen is an unrelated mesh generator, and the LVS tool is packaged as netgen-lvs. Debian's netgen-lvs, ngspice and xschem are older than the image's and are not installed, because /usr/local/bin comes first on PATH and the image's builds would be used anyway. KLayout 0.30.8 is installed on the image as a package built from upstream source, and the Python given by $PYTHON_EXE (/opt/eda/bin/python3) holds the standalone klayout module 0.30.12, which the Makefile uses (python3 when $PYTHON_EXE is not set). Only tcl, tcllib and make are taken from Debian.
 
 The kit is IHP SG13G2 under $PDK_ROOT/ihp-sg13g2. Note that $PDK is sky130A on these machines, so the Makefile exports PDK=ihp-sg13g2 for every rule that draws or simulates. Magic is started with the kit's ihp-sg13g2.magicrc.
 
@@ -49,7 +52,7 @@ Two commands set up and check a fresh clone:
     make
     make check
 
-`make` builds every layout, netlist and GDS of the primitive library into build/ (build/mag, build/spice and build/gds, one file per cell of cells/primitives.tcl). `make check` runs the tcltest suites, `signoff run signoff/primitives.toml` and then sizing/offset_check.tcl, which compares each pair's simulated offset sigma and each mirror's simulated ratio sigma in the run's report with its Pelgrom hand value. The layout check joins it once it is written. The demodulator's sign-off run (`signoff run signoff/demod.toml`) joins `make check` when signoff/demod.toml exists. A failing step stops the target with a non-zero exit.
+`make` builds every layout, netlist and GDS of the primitive library into build/ (build/mag, build/spice and build/gds, one file per cell of cells/primitives.tcl). It first writes the kit's npn13G2 PCell cells to build/kit/npn13G2.gds with cells/kit_npn.py, and after Magic has written the GDS, cells/extblock.py adds the EXTBlock over every rppd body that Magic leaves out. `make check` runs the tcltest suites, `signoff run signoff/primitives.toml` and then sizing/offset_check.tcl, which compares each pair's simulated offset sigma and each mirror's simulated ratio sigma in the run's report with its Pelgrom hand value. The layout check joins it once it is written. The demodulator's sign-off run (`signoff run signoff/demod.toml`) joins `make check` when signoff/demod.toml exists. A failing step stops the target with a non-zero exit.
 
 Two more targets are given in the following table.
 

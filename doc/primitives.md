@@ -9,7 +9,7 @@ tagcells is a Magic Tcl package that draws analog layout primitives for the IHP 
 
 The call writes build/mag/NAME.mag and build/spice/NAME.spice and returns the cell name. The subcircuit is written from the parameter dict alone, never from the layout, so LVS compares two independent views. `make` draws every cell of cells/primitives.tcl and writes build/gds/NAME.gds from each saved cell. A dict that breaks a rule raises an error that names the key, and leaves neither file behind.
 
-This release contains the MOS pair, the current mirror, the stacked switch and the guard ring. The npn13G2 pair, rppd string, cap_cmim array and via strap are not built yet and stand in signoff/pending.
+This release contains the MOS pair, the current mirror, the stacked switch, the guard ring, the npn13G2 pair and the rppd resistor string. The cap_cmim array and the via strap are not built yet and stand in signoff/pending. Two delta-V_BE rows of the npn13G2 pair are out of reach with the kit's model (section 10), so the npn_pair kind stays open in signoff/pending as well.
 
 ## 2. Parameters
 
@@ -35,6 +35,26 @@ Interdigitation works in two-finger units, so a pair of two fingers per device i
 An NMOS cell must carry a ptap tie, because the kit's latch-up rule LU.b flags N+ active with no ptap within 20 um, so ring ntap is refused for NMOS and ring none draws ptap rows. A PMOS cell likewise needs an ntap tie for its N-well, so ring ptap is refused for PMOS and ring none draws ntap rows.
 
 The guard ring cell takes device (which sets thin or thick oxide), ring (ptap or ntap) and W and L, the inner width and height of the ring (1.0 um or more).
+
+The npn13G2 pair and the rppd string take the keys in the following table.
+
+| key        | kinds      | values                          | meaning                                                   |
+| ---------- | ---------- | ------------------------------- | --------------------------------------------------------- |
+| device     | npn_pair   | npn13G2                         | kit device drawn                                          |
+| device     | res_string | rppd                            | kit device drawn                                          |
+| fingers    | npn_pair   | 1 to 10                         | emitters Nx of every unit                                 |
+| multiplier | npn_pair   | 1 or more                       | units of device B; device A is one unit                   |
+| pattern    | npn_pair   | interdigitated, common_centroid | one row with A among the B units, or a square array       |
+| dummies    | npn_pair   | 1 or more                       | dummy units at each end of every row                      |
+| W          | res_string | 0.50 um to 100 um, 0.01 um grid | width of one bar (Rppd.a)                                 |
+| L          | res_string | 0.50 um to 100 um, 0.01 um grid | length of one bar between its heads                       |
+| fingers    | res_string | 1 or more                       | segments in series, with a tap between each two           |
+| multiplier | res_string | 1 or more                       | bars in parallel in every segment (SPICE m of a segment)  |
+| dummies    | res_string | 1 or more                       | dummy bars at each end of the row                         |
+
+A common-centroid npn pair is a square array of odd side k with k x k = multiplier + 1 and A in the centre, so multiplier 8 gives the 3 x 3 array of a 1:8 bandgap core and 24 a 5 x 5 array. Any other multiplier is refused as common centroid. In an interdigitated row A sits in the middle of the B units, half a pitch off the row centre when multiplier is odd.
+
+The rppd string's W and L lie on a 0.01 um grid, not the 5 nm grid of the other kinds, because the kit's generator centres every bar on its origin and Magic rounds a half-width off the grid. The multiplier of a string puts that many bars side by side in each segment, joined at both ends, so a segment is W x multiplier wide in effect and the string's resistance is divided by multiplier.
 
 ## 3. MOS row
 
@@ -76,25 +96,33 @@ Thick-oxide cells use the hv tap types, so that Magic grows ThickGateOx over the
 
 The ports of each primitive are listed below in subcircuit order. Every port is labelled on metal in the top cell.
 
-| primitive | port              | layer   | meaning                                         |
-| --------- | ----------------- | ------- | ----------------------------------------------- |
-| pair      | DA                | Metal3  | drain of device A, bus above the row            |
-| pair      | DB                | Metal3  | drain of device B, bus below the row            |
-| pair      | GA                | Metal1  | gate of device A                                |
-| pair      | GB                | Metal1  | gate of device B                                |
-| pair      | S                 | Metal3  | shared source, on the bus above the row         |
-| pair      | B                 | Metal1  | body, on the ring or the lower tap row          |
-| mirror    | DIN               | Metal3  | drain and gate of the reference, gate of output |
-| mirror    | DOUT              | Metal3  | drain of the output                             |
-| mirror    | S                 | Metal3  | shared source                                   |
-| mirror    | B                 | Metal1  | body                                            |
-| stack     | D                 | Metal3  | drain of the first series device                |
-| stack     | X1 .. Xn-1        | Metal3  | inner nodes between series devices              |
-| stack     | G1 .. Gn          | Metal1  | gates, G1 nearest D                             |
-| stack     | S                 | Metal3  | source of the last series device                |
-| stack     | B                 | Metal1  | body                                            |
-| ring      | SUB               | Metal1  | ptap ring                                       |
-| ring      | WELL              | Metal1  | ntap ring and its N-well                        |
+| primitive  | port       | layer  | meaning                                         |
+| ---------- | ---------- | ------ | ----------------------------------------------- |
+| pair       | DA         | Metal3 | drain of device A, bus above the row            |
+| pair       | DB         | Metal3 | drain of device B, bus below the row            |
+| pair       | GA         | Metal1 | gate of device A                                |
+| pair       | GB         | Metal1 | gate of device B                                |
+| pair       | S          | Metal3 | shared source, on the bus above the row         |
+| pair       | B          | Metal1 | body, on the ring or the lower tap row          |
+| mirror     | DIN        | Metal3 | drain and gate of the reference, gate of output |
+| mirror     | DOUT       | Metal3 | drain of the output                             |
+| mirror     | S          | Metal3 | shared source                                   |
+| mirror     | B          | Metal1 | body                                            |
+| stack      | D          | Metal3 | drain of the first series device                |
+| stack      | X1 .. Xn-1 | Metal3 | inner nodes between series devices              |
+| stack      | G1 .. Gn   | Metal1 | gates, G1 nearest D                             |
+| stack      | S          | Metal3 | source of the last series device                |
+| stack      | B          | Metal1 | body                                            |
+| ring       | SUB        | Metal1 | ptap ring                                       |
+| ring       | WELL       | Metal1 | ntap ring and its N-well                        |
+| npn_pair   | CA         | Metal3 | collector of device A                           |
+| npn_pair   | CB         | Metal3 | collector of device B                           |
+| npn_pair   | BA         | Metal3 | base of device A                                |
+| npn_pair   | BB         | Metal3 | base of device B                                |
+| npn_pair   | E          | Metal1 | emitters, dummies and substrate ring            |
+| res_string | A          | Metal1 | first end of the string                         |
+| res_string | B          | Metal1 | last end of the string                          |
+| res_string | T1 .. Tn-1 | Metal1 | taps between segments, T1 nearest A             |
 
 ## 5. Signed-off parameter sets
 
@@ -122,8 +150,14 @@ The parameter sets of cells/primitives.tcl are listed below. signoff/primitives.
 | ring_hvptap_10x6            | sg13_hv_nmos | 10     | 6      |         |            |        |                 |         | ptap |
 | ring_ptap_4x4               | sg13_lv_nmos | 4      | 4      |         |            |        |                 |         | ptap |
 | ring_hvntap_8x5             | sg13_hv_pmos | 8      | 5      |         |            |        |                 |         | ntap |
+| npn_1x1_nx1_id              | npn13G2      |        |        | 1       | 1          |        | interdigitated  | 1       |      |
+| npn_1x8_nx1_cc              | npn13G2      |        |        | 1       | 8          |        | common_centroid | 1       |      |
+| npn_1x1_nx2_id              | npn13G2      |        |        | 2       | 1          |        | interdigitated  | 1       |      |
+| res_5k_w2_f4                | rppd         | 2      | 9.38   | 4       | 1          |        |                 | 1       |      |
+| res_10k_w2_f8               | rppd         | 2      | 9.38   | 8       | 1          |        |                 | 1       |      |
+| res_wmin_w0p5_f3_m2         | rppd         | 0.5    | 2      | 3       | 2          |        |                 | 1       |      |
 
-For the rings, W and L are the inner width and height. The mirror sets are the hv NMOS 1:1 common centroid, the hv PMOS 1:4, the lv NMOS 1:2 at the kit's minimum L and an hv NMOS 1:3 that two odd unit counts make interdigitated. The stack sets are the shape of the Schmitt trigger's NMOS stack (series 2), a long weak PMOS stack, a 16-finger switch of the load modulator's kind, a thin-oxide switch and a four-high stack.
+For the rings, W and L are the inner width and height. The mirror sets are the hv NMOS 1:1 common centroid, the hv PMOS 1:4, the lv NMOS 1:2 at the kit's minimum L and an hv NMOS 1:3 that two odd unit counts make interdigitated. The stack sets are the shape of the Schmitt trigger's NMOS stack (series 2), a long weak PMOS stack, a 16-finger switch of the load modulator's kind, a thin-oxide switch and a four-high stack. The npn sets are a 1:1 pair of one emitter, the 1:8 common-centroid core of a bandgap and a 1:1 pair of two emitters. The string sets are the 5 kOhm and 10 kOhm resistors of the paper's envelope detector and ripple filter, of 2 um wide bars for matching, and a string at the kit's minimum W with two bars per segment.
 
 ## 6. Pair offset
 
@@ -228,6 +262,72 @@ Each row's limit is 1.5 times the hand value at its largest corner, which is ss_
 
 The narrow PMOS reads 17 % below its hand value and the short devices up to 22 % above it, from width and length effects that the fit at one size does not carry. The areas of the same run are 50.55, 148.31, 132.56, 27.42 and 99.93 um2 in the order of the table.
 
-## 10. Sign-off state
+## 10. npn13G2 pair
 
-The run of section 6 ended SIGNOFF OPEN. DRC in the kit's KLayout deck and extraction passed on all 20 cells, LVS passed on the 17 cells with devices, and the spec check passed all 46 rows. The three rings have no device, and signoff's LVS refuses an analog cell whose schematic holds no device, so each ring's LVS item stays open as a 'tool:' row of signoff/pending. tests/ring_extract.test stands in for it. The test extracts each ring in Magic and requires no device and one node carrying the port label. It cannot see a ring with one side removed, which is still one node, so ring closure is left to the layout check, which is not built yet (tagcells:part:layout_check). None of the primitives has been run at the crossing corners yet (tagcells:part:crossings).
+The npn13G2 devices are the kit's KLayout PCell (library SG13_dev). `make` runs cells/kit_npn.py, which writes one static cell for each emitter count Nx from 1 to 10 to build/kit/npn13G2.gds, and the library reads that file into Magic after `gds readonly true`, so the GDS of a pair holds the PCell's shapes unchanged. Magic's own npn generator draws GDS that the kit's deck refuses, while the PCell passes it (section 12), so the kit's device cell in sg13g2_pr.gds is not used. Nothing from the kit is committed.
+
+Every unit carries the PCell's substrate ring of Activ and pSD, 0.5 um wide and without contacts. The units are placed at a pitch of 5.8 um plus 1.85 um for each further emitter across and 6.21 um up, where the rings of neighbouring units coincide, and the top cell contacts every ring line and ties it to E. The cell has no substrate port, so the fourth terminal of every npn13G2 is E. Each emitter pad runs out on Metal2 and drops through two Via1 to the ring on its left. C rises and B drops on a Metal2 riser to Metal3 buses inside the unit, A's on the inner bus and B's on the outer one, and each riser has vias only at its own net's bus. Rows are joined on Metal4 over the end dummies, collectors on the left and bases on the right. A dummy unit has C and B tied to the ring on Metal1, so all its terminals sit on E.
+
+The schematic lists A as one npn13G2 and B as multiplier repeated instances, each with Nx = fingers, and one instance with every terminal on E for each dummy. LVS compares emitters, so a unit of the wrong Nx fails it. The cell areas and wiring capacitances of the run of section 12 are given below.
+
+| cell            | array (rows x units) | area (um2) | wiring (fF) |
+| --------------- | -------------------- | ---------- | ----------- |
+| npn_1x1_nx1_id  | 1 x 4                | 171.35     | 12.04       |
+| npn_1x8_nx1_cc  | 3 x 5                | 583.95     | 29.01       |
+| npn_1x1_nx2_id  | 1 x 4                | 223.97     | 16.36       |
+
+Each bus spans its whole row, so in the middle row of npn_1x8_nx1_cc CA and CB couple by 4.36 fF, as do BA and BB.
+
+cells/benches/dvbe.tcl forces 1 uA into each collector from an ideal source, drives each base from its collector with a unity VCVS so that V_CB is zero and both collector currents are exact, and holds E at ground. At each corner it simulates -40, 27 and 85 C in one run, with `option temp` overriding the corner's own temperature, and prints V_BE(A) - V_BE(B) at each. The bench fails when A's V_BE is not the larger for a multiplier above 1. The hand value of sizing/dvbe.tcl is V_T ln(multiplier), which is 41.779, 53.785 and 64.178 mV for ratio 8 at the three temperatures, and its slope is (k/q) ln 8 = 0.17919 mV/K, from -40 to 85 C. The rows of npn_1x8_nx1_cc hold each temperature's delta-V_BE within 3 % of the hand value and the slope within 3 % of its hand value. The 1:1 sets have a row of at most 0.1 mV on the largest delta-V_BE.
+
+The figures of the run of section 12 are given below. The error is |simulated - hand| / hand.
+
+| corner  | -40 C (mV) | error (%) | 27 C (mV) | error (%) | 85 C (mV) | error (%) | slope error (%) |
+| ------- | ---------- | --------- | --------- | --------- | --------- | --------- | --------------- |
+| tt      | 42.295     | 1.24      | 55.057    | 2.37      | 66.331    | 3.35      | 7.31            |
+| ss_slow | 42.303     | 1.25      | 55.065    | 2.38      | 66.338    | 3.37      | 7.30            |
+| ff_fast | 42.287     | 1.22      | 55.050    | 2.35      | 66.324    | 3.34      | 7.31            |
+
+The rows at -40 C and 27 C are met at every corner. The 85 C row misses by 0.37 % and the slope row by 4.3 %. Both come from the kit's model rather than the layout. Its emission coefficient NF is 1.018 at 27 C and rises by TNF = 1.5e-4 per K, so NF V_T ln 8 gives 42.103, 54.753 and 65.901 mV, within 0.46 %, 0.56 % and 0.65 % of the simulation, and its reverse Early voltage of 5.3 V accounts for most of that rest. The same coefficient steepens the slope by 6.2 %. Three attempts that changed the emitter current density (Nx 2 and Nx 4 per unit) and the ratio (1:24 in a 5 x 5 array) moved neither figure by more than 0.05 %, and each is recorded in doc/out_of_reach. The locked pending list takes no primitives:spec row, so dvbe_85_1x8_nx1_cc and slope_1x8_nx1_cc are written as stretch rows with their records (out_of_reach). They are simulated and printed on every run, gate nothing, and the npn_pair kind stays open as tagcells:cell:npn_pair in signoff/pending.
+
+The 1:1 pairs read 0.0000 mV at every corner and temperature. Magic extracts no wire resistance to an npn13G2, so this row sees only the device sizes and not the emitter wiring.
+
+tests/dvbe.test runs the bench at tt on a fixture netlist of the schematic form, and requires each temperature's delta-V_BE within 10 % of V_T ln 8 and A's V_BE to be the larger. On a fixture whose B side has 64 times A's area the bench reads twice the hand value, and on one with A and B exchanged it stops with a wrong-sign error. Both cases are held by the test.
+
+## 11. rppd resistor string
+
+A string is one call of the kit's Magic generator sg13g2::rppd with bar 0 (CntB.h1) and no guard ring, drawing fingers x multiplier bars and the dummies in one row of vertical bars 0.48 um apart, so pSD and SalBlock are merged over the whole row. The top cell joins the bars on Metal1 over their contact rows, the bars of one segment at both ends and the segments alternately at the top and the bottom, and labels the taps on those joins. The dummy bars are shorted and tied on Metal1 rails beside the row, the left ones to A and the right ones to B, so LVS drops them as shorted devices. The schematic lists each segment as one rppd with m = multiplier and each dummy bar as an rppd with both ends on A or B. The string has no substrate port, and its rppd body node is sub. signoff ties an untied substrate to ground through 1 mOhm in its simulation netlist.
+
+Magic writes rppd without EXTBlock. After Magic has written the GDS, cells/extblock.py adds EXTBlock (111/0) in the top cell over every merged GatPoly or PolyRes shape that touches PolyRes, heads included, grown by 0.18 um (Rppd.d). It then grows the result by 0.155 um and shrinks it back, which closes every gap and notch up to 0.31 um (EXTB.b) as Magic does for its own layers. With bars 0.48 um apart the EXTBlock of a whole string is one shape.
+
+cells/benches/rstring.tcl holds A at ground, forces 10 uA into B, and prints the resistance from A to B, its error against the hand value, and the largest tap offset |V(Tk) / V(B) - k / fingers|. The hand value of sizing/rppd.tcl takes the figures of the kit's process specification, section 2.8 Rppd: sheet resistance 260, 235 and 285 Ohm per square (target, minimum and maximum), line width delta 6 nm, end resistance 35 Ohm um, TC1 170 ppm/K and TC2 0.4 ppm/K2 on the sheet part and TC3 -950 ppm/K on the end part. One bar is
+
+    R = RS L / (W + DW) (1 + TC1 dT + TC2 dT^2) + 2 RC / W (1 + TC3 dT)
+
+with dT from 27 C, the r3_cmc default tnom that the kit's res_rppd card leaves in place. A segment is multiplier bars in parallel and the string fingers segments in series. The bench takes the corner's resistor case from the cornerRES.lib line of its header: res_bcs gives the lowest sheet resistance (234 Ohm), so it takes the minimum, and res_wcs the highest (286 Ohm), the maximum. Each string has a row of at most 2 % error against the hand value and a row of at most 0.5 % tap offset.
+
+The figures of the run of section 12 are given below.
+
+| cell                 | corner  | case | temp (C) | hand (Ohm) | simulated (Ohm) | error (%) | tap offset (%) |
+| -------------------- | ------- | ---- | -------- | ---------- | --------------- | --------- | -------------- |
+| res_5k_w2_f4         | tt      | typ  | 27       | 5003.0     | 4988.5          | 0.29      | 0.0001         |
+| res_5k_w2_f4         | ss_slow | wcs  | 85       | 5522.6     | 5525.4          | 0.05      | 0.0001         |
+| res_5k_w2_f4         | ff_fast | bcs  | -40      | 4502.2     | 4470.7          | 0.70      | 0.0001         |
+| res_10k_w2_f8        | tt      | typ  | 27       | 10006.0    | 9977.0          | 0.29      | 0.0001         |
+| res_10k_w2_f8        | ss_slow | wcs  | 85       | 11045.3    | 11050.8         | 0.05      | 0.0002         |
+| res_10k_w2_f8        | ff_fast | bcs  | -40      | 9004.3     | 8941.4          | 0.70      | 0.0001         |
+| res_wmin_w0p5_f3_m2  | tt      | typ  | 27       | 1751.5     | 1733.4          | 1.03      | 0.0002         |
+| res_wmin_w0p5_f3_m2  | ss_slow | wcs  | 85       | 1907.1     | 1893.0          | 0.74      | 0.0002         |
+| res_wmin_w0p5_f3_m2  | ff_fast | bcs  | -40      | 1603.3     | 1581.3          | 1.37      | 0.0004         |
+
+The simulation reads up to 1.4 % low, and most at the minimum width, because the kit's model widens each bar by a further 6 nm besides the specification's line width delta and takes 0.3 % off the sheet part for depletion. Its sheet resistances at bcs and wcs lie 1 Ohm outside the specification's range. The areas of the same run are 159.00, 264.15 and 25.63 um2, and the wiring capacitances 20.35, 32.33 and 4.38 fF.
+
+tests/rstring.test runs the bench at tt on fixture netlists of the schematic form and requires the resistance within 5 % of the hand value, so a factor of 2 and a segment counted twice (25 % for four segments) would fail. On a fixture with one segment counted twice the bench reads more than 20 % high, and on one with a single bar where two are drawn more than 90 % high. Both cases are held by the test.
+
+The planted fault rppd_spacing_cut (tests/faults/rppd_spacing_cut.patch) cuts the bar gap of every string from 0.48 um to 0.10 um, below Gat.b (0.18 um), with the bars still apart. signoff applies it to a copy, rebuilds with `make`, and requires drc to fail. In the run of section 12 it was caught by drc at res_10k_w2_f8/Gat.b (18 places), and M1.b fails as well, because the joins of neighbouring bars come 0.14 um apart. LVS of the patched copy still passes, so the bars stay apart.
+
+## 12. Sign-off state
+
+The figures of sections 10 and 11 are from `signoff run signoff/primitives.toml` on a clean clone at commit @RUN@. The run ended SIGNOFF OPEN. DRC in the kit's KLayout deck and extraction passed on all 26 cells, LVS passed on the 23 cells with devices, the spec check passed all 56 gating rows, and the planted fault rppd_spacing_cut was caught. The two stretch rows of section 10 were simulated and missed, as recorded. The same run passed every row of the MOS cells, and the tables of sections 6 to 9 keep the figures of the runs that they name.
+
+The three rings have no device, and signoff's LVS refuses an analog cell whose schematic holds no device, so each ring's LVS item stays open as a 'tool:' row of signoff/pending. tests/ring_extract.test stands in for it. The test extracts each ring in Magic and requires no device and one node carrying the port label. It cannot see a ring with one side removed, which is still one node, so ring closure is left to the layout check, which is not built yet (tagcells:part:layout_check). None of the primitives has been run at the crossing corners yet (tagcells:part:crossings).
