@@ -172,7 +172,7 @@ table.
        is merged across gaps under 0.31 um (EXTB.b).
      - The patched copy fails drc with Gat.b named in report.json, and the
        clean string passes: faults item rppd_spacing_cut of
-       ``signoff run signoff/primitives.toml`` at commit @RUN@, caught by
+       ``signoff run signoff/primitives.toml`` at commit 26b7762, caught by
        drc at res_10k_w2_f8/Gat.b (18 places), with all three strings
        clean (primitive datasheet, section 11). In the project.
    * - 11
@@ -617,7 +617,7 @@ the work that built the npn13G2 pair and the rppd string gave findings 25 to
        The rows at -40 C and 27 C gate. A hand value with the model's
        emission coefficient lies within 0.65 % of the simulation.
      - The spec check of ``signoff run signoff/primitives.toml`` at commit
-       @RUN@ (primitive datasheet, section 10), and
+       26b7762 (primitive datasheet, section 10), and
        tests/signoff_config.test, case out-of-reach-rows.
    * - 26
      - rppd bar off the generator's grid
@@ -649,5 +649,5 @@ the work that built the npn13G2 pair and the rppd string gave findings 25 to
      - The ports follow the architecture (CA CB BA BB E), and the datasheet
        says that E carries the ring. A core with E on ground is the use
        intended.
-     - The LVS of ``signoff run signoff/primitives.toml`` at commit @RUN@,
+     - The LVS of ``signoff run signoff/primitives.toml`` at commit 26b7762,
        which matches the fourth terminal on E.

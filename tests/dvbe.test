@@ -46,7 +46,7 @@ foreach {corner mos other temp vdd} {
     close $channel
 }
 
-# Runs the bench on the hand-written pairs of cases/dvbe, each run in a
+# Runs the bench on the test pairs of cases/dvbe, each run in a
 # fresh folder, as signoff would. Options: -netlist FILE, -corner NAME,
 # -path FOLDER (put first on PATH).
 proc bench {cell args} {

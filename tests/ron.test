@@ -28,7 +28,7 @@ proc run {args} {
     return [list $status [string trim $output]]
 }
 
-# Runs the bench on the hand-written subcircuits of cases/ron at tt, each run
+# Runs the bench on the test subcircuits of cases/ron at tt, each run
 # in a fresh folder, as signoff would. Options: -netlist FILE, -vdd V,
 # -path FOLDER (put first on PATH), -script FILE.
 proc bench {cell args} {

@@ -61,7 +61,7 @@ set tt_header [read_text [file join $work header_tt.spice]]
 write_text [file join $work header_no_res.spice] [regsub -line {^.*cornerRES.*\n} $tt_header ""]
 write_text [file join $work header_no_temp.spice] [regsub -line {^\.temp.*\n} $tt_header ""]
 
-# Runs the bench on the hand-written strings of cases/rstring, each run in a
+# Runs the bench on the test strings of cases/rstring, each run in a
 # fresh folder, as signoff would. Options: -netlist FILE, -corner NAME (a
 # header of the work folder), -path FOLDER (put first on PATH).
 proc bench {cell args} {

@@ -410,6 +410,12 @@ test kind-not-built {cap_array is not built yet} -body {
     verdict cap_array {device cap_cmim W 10 L 10 multiplier 4 pattern common_centroid dummies 1} kind
 } -result {refused kind}
 
+foreach device {npn13G2 rppd} {
+    test device-of-other-kind-$device "a pair of $device is refused" -body {
+        verdict pair [dict replace $pair device $device] device
+    } -result {refused device}
+}
+
 test kind-unknown {an unknown kind is refused} -body {
     verdict spiral $pair kind
 } -result {refused kind}

@@ -1,9 +1,9 @@
 * npn13G2 pair subcircuits of the delta-V_BE tests
 * ==============================================================================
-* pairs.spice   Hand-written npn13G2 pairs in the schematic form
+* pairs.spice   Test npn13G2 pairs in the schematic form
 * ==============================================================================
 
-* Written by hand in the form the library writes from a cell's dict:
+* Written for the tests in the form the library writes from a cell's dict:
 * A is one device, B is multiplier devices, the dummies have every
 * terminal on E.
 

@@ -1,5 +1,5 @@
 * ==============================================================================
-* mirror_hvn_w1_l1_f2x4_cc.spice   Hand-written 1:2 NMOS mirror
+* mirror_hvn_w1_l1_f2x4_cc.spice   Test 1:2 NMOS mirror
 * ==============================================================================
 .subckt mirror_hvn_w1_l1_f2x4_cc DIN DOUT S B
 XA DIN DIN S B sg13_hv_nmos w=2u l=1u ng=2 m=1

@@ -1,5 +1,5 @@
 * ==============================================================================
-* mirror_hvp_w1_l1_f2x4_cc.spice   Hand-written 1:2 PMOS mirror
+* mirror_hvp_w1_l1_f2x4_cc.spice   Test 1:2 PMOS mirror
 * ==============================================================================
 .subckt mirror_hvp_w1_l1_f2x4_cc DIN DOUT S B
 XA DIN DIN S B sg13_hv_pmos w=2u l=1u ng=2 m=1

@@ -1,6 +1,6 @@
 * Stack subcircuits of the on-resistance tests
 * ==============================================================================
-* stacks.spice   Hand-written stacked switch subcircuits
+* stacks.spice   Stacked switch subcircuits written for the tests
 * ==============================================================================
 
 .subckt stack_hvn_w2_l0p45_s2 D X1 G1 G2 S B

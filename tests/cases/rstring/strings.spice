@@ -1,9 +1,9 @@
 * rppd string subcircuits of the resistance tests
 * ==============================================================================
-* strings.spice   Hand-written rppd strings in the schematic form
+* strings.spice   Test rppd strings in the schematic form
 * ==============================================================================
 
-* Written by hand in the form the library writes from a cell's dict:
+* Written for the tests in the form the library writes from a cell's dict:
 * segment k runs from A through the taps to B, and one dummy is shorted
 * on each end. The body is on ground, which the library has not settled.
 

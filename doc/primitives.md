@@ -276,7 +276,7 @@ The schematic lists A as one npn13G2 and B as multiplier repeated instances, eac
 | npn_1x8_nx1_cc  | 3 x 5                | 583.95     | 29.01       |
 | npn_1x1_nx2_id  | 1 x 4                | 223.97     | 16.36       |
 
-Each bus spans its whole row, so in the middle row of npn_1x8_nx1_cc CA and CB couple by 4.36 fF, as do BA and BB.
+Each bus spans its whole row. A's buses lie beside B's in the middle row of npn_1x8_nx1_cc, where CA and CB couple by 4.36 fF in the same run's extracted netlist, as do BA and BB.
 
 cells/benches/dvbe.tcl forces 1 uA into each collector from an ideal source, drives each base from its collector with a unity VCVS so that V_CB is zero and both collector currents are exact, and holds E at ground. At each corner it simulates -40, 27 and 85 C in one run, with `option temp` overriding the corner's own temperature, and prints V_BE(A) - V_BE(B) at each. The bench fails when A's V_BE is not the larger for a multiplier above 1. The hand value of sizing/dvbe.tcl is V_T ln(multiplier), which is 41.779, 53.785 and 64.178 mV for ratio 8 at the three temperatures, and its slope is (k/q) ln 8 = 0.17919 mV/K, from -40 to 85 C. The rows of npn_1x8_nx1_cc hold each temperature's delta-V_BE within 3 % of the hand value and the slope within 3 % of its hand value. The 1:1 sets have a row of at most 0.1 mV on the largest delta-V_BE.
 
@@ -328,6 +328,6 @@ The planted fault rppd_spacing_cut (tests/faults/rppd_spacing_cut.patch) cuts th
 
 ## 12. Sign-off state
 
-The figures of sections 10 and 11 are from `signoff run signoff/primitives.toml` on a clean clone at commit @RUN@. The run ended SIGNOFF OPEN. DRC in the kit's KLayout deck and extraction passed on all 26 cells, LVS passed on the 23 cells with devices, the spec check passed all 56 gating rows, and the planted fault rppd_spacing_cut was caught. The two stretch rows of section 10 were simulated and missed, as recorded. The same run passed every row of the MOS cells, and the tables of sections 6 to 9 keep the figures of the runs that they name.
+The figures of sections 10 and 11 are from the `signoff run signoff/primitives.toml` that `.ci/run` makes on a fresh clone at commit 26b7762, run with an empty HOME on two cores. The run ended SIGNOFF OPEN. DRC in the kit's KLayout deck and extraction passed on all 26 cells, LVS passed on the 23 cells with devices, the spec check passed all 56 gating rows, and the planted fault rppd_spacing_cut was caught. The two stretch rows of section 10 were simulated and missed, as recorded. The same run passed every row of the MOS cells, and the tables of sections 6 to 9 keep the figures of the runs that they name.
 
 The three rings have no device, and signoff's LVS refuses an analog cell whose schematic holds no device, so each ring's LVS item stays open as a 'tool:' row of signoff/pending. tests/ring_extract.test stands in for it. The test extracts each ring in Magic and requires no device and one node carrying the port label. It cannot see a ring with one side removed, which is still one node, so ring closure is left to the layout check, which is not built yet (tagcells:part:layout_check). None of the primitives has been run at the crossing corners yet (tagcells:part:crossings).

@@ -8,7 +8,7 @@ Every unit of npn_1x8_nx1_cc was drawn with two emitters instead of one, which h
 
 ## 2. Run
 
-`signoff run signoff/primitives.toml --only drc,lvs,spec` on the tree of the commit that adds this record, with the line above added to cells/primitives.tcl and signoff/primitives.toml regenerated. The cell passed drc and lvs, and the figures below are those of its own rows on the extracted netlist.
+`signoff run signoff/primitives.toml --only drc,lvs,spec` on the working tree that became commit 26b7762, before its configuration marked the two rows as stretch rows, with the line above added to cells/primitives.tcl and signoff/primitives.toml regenerated. The library and the bench were those of that commit. The cell passed drc and lvs, and the figures below are those of its own rows on the extracted netlist.
 
 ## 3. Result
 
