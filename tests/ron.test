@@ -235,4 +235,16 @@ test ron-5.10 {a cell list that cannot be read fails} -body {
 } -result {1 1}
 
 file delete -force $work
+# ------------------------------------------------------------------------------
+# Control deck opening shared by the benches
+# ------------------------------------------------------------------------------
+
+test control-head-1 {one thread and the deck sourced, no seed} -body {
+    bench::control_head On-resistance ron.cir
+} -result ".title On-resistance control\n.control\nset num_threads=1\nsource ron.cir\n"
+
+test control-head-2 {a seed goes before the deck is sourced} -body {
+    bench::control_head "Input offset" offset.cir 7
+} -result ".title Input offset control\n.control\nset num_threads=1\nsetseed 7\nsource offset.cir\n"
+
 cleanupTests

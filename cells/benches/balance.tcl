@@ -179,9 +179,7 @@ proc balance::control {deck} {
     variable figures
     set half [expr {$vdd / 2.0}]
 
-    set text ".title Integrating comparator balance control\n.control\n"
-    append text "set num_threads=1\nsetseed 1\n"
-    append text "source $deck\n"
+    set text [bench::control_head "Integrating comparator balance" $deck 1]
 
     append text "\n* Vectors of the const plot\n"
     append text "let vcm = $vcm\n"

@@ -144,6 +144,17 @@ proc bench::deck_head {title header netlist vdd reference} {
     return $text
 }
 
+# Opening of a control deck: one ngspice thread, the seed when given, and
+# the circuit deck sourced
+proc bench::control_head {title deck {seed ""}} {
+    set text ".title $title control\n.control\nset num_threads=1\n"
+    if {$seed ne ""} {
+        append text "setseed $seed\n"
+    }
+    append text "source $deck\n"
+    return $text
+}
+
 # Mismatch-free copy of a device of the cell, gate GR and drain DR, which a
 # bench servos to its threshold plus an overdrive
 proc bench::reference_device {device W L fingers multiplier reference start} {

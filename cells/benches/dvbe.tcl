@@ -51,8 +51,7 @@ proc dvbe_bench::circuit {cell header netlist} {
 # that .temp, so the line does not void the run. A point that stays NaN
 # fails as a figure.
 proc dvbe_bench::control {deck} {
-    set text ".title Delta-V_BE control\n.control\nset num_threads=1\n"
-    append text "source $deck\n"
+    set text [bench::control_head Delta-V_BE $deck]
     foreach {celsius tag} $dvbe::temperatures {
         append text "\n* $celsius C\n"
         append text "option temp=$celsius\n"

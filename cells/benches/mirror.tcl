@@ -66,11 +66,7 @@ proc mirror::control {deck seed device sign reference nominal} {
     set vgs [expr {$reference eq "0" ? "abs(v(gr))" : "abs(v(gr)-v($reference))"}]
     set vin [expr {$reference eq "0" ? "abs(v(din))" : "abs(v(din)-v($reference))"}]
 
-    set text ".title Current ratio control\n.control\nset num_threads=1\n"
-    if {$seed ne ""} {
-        append text "setseed $seed\n"
-    }
-    append text "source $deck\n"
+    set text [bench::control_head "Current ratio" $deck $seed]
     append text "op\n"
     append text "repeat $passes\n"
     append text "  let vgs = abs($instance\[vth\]) + $pelgrom::overdrive\n"

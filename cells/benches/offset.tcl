@@ -61,11 +61,7 @@ proc offset::control {deck seed device sign reference} {
     set instance "@n.xref.n$device"
     set vgs [expr {$reference eq "0" ? "abs(v(gr))" : "abs(v(gr)-v($reference))"}]
 
-    set text ".title Input offset control\n.control\nset num_threads=1\n"
-    if {$seed ne ""} {
-        append text "setseed $seed\n"
-    }
-    append text "source $deck\n"
+    set text [bench::control_head "Input offset" $deck $seed]
     append text "op\n"
     append text "repeat $passes\n"
     append text "  let vgs = abs($instance\[vth\]) + $pelgrom::overdrive\n"

@@ -77,8 +77,7 @@ proc ron_bench::circuit {cell series header netlist bias} {
 }
 
 proc ron_bench::control {deck} {
-    set text ".title On-resistance control\n.control\nset num_threads=1\n"
-    append text "source $deck\n"
+    set text [bench::control_head On-resistance $deck]
     append text "op\n"
     append text "let ron = $ron::vds / abs(i(vd))\n"
     append text "echo figure ron_ohm \$&ron\n"

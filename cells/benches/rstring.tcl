@@ -44,8 +44,7 @@ proc rstring_bench::circuit {cell fingers header netlist} {
 }
 
 proc rstring_bench::control {deck fingers} {
-    set text ".title Resistance control\n.control\nset num_threads=1\n"
-    append text "source $deck\n"
+    set text [bench::control_head Resistance $deck]
     append text "op\n"
     foreach node [concat B [taps $fingers]] {
         append text "echo figure v_[string tolower $node] \$&v($node)\n"
