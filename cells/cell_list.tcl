@@ -58,35 +58,26 @@ proc cell_list::of_kind {kind {path ""}} {
     return $result
 }
 
-# Bench and spec row of a pair cell's offset in signoff/primitives.toml
-proc cell_list::offset_row {cell} {
-    if {![string match pair_* $cell]} {
-        error "$cell is not named as a pair cell"
-    }
-    return offset_[string range $cell 5 end]
-}
-
-# Bench and sigma row, and mean row, of a mirror cell's ratio error
-proc cell_list::ratio_row {cell} {
-    if {![string match mirror_* $cell]} {
-        error "$cell is not named as a mirror cell"
-    }
-    return ratio_[string range $cell 7 end]
-}
-
-proc cell_list::ratio_mean_row {cell} {
-    if {![string match mirror_* $cell]} {
-        error "$cell is not named as a mirror cell"
-    }
-    return ratio_mean_[string range $cell 7 end]
-}
-
 # Cell name without its kind's prefix, for the row names of its bench
 proc cell_list::suffix {cell prefix} {
     if {![string match $prefix* $cell] || [string length $cell] == [string length $prefix]} {
         error "$cell does not begin with $prefix"
     }
     return [string range $cell [string length $prefix] end]
+}
+
+# Bench and spec row of a pair cell's offset in signoff/primitives.toml
+proc cell_list::offset_row {cell} {
+    return offset_[suffix $cell pair_]
+}
+
+# Bench and sigma row, and mean row, of a mirror cell's ratio error
+proc cell_list::ratio_row {cell} {
+    return ratio_[suffix $cell mirror_]
+}
+
+proc cell_list::ratio_mean_row {cell} {
+    return ratio_mean_[suffix $cell mirror_]
 }
 
 # Cell list path from the arguments ?-cells FILE? of a sizing script; an

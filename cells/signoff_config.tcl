@@ -116,6 +116,11 @@ proc signoff_config::entry {table fields} {
     return $out
 }
 
+# The bench entry of one cell, run by a script of cells/benches
+proc signoff_config::bench_entry {row script cell args} {
+    return [entry bench [list name $row command "tclsh cells/benches/$script $cell" cell $cell {*}$args]]
+}
+
 # A spec entry, marked as a stretch row with its attempts' records when the
 # row is listed out of reach
 proc signoff_config::spec_entry {fields} {
@@ -141,7 +146,7 @@ proc signoff_config::mirror_rows {mirrors} {
     append out "# $pelgrom::limit_factor times the hand sigma of sizing/pelgrom.tcl, rounded up to 0.01 %.\n"
     foreach {name params} $mirrors {
         set row [cell_list::ratio_row $name]
-        append out [entry bench [list name $row command "tclsh cells/benches/mirror.tcl $name" cell $name]]
+        append out [bench_entry $row mirror.tcl $name]
     }
     foreach {name params} $mirrors {
         set row [cell_list::ratio_row $name]
@@ -171,7 +176,7 @@ proc signoff_config::pair_rows {pairs} {
     append out "# hand sigma of sizing/pelgrom.tcl, rounded up to 0.01 mV.\n"
     foreach {name params} $pairs {
         set row [cell_list::offset_row $name]
-        append out [entry bench [list name $row command "tclsh cells/benches/offset.tcl $name" cell $name]]
+        append out [bench_entry $row offset.tcl $name]
     }
     foreach {name params} $pairs {
         set row [cell_list::offset_row $name]
@@ -187,13 +192,11 @@ proc signoff_config::pair_rows {pairs} {
     append out "# the two drains and of the two gates; ccross is the difference of the two\n"
     append out "# drain-to-other-gate couplings.\n"
     foreach {name params} $pairs {
-        set suffix [string range $name 5 end]
-        append out [entry bench [list name symmetry_$suffix \
-            command "tclsh cells/benches/symmetry.tcl $name" cell $name \
-            no_corners "reads the extracted wiring capacitors, which no corner changes"]]
+        append out [bench_entry symmetry_[cell_list::suffix $name pair_] symmetry.tcl $name \
+            no_corners "reads the extracted wiring capacitors, which no corner changes"]
     }
     foreach {name params} $pairs {
-        set suffix [string range $name 5 end]
+        set suffix [cell_list::suffix $name pair_]
         foreach {row figure limit unit about} [list \
                 cdrain cdrain_ratio $symmetry::cdrain_max "" \
                     "larger over smaller wiring capacitance of DA and DB" \
@@ -224,11 +227,11 @@ proc signoff_config::stack_rows {stacks} {
     append out "# $ron::limit_factor times the hand value of sizing/ron.tcl at its largest corner,\n"
     append out "# rounded up to three significant digits.\n"
     foreach {name params} $stacks {
-        set row ron_[string range $name 6 end]
-        append out [entry bench [list name $row command "tclsh cells/benches/ron.tcl $name" cell $name]]
+        set row ron_[cell_list::suffix $name stack_]
+        append out [bench_entry $row ron.tcl $name]
     }
     foreach {name params} $stacks {
-        set row ron_[string range $name 6 end]
+        set row ron_[cell_list::suffix $name stack_]
         lassign [ron::proposal $params $table $corners] values largest limit
         append out [entry spec [list name $row figure $row.ron_ohm max $limit unit Ohm \
             about "on-resistance of $name, hand value [format %.4g [dict get $values $largest]] Ohm at $largest" \
@@ -254,7 +257,7 @@ proc signoff_config::npn_rows {pairs} {
     append out "# npn_. The bench runs -40, 27 and 85 C at every corner.\n"
     foreach {name params} $pairs {
         set row dvbe_[cell_list::suffix $name npn_]
-        append out [entry bench [list name $row command "tclsh cells/benches/dvbe.tcl $name" cell $name]]
+        append out [bench_entry $row dvbe.tcl $name]
     }
     foreach {name params} $pairs {
         set suffix [cell_list::suffix $name npn_]
@@ -294,7 +297,7 @@ proc signoff_config::res_rows {strings} {
     append out "# value of sizing/rppd.tcl follows the corner's resistor case and temperature.\n"
     foreach {name params} $strings {
         set row r_[cell_list::suffix $name res_]
-        append out [entry bench [list name $row command "tclsh cells/benches/rstring.tcl $name" cell $name]]
+        append out [bench_entry $row rstring.tcl $name]
     }
     set reference [rppd::reference_c]
     foreach {name params} $strings {

@@ -270,7 +270,7 @@ test pelgrom-5.13 {mirror rows are ratio_ and the cell name without mirror_} -bo
 
 test pelgrom-5.14 {a pair name has no ratio row} -body {
     cell_list::ratio_row pair_hvn_w2_l1_f4_cc
-} -returnCodes error -result {pair_hvn_w2_l1_f4_cc is not named as a mirror cell}
+} -returnCodes error -result {pair_hvn_w2_l1_f4_cc does not begin with mirror_}
 
 test pelgrom-5.15 {mirrors are picked from a list and pairs are not} -body {
     list [dict keys [pelgrom::mirrors [file join $cases cells_mirrors.tcl]]] \
