@@ -6,12 +6,14 @@
 # Usage: tclsh cells/signoff_config.tcl ?-check? ?-cells FILE? ?-out FILE?
 # Writes signoff/primitives.toml from cells/primitives.tcl, the Pelgrom
 # limits of sizing/pelgrom.tcl, the symmetry limits of
-# cells/benches/symmetry.tcl, the on-resistance limits of sizing/ron.tcl and
-# the hand values of sizing/dvbe.tcl, sizing/rppd.tcl and sizing/mim.tcl. With -check it
+# cells/benches/symmetry.tcl and cells/benches/npn_symmetry.tcl, the
+# on-resistance limits of sizing/ron.tcl and the hand values of
+# sizing/dvbe.tcl, sizing/rppd.tcl and sizing/mim.tcl. With -check it
 # writes nothing and fails when the file differs from what it would write.
 
 source [file join [file dirname [info script]] .. sizing pelgrom.tcl]
 source [file join [file dirname [info script]] benches symmetry.tcl]
+source [file join [file dirname [info script]] benches npn_symmetry.tcl]
 source [file join [file dirname [info script]] .. sizing ron.tcl]
 source [file join [file dirname [info script]] .. sizing dvbe.tcl]
 source [file join [file dirname [info script]] .. sizing rppd.tcl]
@@ -24,9 +26,11 @@ namespace eval signoff_config {
     variable samples 40
 
     # Limits of the npn13G2 pair and rppd string rows
-    variable dvbe_max_pct  3
-    variable slope_max_pct 3
-    variable dvbe_abs_mv   0.1
+    variable dvbe_max_pct     3
+    variable slope_max_pct    3
+    variable dvbe_nf_max_pct  1
+    variable slope_nf_max_pct 2
+    variable dvbe_abs_mv      0.1
     variable r_max_pct     2
     variable tap_max_pct   0.5
     variable c_max_pct     1
@@ -36,9 +40,9 @@ namespace eval signoff_config {
     # plan's section 13 in proportion to their 30 pF and 6 pF
     variable mim_budget {cap_30p_r3 30000 cap_6p 6000}
 
-    # Rows out of reach, each with the records of its three attempts. The
-    # locked pending list takes no primitives:spec row, so these rows print
-    # as stretch rows and tagcells:cell:npn_pair keeps the cell open.
+    # Rows out of reach, each with the records of its three attempts. They
+    # gate like any other row and stand in signoff/pending with their best
+    # figures.
     variable out_of_reach {
         dvbe_85_1x8_nx1_cc {doc/out_of_reach/npn_1x8_nx2_cc.md doc/out_of_reach/npn_1x8_nx4_cc.md doc/out_of_reach/npn_1x24_nx1_cc.md}
         slope_1x8_nx1_cc   {doc/out_of_reach/npn_1x8_nx2_cc.md doc/out_of_reach/npn_1x8_nx4_cc.md doc/out_of_reach/npn_1x24_nx1_cc.md}
@@ -102,8 +106,8 @@ proc signoff_config::text {calls} {
 }
 
 # One TOML table entry, keys aligned on the longest. Values of the keys
-# samples, min and max are numbers, stretch a boolean, out_of_reach an array
-# of strings and every other value a string.
+# samples, min and max are numbers, out_of_reach an array of strings and
+# every other value a string.
 proc signoff_config::entry {table fields} {
     set width 0
     foreach {key value} $fields {
@@ -111,9 +115,7 @@ proc signoff_config::entry {table fields} {
     }
     set out "\n\[\[$table\]\]\n"
     foreach {key value} $fields {
-        if {$key eq "stretch"} {
-            set value [expr {$value ? "true" : "false"}]
-        } elseif {$key eq "out_of_reach"} {
+        if {$key eq "out_of_reach"} {
             set items [lmap item $value {string cat "    \"" $item "\""}]
             set value "\[\n[join $items ,\n],\n\]"
         } elseif {$key ni {samples min max}} {
@@ -129,13 +131,13 @@ proc signoff_config::bench_entry {row script cell args} {
     return [entry bench [list name $row command "tclsh cells/benches/$script $cell" cell $cell {*}$args]]
 }
 
-# A spec entry, marked as a stretch row with its attempts' records when the
-# row is listed out of reach
+# A spec entry, with its attempts' records when the row is listed out of
+# reach
 proc signoff_config::spec_entry {fields} {
     variable out_of_reach
     set row [dict get $fields name]
     if {[dict exists $out_of_reach $row]} {
-        lappend fields stretch 1 out_of_reach [dict get $out_of_reach $row]
+        lappend fields out_of_reach [dict get $out_of_reach $row]
     }
     return [entry spec $fields]
 }
@@ -249,20 +251,27 @@ proc signoff_config::stack_rows {stacks} {
 }
 
 # Delta-V_BE against V_T ln(multiplier), and its slope over -40 to 85 C
-# against (k/q) ln(multiplier). A pair of equal sides has a hand value of 0,
-# so its row bounds the largest delta-V_BE itself.
+# against (k/q) ln(multiplier), then both against NF(T) V_T ln(multiplier)
+# with NF and TNF of the kit model. A pair of equal sides has a hand value
+# of 0, so its row bounds the largest delta-V_BE itself, and its wiring
+# symmetry is held as the MOS pair's is.
 proc signoff_config::npn_rows {pairs} {
     variable dvbe_max_pct
     variable slope_max_pct
+    variable dvbe_nf_max_pct
+    variable slope_nf_max_pct
     variable dvbe_abs_mv
     set out ""
     if {[llength $pairs] == 0} {
         return $out
     }
+    lassign [dvbe::kit_library] library section
+    set model [dvbe::model_facts $library $section]
 
     append out "\n" [rule "npn13G2 pair delta-V_BE"] "\n"
-    append out "# Row names are dvbe_, dvbe_TEMP_ and slope_ and the cell name without\n"
-    append out "# npn_. The bench runs -40, 27 and 85 C at every corner.\n"
+    append out "# Row names are dvbe_, dvbe_TEMP_, slope_, dvbe_nf_TEMP_ and slope_nf_ and\n"
+    append out "# the cell name without npn_. The bench runs -40, 27 and 85 C at every\n"
+    append out "# corner, and reads NF and TNF from the corner's section of $dvbe::library.\n"
     foreach {name params} $pairs {
         set row dvbe_[cell_list::suffix $name npn_]
         append out [bench_entry $row dvbe.tcl $name]
@@ -286,6 +295,52 @@ proc signoff_config::npn_rows {pairs} {
         append out [spec_entry [list name slope_$suffix figure dvbe_$suffix.slope_err_pct \
             max $slope_max_pct unit % \
             about "delta-V_BE slope of $name against (k/q) ln $multiplier, $slope mV/K" cell $name]]
+        foreach {celsius tag} $dvbe::temperatures {
+            set hand [format %.2f [dvbe::model_mv $multiplier $celsius $model]]
+            append out [spec_entry [list name dvbe_nf_${tag}_$suffix figure dvbe_$suffix.dvbe_nf_err_${tag}_pct \
+                max $dvbe_nf_max_pct unit % \
+                about "delta-V_BE of $name at $celsius C against NF(T) V_T ln $multiplier, $hand mV at $section" \
+                cell $name]]
+        }
+        set slope [format %.4f [dvbe::model_slope_mv_k $multiplier $model]]
+        append out [spec_entry [list name slope_nf_$suffix figure dvbe_$suffix.slope_nf_err_pct \
+            max $slope_nf_max_pct unit % \
+            about "delta-V_BE slope of $name against that of NF(T) V_T ln $multiplier, $slope mV/K at $section" \
+            cell $name]]
+    }
+
+    set equal {}
+    foreach {name params} $pairs {
+        if {[dict get $params multiplier] == 1} {
+            lappend equal $name
+        }
+    }
+    if {[llength $equal] == 0} {
+        return $out
+    }
+    append out "\n" [rule "npn13G2 pair wiring symmetry"] "\n"
+    append out "# Ratios are the larger over the smaller extracted wiring capacitance of\n"
+    append out "# the two collectors and of the two bases; ccb is the difference of the\n"
+    append out "# two devices' own collector-to-base coupling.\n"
+    foreach name $equal {
+        append out [bench_entry symmetry_[cell_list::suffix $name npn_] npn_symmetry.tcl $name \
+            no_corners "reads the extracted wiring capacitors, which no corner changes"]
+    }
+    foreach name $equal {
+        set suffix [cell_list::suffix $name npn_]
+        foreach {row figure limit unit about} [list \
+                ccollector ccollector_ratio $npn_symmetry::ccollector_max "" \
+                    "larger over smaller wiring capacitance of CA and CB" \
+                cbase cbase_ratio $npn_symmetry::cbase_max "" \
+                    "larger over smaller wiring capacitance of BA and BB" \
+                ccb ccb_ff $npn_symmetry::ccb_max_ff fF \
+                    "difference of the CA-BA and CB-BB coupling"] {
+            set fields [list name ${row}_$suffix figure symmetry_$suffix.$figure max $limit]
+            if {$unit ne ""} {
+                lappend fields unit $unit
+            }
+            append out [entry spec [concat $fields [list about "$about of $name" cell $name]]]
+        }
     }
     return $out
 }

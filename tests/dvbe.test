@@ -141,6 +141,79 @@ test dvbe-1.10 {the hand table refuses a cell of multiplier 0} -body {
 } -result {1 {dvbe: multiplier must be a positive integer, not '0'}}
 
 # ------------------------------------------------------------------------------
+# Kit model
+# ------------------------------------------------------------------------------
+
+set kit_library [file join $models cornerHBT.lib]
+set test_library [file join $cases models corner.lib]
+
+# NF, TNF and TNOM of the kit's npn13G2. No HBT section of the kit scales
+# NF, so every corner reads the same card.
+test dvbe-6.1 {the kit's npn13G2 card at each HBT section} -body {
+    lmap section {hbt_typ hbt_bcs hbt_wcs} {dvbe::model_facts $kit_library $section}
+} -result [lrepeat 3 {nf 1.018 tnf 0.00015 tnom 27.0}]
+
+test dvbe-6.2 {a plain card of the test library} -body {
+    dvbe::model_facts $test_library hbt_typ
+} -result {nf 1.02 tnf 0.0002 tnom 25.0}
+
+test dvbe-6.3 {an NF that follows its section's parameter} -body {
+    dvbe::model_facts $test_library hbt_scaled
+} -result {nf 1.02 tnf 0.00015 tnom 27.0}
+
+test dvbe-6.4 {a missing corner library fails} -body {
+    dvbe::model_facts [file join $cases models none.lib] hbt_typ
+} -returnCodes error -match glob -result {kit file missing: */none.lib}
+
+test dvbe-6.5 {a missing model file fails} -body {
+    dvbe::model_facts $test_library hbt_absent
+} -returnCodes error -match glob -result {kit file missing: */absent.lib}
+
+foreach {number section pattern} {
+    6.6  hbt_none    {* has no section hbt_none}
+    6.7  hbt_open    {*: section hbt_open has no .endl}
+    6.8  hbt_no_nf   {the npn13G2 model in */no_nf.lib has no nf}
+    6.9  hbt_no_tnf  {the npn13G2 model in */no_tnf.lib has no tnf}
+    6.10 hbt_garbled {nf in the npn13G2 model in */garbled.lib is not a number: 1.0.18}
+    6.11 hbt_unset   {nf in the npn13G2 model in */scaled.lib uses vbic_nf, which its section does not set to a number: 'vbic_nf*1.0'}
+    6.12 hbt_other   {no npn model of subcircuit npn13G2 in section hbt_other of *}
+    6.13 hbt_twice   {subcircuit npn13G2 has 2 npn models in section hbt_twice of *}
+} {
+    test dvbe-$number "section $section fails" -body {
+        dvbe::model_facts $test_library $section
+    } -returnCodes error -match glob -result $pattern
+}
+
+test dvbe-6.14 {the corner header names the library and its section} -body {
+    set header [bench::read_file [file join $work header_ss_slow.spice]]
+    lassign [dvbe::header_library $header] path section
+    list [expr {$path eq $kit_library}] $section
+} -result {1 hbt_wcs}
+
+test dvbe-6.15 {a header without an HBT line fails} -body {
+    dvbe::header_library ".lib /kit/cornerRES.lib res_typ\n.temp 27\n"
+} -returnCodes error -result {header has 0 cornerHBT.lib lines, not one}
+
+test dvbe-6.16 {a header with an unknown HBT section fails} -body {
+    dvbe::header_library ".lib /kit/cornerHBT.lib hbt_typ_mismatch\n"
+} -returnCodes error -result {header's cornerHBT.lib section is 'hbt_typ_mismatch', not one of hbt_typ, hbt_bcs, hbt_wcs}
+
+# NF(T) = NF (1 + TNF (T - TNOM)). At 27 C, 1.018 x 53.785 mV = 54.753 mV.
+# At 85 C, 1.018 x (1 + 1.5e-4 x 58) = 1.026857 and 64.178 mV gives
+# 65.901 mV; at -40 C, 1.007769 x 41.779 mV = 42.103 mV. The slope is
+# (65.901 - 42.103) / 125 = 0.19038 mV/K.
+test dvbe-6.17 {NF(T) V_T ln 8 with the kit's card, worked above} -body {
+    set model {nf 1.018 tnf 0.00015 tnom 27.0}
+    list [format %.6f [dvbe::nf_at $model 85]] \
+         [lmap celsius {-40 27 85} {format %.3f [dvbe::model_mv 8 $celsius $model]}] \
+         [format %.5f [dvbe::model_slope_mv_k 8 $model]]
+} -result {1.026857 {42.103 54.753 65.901} 0.19038}
+
+test dvbe-6.18 {TNOM counts: the test card's NF is 1.02 at 25 C, not at 27 C} -body {
+    format %.6f [dvbe::nf_at {nf 1.02 tnf 0.0002 tnom 25.0} 27]
+} -result 1.020408
+
+# ------------------------------------------------------------------------------
 # Errors against the hand values
 # ------------------------------------------------------------------------------
 
@@ -200,6 +273,64 @@ test dvbe-2.10 {a value that is no number fails} -body {
     dvbe::errors 8 {-40 42.0 27 nan 85 64.0}
 } -returnCodes error -result {delta-V_BE at 27 C must be a number, not 'nan'}
 
+set kit_model {nf 1.018 tnf 0.00015 tnom 27.0}
+
+proc model_scaled {multiplier factors} {
+    set values [dict create]
+    foreach celsius {-40 27 85} factor $factors {
+        dict set values $celsius [expr {$factor * [dvbe::model_mv $multiplier $celsius $::kit_model]}]
+    }
+    return $values
+}
+
+proc nf_figures {values} {
+    set errors [dvbe::errors 8 $values $::kit_model]
+    lmap name {dvbe_nf_err_m40_pct dvbe_nf_err_27_pct dvbe_nf_err_85_pct dvbe_nf_err_pct slope_nf_err_pct} {
+        format %.4f [dict get $errors $name]
+    }
+}
+
+test dvbe-2.11 {values equal to NF(T) V_T ln 8 have no error} -body {
+    nf_figures [model_scaled 8 {1 1 1}]
+} -result {0.0000 0.0000 0.0000 0.0000 0.0000}
+
+test dvbe-2.12 {the largest NF error is found first or last, each in its own figure} -body {
+    list [nf_figures [model_scaled 8 {1.009 0.995 1.002}]] [nf_figures [model_scaled 8 {1.002 0.995 1.009}]]
+} -match glob -result {{0.9000 0.5000 0.2000 0.9000 *} {0.2000 0.5000 0.9000 0.9000 *}}
+
+# A 1:7 array under the model: ln 7 / ln 8 = 0.935785, 6.42 % low
+test dvbe-2.13 {a ratio 7 array fails the 1 % rows} -body {
+    set values [dict create]
+    foreach celsius {-40 27 85} {
+        dict set values $celsius [dvbe::model_mv 7 $celsius $kit_model]
+    }
+    nf_figures $values
+} -result {6.4215 6.4215 6.4215 6.4215 6.4215}
+
+# The slope of a value 1 % steeper in its hot end against the model's
+test dvbe-2.14 {a slope just past 2 % and one just inside} -body {
+    set hand [dvbe::model_slope_mv_k 8 $kit_model]
+    foreach {label step} {past 0.02001 inside 0.01999} {
+        set values [model_scaled 8 {1 1 1}]
+        dict set values 85 [expr {[dict get $values 85] + 125.0 * $step * $hand}]
+        lappend result $label [expr {[lindex [nf_figures $values] 4] > 2.0}]
+    }
+    set result
+} -result {past 1 inside 0}
+
+test dvbe-2.15 {a value of the wrong sign is far from the model} -body {
+    set values [model_scaled 8 {-1 -1 -1}]
+    lindex [nf_figures $values] 3
+} -result 200.0000
+
+test dvbe-2.16 {no model facts: no NF figures} -body {
+    lsearch -all -inline [dict keys [dvbe::errors 8 [scaled 8 {1 1 1}]]] *nf*
+} -result {}
+
+test dvbe-2.17 {equal sides have no NF figures} -body {
+    dvbe::errors 1 {-40 0.02 27 0.01 85 -0.07} $kit_model
+} -result {dvbe_abs_mv 0.07}
+
 # ------------------------------------------------------------------------------
 # Bench checks
 # ------------------------------------------------------------------------------
@@ -246,7 +377,7 @@ test dvbe-4.1 {ratio 8 at tt: delta-V_BE within 10 % of the hand value at every 
         lappend ratios [expr {$ratio > 0.9 && $ratio < 1.1}]
     }
     list $status [lsort [dict keys $found]] $ratios
-} -result {0 {dvbe_27_mv dvbe_85_mv dvbe_err_27_pct dvbe_err_85_pct dvbe_err_m40_pct dvbe_err_pct dvbe_m40_mv slope_err_pct} {1 1 1}}
+} -result {0 {dvbe_27_mv dvbe_85_mv dvbe_err_27_pct dvbe_err_85_pct dvbe_err_m40_pct dvbe_err_pct dvbe_m40_mv dvbe_nf_err_27_pct dvbe_nf_err_85_pct dvbe_nf_err_m40_pct dvbe_nf_err_pct slope_err_pct slope_nf_err_pct} {1 1 1}}
 
 test dvbe-4.2 {64 times the area on B gives twice the hand value} -body {
     lassign [bench npn_1x8_nx1_cc -netlist doubled.spice] status output
@@ -283,6 +414,39 @@ test dvbe-4.6 {ratio 8 at the ss_slow and ff_fast headers} -body {
 test dvbe-4.7 {a B side without a device fails} -body {
     bench npn_1x1_nx1_open
 } -match glob -result {1 {dvbe: ngspice failed (see *)*}}
+
+# The simulation lies 0.46 to 0.65 % above NF(T) V_T ln 8 at tt, so a 1 %
+# band at 27 C fails the ratio 7 (6.4 % low) and either sign error.
+test dvbe-4.8 {ratio 8 at tt: within 1 % of NF(T) V_T ln 8 at 27 C} -body {
+    lassign [bench npn_1x8_nx1_cc] status output
+    set found [figures $output]
+    set hand [dvbe::model_mv 8 27 $kit_model]
+    list $status [expr {abs([dict get $found dvbe_27_mv] / $hand - 1.0) < 0.01}] \
+        [expr {[dict get $found dvbe_nf_err_pct] < 1}] [expr {[dict get $found slope_nf_err_pct] < 2}]
+} -result {0 1 1 1}
+
+test dvbe-4.9 {seven B devices read about 6 % low against NF(T) V_T ln 8} -body {
+    lassign [bench npn_1x8_nx1_cc -netlist seven.spice] status output
+    set found [figures $output]
+    list $status [expr {[dict get $found dvbe_nf_err_27_pct] > 5 && [dict get $found dvbe_nf_err_27_pct] < 8}]
+} -result {0 1}
+
+test dvbe-4.10 {a header whose HBT library is missing fails} -body {
+    set header [bench::read_file [file join $work header_tt.spice]]
+    set channel [open [file join $work header_nokit.spice] w]
+    puts -nonewline $channel [string map [list [file join $models cornerHBT.lib] \
+        [file join $work nokit cornerHBT.lib]] $header]
+    close $channel
+    bench npn_1x8_nx1_cc -corner nokit
+} -match glob -result {1 {dvbe: kit file missing: */nokit/cornerHBT.lib}}
+
+test dvbe-4.11 {a header without an HBT line fails} -body {
+    set header [bench::read_file [file join $work header_tt.spice]]
+    set channel [open [file join $work header_nohbt.spice] w]
+    puts -nonewline $channel [regsub -line {^.*cornerHBT\.lib.*$} $header ""]
+    close $channel
+    bench npn_1x8_nx1_cc -corner nohbt
+} -result {1 {dvbe: header has 0 cornerHBT.lib lines, not one}}
 
 # ------------------------------------------------------------------------------
 # Inputs that cannot be judged

@@ -134,7 +134,7 @@ test normalised {counts come back as given and facts are added} -body {
 # Schematic
 # ------------------------------------------------------------------------------
 
-test spice-cc {1:8 common centroid, one line per unit} -body {
+test spice-cc {1:8 common centroid, one line per unit, 16 dummies in the ring} -body {
     netlist $npn
 } -result [list \
     {.subckt npn_test CA CB BA BB E} \
@@ -143,9 +143,7 @@ test spice-cc {1:8 common centroid, one line per unit} -body {
     {XQB3 CB BB E E npn13G2 Nx=1} {XQB4 CB BB E E npn13G2 Nx=1} \
     {XQB5 CB BB E E npn13G2 Nx=1} {XQB6 CB BB E E npn13G2 Nx=1} \
     {XQB7 CB BB E E npn13G2 Nx=1} {XQB8 CB BB E E npn13G2 Nx=1} \
-    {XQD1 E E E E npn13G2 Nx=1} {XQD2 E E E E npn13G2 Nx=1} \
-    {XQD3 E E E E npn13G2 Nx=1} {XQD4 E E E E npn13G2 Nx=1} \
-    {XQD5 E E E E npn13G2 Nx=1} {XQD6 E E E E npn13G2 Nx=1} \
+    {*}[lmap k {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16} {string cat XQD$k " E E E E npn13G2 Nx=1"}] \
     {.ends npn_test}]
 
 test spice-row {interdigitated Nx 2 with two dummies per end} -body {
@@ -166,16 +164,41 @@ test spice-no-m {no line carries m=} -body {
 # Unit grid and centroid
 # ------------------------------------------------------------------------------
 
-test grid-cc-8 {1:8 is 3 x 3 with A in the centre and a dummy at each row end} -body {
+test grid-cc-8 {1:8 is 3 x 3 with A in the centre, inside a ring of dummies} -body {
     grid $npn
-} -result {{D B B B D} {D B A B D} {D B B B D}}
+} -result {{D D D D D} {D B B B D} {D B A B D} {D B B B D} {D D D D D}}
 
-test grid-cc-24 {1:24 is 5 x 5 with A in the centre} -body {
+test grid-cc-24 {1:24 is 5 x 5 with A in the centre, inside a ring two dummies wide} -body {
     set rows [grid [dict replace $npn multiplier 24 dummies 2]]
     list [llength $rows] [lsort -unique [lmap units $rows {llength $units}]] \
-         [lindex $rows 2 4] [llength [lsearch -all [join $rows] A]] \
-         [llength [lsearch -all [join $rows] B]] [lindex $rows 0 0] [lindex $rows 0 1] [lindex $rows 0 end]
-} -result {5 9 A 1 24 D D D}
+         [lindex $rows 4 4] [llength [lsearch -all [join $rows] A]] \
+         [llength [lsearch -all [join $rows] B]] [lindex $rows 0 0] [lindex $rows 2 1] [lindex $rows 2 2] \
+         [lsort -unique [concat [lindex $rows 1] [lindex $rows end-1]]]
+} -result {9 9 A 1 24 D D B D}
+
+# Every unit of either device has a unit on all four sides, so none lies
+# on the array's edge
+foreach {label params} [list \
+        cc_8_d1  $npn \
+        cc_8_d2  [dict replace $npn dummies 2] \
+        cc_24_d1 [dict replace $npn multiplier 24] \
+        cc_48_d3 [dict replace $npn multiplier 48 dummies 3]] {
+    test grid-ring-$label "no active unit on the edge of the array ($label)" -body {
+        set rows [grid $params]
+        set last [expr {[llength $rows] - 1}]
+        set edge {}
+        foreach units $rows height [lsearch -all $rows *] {
+            foreach tag $units column [lsearch -all $units *] {
+                if {$tag ne "D" && ($height == 0 || $height == $last || $column == 0 || $column == [llength $units] - 1)} {
+                    lappend edge $tag
+                }
+            }
+        }
+        set dummies [dict get [tagcells::validate npn_pair $params] dummies]
+        set side [tagcells::npn_side [dict get $params multiplier]]
+        list $edge [expr {[llength [lsearch -all [join $rows] D]] == ($side + 2 * $dummies) ** 2 - $side ** 2}]
+    } -result {{} 1}
+}
 
 test grid-id-1 {1:1 in one row} -body {
     grid $row
@@ -207,6 +230,75 @@ test centroid-id-odd {interdigitated 1:1 is off centre by half a pitch} -body {
 test pitch-nx {the column pitch grows by one emitter step per finger} -body {
     list [tagcells::npn_pitch_x 1] [tagcells::npn_pitch_x 2] [tagcells::npn_pitch_x 10]
 } -result {5800 7650 22450}
+
+# ------------------------------------------------------------------------------
+# Wiring plan
+# ------------------------------------------------------------------------------
+
+# Riser level and crossings of every unit, as a sorted list of {reach
+# crossings} without repeats. A riser crosses a bus of the other device of
+# its own kind (C or B) when that bus lies on a level it reaches and spans
+# its x. The unit's own bus must span its x too.
+proc risers {params} {
+    set params [tagcells::validate npn_pair $params]
+    set grid [tagcells::npn_grid $params]
+    set plan [tagcells::npn_plan $params]
+    set px [tagcells::npn_pitch_x [dict get $params fingers]]
+    set middle [expr {([dict get $params fingers] - 1) * [tagcells::npn_fact step] / 2}]
+    set found {}
+    foreach units $grid row [lsearch -all $grid *] {
+        foreach tag $units column [lsearch -all $units *] {
+            if {$tag eq "D"} {
+                continue
+            }
+            set x [expr {$column * $px + $middle}]
+            set reach [dict get $plan $row reach]
+            set other [expr {$tag eq "A" ? "B" : "A"}]
+            foreach kind {C B} {
+                lassign [dict get $plan $row buses $kind$tag] level x1 x2
+                if {$x < $x1 || $x > $x2 || $level > $reach} {
+                    error "$kind$tag bus of row $row misses the unit in column $column"
+                }
+                lassign [dict get $plan $row buses $kind$other] level x1 x2
+                set crossed [expr {$level <= $reach && $x >= $x1 && $x <= $x2}]
+                lappend found [list $kind $reach $crossed]
+            }
+        }
+    }
+    lsort -unique $found
+}
+
+foreach {label params expected} [list \
+        id_1_nx1  $row                                        {{B 1 0} {C 1 0}} \
+        id_1_d2   [dict replace $row dummies 2 fingers 1]     {{B 1 0} {C 1 0}} \
+        id_4_nx2  [dict replace $row multiplier 4]            {{B 2 1} {C 2 1}} \
+        id_7_nx3  [dict replace $row multiplier 7 fingers 3]  {{B 2 1} {C 2 1}} \
+        cc_8_nx1  $npn                                        {{B 2 1} {C 2 1}} \
+        cc_24_nx2 [dict replace $npn multiplier 24 fingers 2] {{B 2 1} {C 2 1}}] {
+    test plan-$label "every unit has risers of one length and equal crossings ($label)" -body {
+        risers $params
+    } -result $expected
+}
+
+# A 1:1 row is its own mirror image with A and B exchanged: each bus is the
+# other device's bus reflected about the row centre
+foreach {label params} [list nx1 [dict replace $row fingers 1] nx2 $row nx3_d2 [dict replace $row fingers 3 dummies 2]] {
+    test plan-mirror-$label "the buses of a 1:1 row mirror each other ($label)" -body {
+        set params [tagcells::validate npn_pair $params]
+        set columns [llength [lindex [tagcells::npn_grid $params] 0]]
+        set centre [expr {$columns * [tagcells::npn_pitch_x [dict get $params fingers]] / 2.0 - [tagcells::npn_fact ring_x]}]
+        set buses [dict get [tagcells::npn_plan $params] 0 buses]
+        lmap {one other} {CA CB BA BB} {
+            lassign [dict get $buses $one] level_a a1 a2
+            lassign [dict get $buses $other] level_b b1 b2
+            expr {$level_a == $level_b && $b1 - $centre == $centre - $a2 && $b2 - $centre == $centre - $a1 && $a2 < $b1}
+        }
+    } -result {1 1}
+}
+
+test plan-rows {the dummy rows of a ring carry no bus} -body {
+    lsort -integer [dict keys [tagcells::npn_plan [tagcells::validate npn_pair $npn]]]
+} -result {1 2 3}
 
 # ------------------------------------------------------------------------------
 # Kit GDS script
@@ -308,6 +400,18 @@ test built-kit-mag {the kit cells' .mag files point at the PCell GDS} -body {
         regexp -line {^string GDS_FILE \S*/build/kit/npn13G2\.gds$} $text
     }
 } -result {1 1}
+
+# The built 1:1 cells, kit cells included, match their mirror image on
+# every drawn layer
+foreach name {npn_1x1_nx1_id npn_1x1_nx2_id} {
+    test built-mirror-$name "$name is its own mirror image" -body {
+        set built [file join $root build gds $name.gds]
+        if {![file isfile $built]} {
+            error "no $built (run make)"
+        }
+        run_python [file join $cases kit_shapes.py] mirror $built
+    } -match glob -result {0 {[0-9]* layers}}
+}
 
 # ------------------------------------------------------------------------------
 # Wrap-up

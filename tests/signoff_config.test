@@ -98,7 +98,9 @@ test mirror-rows {a mirror gets one bench, a sigma row and a mean row from its h
          [regexp "name      = \"ratio_mean_e\"\nfigure    = \"ratio_e.ratio_error_pct\"\nsamples   = 40\nstatistic = \"mean\"\nmin       = -$bound\nmax       = $bound\n" $mirror_text]
 } -result {1 2 1 1}
 
-test npn-rows {an npn pair gets one bench; ratio 8 a delta-V_BE row per temperature and a slope row, ratio 1 an absolute row} -body {
+set kit_model [dvbe::model_facts {*}[dvbe::kit_library]]
+
+test npn-rows {an npn pair gets one bench; ratio 8 rows per temperature and slope against both hand values, ratio 1 an absolute row} -body {
     set calls {
         npn_pair npn_f {device npn13G2 fingers 1 multiplier 8 pattern common_centroid dummies 1}
         npn_pair npn_g {device npn13G2 fingers 2 multiplier 1 pattern interdigitated dummies 1}
@@ -111,20 +113,45 @@ test npn-rows {an npn pair gets one bench; ratio 8 a delta-V_BE row per temperat
          [regexp "name   = \"dvbe_85_f\"\nfigure = \"dvbe_f.dvbe_err_85_pct\"\nmax    = 3\n" $npn_text] \
          [regexp "name   = \"slope_f\"\nfigure = \"dvbe_f.slope_err_pct\"\nmax    = 3\nunit   = \"%\"\nabout  = \"\[^\"\]*0.179 mV/K\"" $npn_text] \
          [regexp "name   = \"dvbe_g\"\nfigure = \"dvbe_g.dvbe_abs_mv\"\nmax    = 0.1\nunit   = \"mV\"\n" $npn_text] \
-         [regexp {slope_g|dvbe_g\.dvbe_err_pct} $npn_text]
-} -result {2 5 1 1 1 1 1 1 0}
+         [regexp {slope_g|dvbe_g\.dvbe_err_pct|dvbe_nf_[a-z0-9]+_g} $npn_text]
+} -result {3 12 1 1 1 1 1 1 0}
 
-test out-of-reach-rows {a row out of reach prints as a stretch row with its three records, the others gate} -body {
+test npn-nf-rows {ratio 8 gets rows against NF(T) V_T ln 8 of the kit's card, 1 % each and 2 % on the slope} -body {
+    set npn_text [signoff_config::text {npn_pair npn_f {device npn13G2 fingers 1 multiplier 8 pattern common_centroid dummies 1}}]
+    set result {}
+    foreach {celsius tag} {-40 m40 27 27 85 85} {
+        set hand [format %.2f [dvbe::model_mv 8 $celsius $kit_model]]
+        lappend result [regexp "name   = \"dvbe_nf_${tag}_f\"\nfigure = \"dvbe_f.dvbe_nf_err_${tag}_pct\"\nmax    = 1\nunit   = \"%\"\nabout  = \"\[^\"\]* $hand mV at hbt_typ\"" $npn_text]
+    }
+    set slope [format %.4f [dvbe::model_slope_mv_k 8 $kit_model]]
+    lappend result [regexp "name   = \"slope_nf_f\"\nfigure = \"dvbe_f.slope_nf_err_pct\"\nmax    = 2\nunit   = \"%\"\nabout  = \"\[^\"\]* $slope mV/K at hbt_typ\"" $npn_text]
+    list $result [regexp {54.75 mV} $npn_text]
+} -result {{1 1 1 1} 1}
+
+test npn-symmetry-rows {a 1:1 npn pair gets a symmetry bench without corners and three rows; ratio 8 none} -body {
+    set calls {
+        npn_pair npn_f {device npn13G2 fingers 1 multiplier 8 pattern common_centroid dummies 1}
+        npn_pair npn_g {device npn13G2 fingers 2 multiplier 1 pattern interdigitated dummies 1}
+    }
+    set npn_text [signoff_config::text $calls]
+    list [regexp "name       = \"symmetry_g\"\ncommand    = \"tclsh cells/benches/npn_symmetry.tcl npn_g\"\ncell       = \"npn_g\"\nno_corners = \"\[^\"\]+\"\n" $npn_text] \
+         [regexp "name   = \"ccollector_g\"\nfigure = \"symmetry_g.ccollector_ratio\"\nmax    = $npn_symmetry::ccollector_max\n" $npn_text] \
+         [regexp "name   = \"cbase_g\"\nfigure = \"symmetry_g.cbase_ratio\"\nmax    = $npn_symmetry::cbase_max\n" $npn_text] \
+         [regexp "name   = \"ccb_g\"\nfigure = \"symmetry_g.ccb_ff\"\nmax    = $npn_symmetry::ccb_max_ff\nunit   = \"fF\"\n" $npn_text] \
+         [regexp {\m(symmetry|ccollector|cbase|ccb)_f\M} $npn_text]
+} -result {1 1 1 1 0}
+
+test out-of-reach-rows {a row out of reach gates with its three records, and no row is a stretch row} -body {
     set calls {
         npn_pair npn_1x8_nx1_cc {device npn13G2 fingers 1 multiplier 8 pattern common_centroid dummies 1}
     }
     set text [signoff_config::text $calls]
     set records [regexp -all -inline {doc/out_of_reach/[a-z0-9_]+\.md} $text]
-    list [regexp "name         = \"dvbe_85_1x8_nx1_cc\"\n\[^\\\[\]*stretch      = true\nout_of_reach = \\\[\n" $text] \
-         [regexp "name         = \"slope_1x8_nx1_cc\"\n\[^\\\[\]*stretch      = true\n" $text] \
-         [regexp -all {stretch} $text] [llength [lsort -unique $records]] \
+    list [regexp "name         = \"dvbe_85_1x8_nx1_cc\"\n\[^\\\[\]*cell         = \"npn_1x8_nx1_cc\"\nout_of_reach = \\\[\n" $text] \
+         [regexp "name         = \"slope_1x8_nx1_cc\"\n\[^\\\[\]*out_of_reach = \\\[\n" $text] \
+         [regexp -all {stretch} $text] [regexp -all {out_of_reach = } $text] [llength [lsort -unique $records]] \
          [llength [lmap record [lsort -unique $records] {expr {[file size [file join $root $record]] > 0 ? 1 : [continue]}}]]
-} -result {1 1 2 3 3}
+} -result {1 1 0 2 3 3}
 
 test res-rows {a string gets one bench, a resistance row and a tap row when it has taps} -body {
     set calls {

@@ -118,6 +118,14 @@ proc dvbe_bench::main {argv} {
     }
     bench::subckt_ports $netlist $cell 5
 
+    # Emission coefficient of the corner's own model section
+    if {[catch {
+        lassign [dvbe::header_library [read_file $header]] library section
+        dvbe::model_facts $library $section
+    } model]} {
+        fail $model
+    }
+
     # Decks, in the run folder only
     write_file [file join $folder dvbe.cir] [circuit $cell $header $netlist]
     write_file [file join $folder dvbe_control.cir] [control dvbe.cir]
@@ -132,7 +140,7 @@ proc dvbe_bench::main {argv} {
     if {[catch {differences $found $multiplier} values]} {
         fail $values
     }
-    if {[catch {dvbe::errors $multiplier $values} errors]} {
+    if {[catch {dvbe::errors $multiplier $values $model} errors]} {
         fail $errors
     }
 

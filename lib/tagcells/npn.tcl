@@ -44,6 +44,7 @@ namespace eval tagcells {
         tie_overlap  25
         strap_offset 700
         strap_half   200
+        bus_gap      500
     }
 
     proc npn_fact {name} {
@@ -98,14 +99,18 @@ namespace eval tagcells {
     # --------------------------------------------------------------------------
 
     # Rows from the bottom up, each a list of unit tags left to right: A, B
-    # or D for a dummy with every terminal on E
+    # or D for a dummy with every terminal on E. A square array sits inside
+    # a ring of dummies as wide as a row end, so that every unit of either
+    # device has units on all four sides.
     proc npn_grid {params} {
         set multiplier [dict get $params multiplier]
-        set ends [lrepeat [dict get $params dummies] D]
+        set dummies [dict get $params dummies]
+        set ends [lrepeat $dummies D]
         if {[dict get $params pattern] eq "common_centroid"} {
             set side [npn_side $multiplier]
             set middle [expr {$side / 2}]
-            set rows {}
+            set width [expr {$side + 2 * $dummies}]
+            set rows [lrepeat $dummies [lrepeat $width D]]
             for {set row 0} {$row < $side} {incr row} {
                 set units [lrepeat $side B]
                 if {$row == $middle} {
@@ -113,7 +118,7 @@ namespace eval tagcells {
                 }
                 lappend rows [concat $ends $units $ends]
             }
-            return $rows
+            return [concat $rows [lrepeat $dummies [lrepeat $width D]]]
         }
         set left [expr {$multiplier / 2}]
         set units [concat [lrepeat $left B] A [lrepeat [expr {$multiplier - $left}] B]]
@@ -242,18 +247,87 @@ namespace eval tagcells {
     }
 
     # --------------------------------------------------------------------------
+    # Bus plan
+    # --------------------------------------------------------------------------
+
+    # Buses of every row that holds units, as a dict of row and {reach R
+    # buses {NET {level x1 x2} ...}}, x in nm from the first unit's origin.
+    # Every riser of a row runs to the bus level R, so all units of a row
+    # have risers of one length. A single row whose A and B units do not
+    # interleave puts both devices' buses on the inner level, each over its
+    # own units only. Any other row takes A on the inner level and B on the
+    # outer one, both across the whole row, so every riser crosses exactly
+    # one bus of the other device on its way out. An array of several rows
+    # draws all four buses in each row for the same reason.
+    proc npn_plan {params} {
+        set grid [npn_grid $params]
+        set px [npn_pitch_x [dict get $params fingers]]
+        set ring [npn_fact ring_x]
+        set half_gap [expr {[npn_rule bus_gap] / 2}]
+        set columns [llength [lindex $grid 0]]
+        set full [list [expr {-$ring}] [expr {$columns * $px - $ring}]]
+
+        set plan [dict create]
+        set row 0
+        foreach units $grid {
+            set a [lsearch -all -exact $units A]
+            set b [lsearch -all -exact $units B]
+            if {[llength $a] + [llength $b] == 0} {
+                incr row
+                continue
+            }
+            set split 0
+            if {[llength $grid] == 1 && [llength $a] && [llength $b]} {
+                set split [expr {[lindex $a end] < [lindex $b 0] || [lindex $b end] < [lindex $a 0]}]
+            }
+            set buses [dict create]
+            foreach device {A B} columns_of [list $a $b] level {1 2} {
+                if {$split} {
+                    set x1 [expr {[lindex $columns_of 0] * $px - $ring}]
+                    set x2 [expr {([lindex $columns_of end] + 1) * $px - $ring}]
+                    set other [expr {$device eq "A" ? $b : $a}]
+                    if {[lindex $columns_of 0] - 1 in $other} {
+                        incr x1 $half_gap
+                    }
+                    if {[lindex $columns_of end] + 1 in $other} {
+                        incr x2 -$half_gap
+                    }
+                    set span [list 1 $x1 $x2]
+                } else {
+                    set span [list $level {*}$full]
+                }
+                dict set buses C$device $span
+                dict set buses B$device $span
+            }
+            dict set plan $row [dict create reach [expr {$split ? 1 : 2}] buses $buses]
+            incr row
+        }
+        return $plan
+    }
+
+    # Mirror image of a unit rectangle about the unit's own centre line
+    proc npn_mirror {rect fingers} {
+        set widen [expr {($fingers - 1) * [npn_fact step]}]
+        lassign $rect x1 y1 x2 y2
+        return [list [expr {$widen - $x2}] $y1 [expr {$widen - $x1}] $y2]
+    }
+
+    # --------------------------------------------------------------------------
     # Pair layout
     # --------------------------------------------------------------------------
 
     # Units sit at a pitch where neighbouring substrate rings coincide, so
     # the ring lines form one grid that is contacted and tied to E. C of
-    # every unit rises on Metal2 to a Metal3 bus above it, B drops to one
-    # below, A on the inner bus and B on the outer. Rows are joined on
-    # Metal4 over the end dummies.
+    # every unit rises on Metal2 to a Metal3 bus above it and B drops to one
+    # below, as npn_plan sets them out. Units right of the array's centre
+    # line take their emitter and dummy ties to the ring on their right, so
+    # that a 1:1 row is its own mirror image with A and B exchanged. Rows
+    # are joined on Metal4 over the end dummies.
     proc draw_npn_pair {params} {
         npn_kit_load
         set fingers [dict get $params fingers]
         set grid [npn_grid $params]
+        set plan [npn_plan $params]
         set rows [llength $grid]
         set columns [llength [lindex $grid 0]]
         set px [npn_pitch_x $fingers]
@@ -302,48 +376,62 @@ namespace eval tagcells {
             paint_nm metal1 {*}[grow_line $line [npn_rule ring_m1]]
         }
 
-        # Unit wiring on Metal1 and Metal2, buses by row
+        # Unit wiring on Metal1 and Metal2
         set vias {}
-        set buses {}
         set reach [npn_rule tie_reach]
         set overlap [npn_rule tie_overlap]
+        set half [npn_rule riser]
+        set via [npn_rule via]
         for {set row 0} {$row < $rows} {incr row} {
             set y0 [expr {$row * $py}]
             for {set column 0} {$column < $columns} {incr column} {
                 set x0 [expr {$column * $px}]
                 set tag [lindex $grid $row $column]
+                set mirrored [expr {2 * $column > $columns - 1}]
 
-                # Emitter to the ring on the left
-                paint_nm metal1 {*}[move_rect [npn_rule e_stub] $x0 $y0]
-                paint_nm metal2 {*}[move_rect [npn_rule e_m2] $x0 $y0]
-                foreach {x y} [npn_rule e_vias] {
+                # Emitter to the nearer ring line
+                set e_stub [npn_rule e_stub]
+                set e_m2 [npn_rule e_m2]
+                set e_vias [npn_rule e_vias]
+                if {$mirrored} {
+                    set e_stub [npn_mirror $e_stub $fingers]
+                    set e_m2 [npn_mirror $e_m2 $fingers]
+                    set e_vias [concat {*}[lmap {x y} $e_vias {list [expr {$widen - $x}] $y}]]
+                }
+                paint_nm metal1 {*}[move_rect $e_stub $x0 $y0]
+                paint_nm metal2 {*}[move_rect $e_m2 $x0 $y0]
+                foreach {x y} $e_vias {
                     lappend vias [list via1 [expr {$x0 + $x}] [expr {$y0 + $y}]]
                 }
 
                 if {$tag eq "D"} {
                     foreach net {C B} {
-                        lassign [move_rect [dict get $strips $net] $x0 $y0] x1 y1 x2 y2
-                        paint_nm metal1 [expr {$x0 + $reach}] $y1 [expr {$x1 + $overlap}] $y2
+                        lassign [dict get $strips $net] x1 y1 x2 y2
+                        set tie [list $reach $y1 [expr {$x1 + $overlap}] $y2]
+                        if {$mirrored} {
+                            set tie [npn_mirror $tie $fingers]
+                        }
+                        paint_nm metal1 {*}[move_rect $tie $x0 $y0]
                     }
                     continue
                 }
 
-                # Collector up, base down, each to its own net's bus
-                set level [expr {$tag eq "A" ? 1 : 2}]
+                # Collector up and base down to the row's outermost bus
+                # level, each with a via only at its own net's bus
+                set level [dict get $plan $row reach]
+                set own [lindex [dict get $plan $row buses C$tag] 0]
                 set xm [expr {$x0 + $middle}]
-                set half [npn_rule riser]
                 set cy [expr {$y0 + [centre_y [dict get $strips C]]}]
                 set by [expr {$y0 + [centre_y [dict get $strips B]]}]
-                lassign [dict get [npn_rule c_bus] $level] c1 c2
-                lassign [dict get [npn_rule b_bus] $level] b1 b2
-                set via [npn_rule via]
-                paint_nm metal2 [expr {$xm - $half}] [expr {$cy - $via}] [expr {$xm + $half}] [expr {$y0 + $c2}]
-                paint_nm metal2 [expr {$xm - $half}] [expr {$y0 + $b1}] [expr {$xm + $half}] [expr {$by + $via}]
+                set c_top [lindex [dict get [npn_rule c_bus] $level] 1]
+                set b_bottom [lindex [dict get [npn_rule b_bus] $level] 0]
+                lassign [dict get [npn_rule c_bus] $own] c1 c2
+                lassign [dict get [npn_rule b_bus] $own] b1 b2
+                paint_nm metal2 [expr {$xm - $half}] [expr {$cy - $via}] [expr {$xm + $half}] [expr {$y0 + $c_top}]
+                paint_nm metal2 [expr {$xm - $half}] [expr {$y0 + $b_bottom}] [expr {$xm + $half}] [expr {$by + $via}]
                 lappend vias [list via1 $xm $cy] [list via1 $xm $by] \
                     [list via2 $xm [expr {$y0 + ($c1 + $c2) / 2}]] \
                     [list via2 $xm [expr {$y0 + ($b1 + $b2) / 2}]]
-                dict set buses C$tag $row [list $left [expr {$y0 + $c1}] $right [expr {$y0 + $c2}]]
-                dict set buses B$tag $row [list $left [expr {$y0 + $b1}] $right [expr {$y0 + $b2}]]
             }
         }
 
@@ -351,9 +439,17 @@ namespace eval tagcells {
         foreach line $lines {
             paint_nm ptapc {*}[grow_line $line [npn_rule ring_cont]]
         }
-        dict for {net places} $buses {
-            dict for {row rect} $places {
+
+        # Buses by row
+        set buses [dict create]
+        dict for {row entry} $plan {
+            set y0 [expr {$row * $py}]
+            dict for {net span} [dict get $entry buses] {
+                lassign $span level x1 x2
+                set track [dict get [npn_rule [expr {[string index $net 0] eq "C" ? "c_bus" : "b_bus"}]] $level]
+                set rect [list $x1 [expr {$y0 + [lindex $track 0]}] $x2 [expr {$y0 + [lindex $track 1]}]]
                 paint_nm metal3 {*}$rect
+                dict set buses $net $row $rect
             }
         }
 

@@ -6,6 +6,8 @@
 # Usage: kit_shapes.py shapes KIT.gds      facts of every cell as a Tcl dict
 #        kit_shapes.py compare BUILT.gds KIT.gds
 #                                          npn13G2 cells of BUILT that differ
+#        kit_shapes.py mirror BUILT.gds    layers of the flattened top cell
+#                                          that differ from their mirror image
 
 import sys
 
@@ -74,10 +76,39 @@ def compare(built_path, kit_path):
             print("%s same" % name)
 
 
+# Mirror image about the vertical centre line of the top cell's box. Text
+# layers (datatype 25 and the kit's layer 63) are left out.
+def mirror(path):
+    layout = db.Layout()
+    layout.read(path)
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise SystemExit("kit_shapes: %s has %d top cells" % (path, len(tops)))
+    top = tops[0]
+    box = top.bbox()
+    checked = 0
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if info.datatype == 25 or info.layer == 63:
+            continue
+        region = db.Region(top.begin_shapes_rec(index)).merged()
+        if region.is_empty():
+            continue
+        checked += 1
+        image = region.transformed(db.Trans(db.Trans.M90, box.left + box.right, 0))
+        if not (region ^ image).is_empty():
+            print("%s differs" % info.to_s())
+    if checked == 0:
+        raise SystemExit("kit_shapes: %s has no shapes" % path)
+    print("%d layers" % checked)
+
+
 if __name__ == "__main__":
     if len(sys.argv) == 3 and sys.argv[1] == "shapes":
         shapes(sys.argv[2])
     elif len(sys.argv) == 4 and sys.argv[1] == "compare":
         compare(sys.argv[2], sys.argv[3])
+    elif len(sys.argv) == 3 and sys.argv[1] == "mirror":
+        mirror(sys.argv[2])
     else:
-        raise SystemExit("usage: kit_shapes.py shapes KIT.gds | compare BUILT.gds KIT.gds")
+        raise SystemExit("usage: kit_shapes.py shapes KIT.gds | compare BUILT.gds KIT.gds | mirror BUILT.gds")
