@@ -618,11 +618,12 @@ measure gave findings 29 to 32. They are given in the following table.
        primitives:spec row, so a plain row would fail the run.
      - medium
      - None in the layout: Nx 2, Nx 4 and a 1:24 array moved neither figure
-       by more than 0.05 % (doc/out_of_reach). The two rows are stretch
-       rows with those records, simulated and printed on every run, and
-       tagcells:cell:npn_pair stays in signoff/pending with both figures.
-       The rows at -40 C and 27 C gate. A hand value with the model's
-       emission coefficient lies within 0.65 % of the simulation.
+       by more than 0.05 % (doc/out_of_reach). The two rows were stretch
+       rows at first. Since commit f277971 they gate with those records
+       and stand in signoff/pending with their best figures, beside rows
+       that hold delta-V_BE within 1 % of NF(T) V_T ln 8 and its slope
+       within 2 %, with NF and TNF read from the kit's model, and
+       tagcells:cell:npn_pair stays in signoff/pending.
      - The spec check of ``signoff run signoff/primitives.toml`` at commit
        26b7762 (primitive datasheet, section 10), and
        tests/signoff_config.test, case out-of-reach-rows.
@@ -642,8 +643,9 @@ measure gave findings 29 to 32. They are given in the following table.
        1:1 pairs read exactly 0 mV and would not see an emitter path of
        one device that is longer than the other's.
      - low
-     - None yet. Every unit's emitter runs to the ring on its left in the
-       same way (primitive datasheet, section 10). A bench on an extraction
+     - None yet. Every unit's emitter runs the same way to the nearer ring
+       line, mirrored right of the array's centre (primitive datasheet,
+       section 10). A bench on an extraction
        with wire resistance would need the project's own extracted netlist.
      - None; named here as a known weakness.
    * - 28

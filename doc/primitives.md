@@ -9,7 +9,7 @@ tagcells is a Magic Tcl package that draws analog layout primitives for the IHP 
 
 The call writes build/mag/NAME.mag and build/spice/NAME.spice and returns the cell name. The subcircuit is written from the parameter dict alone, never from the layout, so LVS compares two independent views. `make` draws every cell of cells/primitives.tcl and writes build/gds/NAME.gds from each saved cell. A dict that breaks a rule raises an error that names the key, and leaves neither file behind.
 
-This release contains every primitive of the library: the MOS pair, the current mirror, the stacked switch, the guard ring, the npn13G2 pair, the rppd resistor string, the cap_cmim array and the via strap. Two delta-V_BE rows of the npn13G2 pair are out of reach with the kit's model (section 10), so the npn_pair kind stays open in signoff/pending as well.
+This release contains every primitive of the library: the MOS pair, the current mirror, the stacked switch, the guard ring, the npn13G2 pair, the rppd resistor string, the cap_cmim array and the via strap. Two delta-V_BE rows of the npn13G2 pair against the ideal V_T ln 8 are out of reach with the kit's model (section 10.2), so the npn_pair kind stays open in signoff/pending as well.
 
 ## 2. Parameters
 
@@ -45,14 +45,14 @@ The npn13G2 pair and the rppd string take the keys in the following table.
 | fingers    | npn_pair   | 1 to 10                         | emitters Nx of every unit                                 |
 | multiplier | npn_pair   | 1 or more                       | units of device B; device A is one unit                   |
 | pattern    | npn_pair   | interdigitated, common_centroid | one row with A among the B units, or a square array       |
-| dummies    | npn_pair   | 1 or more                       | dummy units at each end of every row                      |
+| dummies    | npn_pair   | 1 or more                       | dummy units at each end of a row, or around an array      |
 | W          | res_string | 0.50 um to 100 um, 0.01 um grid | width of one bar (Rppd.a)                                 |
 | L          | res_string | 0.50 um to 100 um, 0.01 um grid | length of one bar between its heads                       |
 | fingers    | res_string | 1 or more                       | segments in series, with a tap between each two           |
 | multiplier | res_string | 1 or more                       | bars in parallel in every segment (SPICE m of a segment)  |
 | dummies    | res_string | 1 or more                       | dummy bars at each end of the row                         |
 
-A common-centroid npn pair is a square array of odd side k with k x k = multiplier + 1 and A in the centre, so multiplier 8 gives the 3 x 3 array of a 1:8 bandgap core and 24 a 5 x 5 array. Any other multiplier is refused as common centroid. In an interdigitated row A sits in the middle of the B units, half a pitch off the row centre when multiplier is odd.
+A common-centroid npn pair is a square array of odd side k with k x k = multiplier + 1 and A in the centre, so multiplier 8 gives the 3 x 3 array of a 1:8 bandgap core and 24 a 5 x 5 array. The array sits inside a ring of dummy units, dummies wide on every side. Any other multiplier is refused as common centroid. In an interdigitated row A sits in the middle of the B units, half a pitch off the row centre when multiplier is odd.
 
 The rppd string's W and L lie on a 0.01 um grid, not the 5 nm grid of the other kinds, because the kit's generator centres every bar on its origin and Magic rounds a half-width off the grid. The multiplier of a string puts that many bars side by side in each segment, joined at both ends, so a segment is W x multiplier wide in effect and the string's resistance is divided by multiplier.
 
@@ -273,33 +273,78 @@ The narrow PMOS reads 17 % below its hand value and the short devices up to 22 %
 
 The npn13G2 devices are the kit's KLayout PCell (library SG13_dev). `make` runs cells/kit_npn.py, which writes one static cell for each emitter count Nx from 1 to 10 to build/kit/npn13G2.gds, and the library reads that file into Magic after `gds readonly true`, so the GDS of a pair holds the PCell's shapes unchanged. Magic's own npn generator draws GDS that the kit's deck refuses, while the PCell passes it (section 15), so the kit's device cell in sg13g2_pr.gds is not used. Nothing from the kit is committed.
 
-Every unit carries the PCell's substrate ring of Activ and pSD, 0.5 um wide and without contacts. The units are placed at a pitch of 5.8 um plus 1.85 um for each further emitter across and 6.21 um up, where the rings of neighbouring units coincide, and the top cell contacts every ring line and ties it to E. The cell has no substrate port, so the fourth terminal of every npn13G2 is E. Each emitter pad runs out on Metal2 and drops through two Via1 to the ring on its left. C rises and B drops on a Metal2 riser to Metal3 buses inside the unit, A's on the inner bus and B's on the outer one, and each riser has vias only at its own net's bus. Rows are joined on Metal4 over the end dummies, collectors on the left and bases on the right. A dummy unit has C and B tied to the ring on Metal1, so all its terminals sit on E.
+Every unit carries the PCell's substrate ring of Activ and pSD, 0.5 um wide and without contacts. The units are placed at a pitch of 5.8 um plus 1.85 um for each further emitter across and 6.21 um up, where the rings of neighbouring units coincide, and the top cell contacts every ring line and ties it to E. The cell has no substrate port, so the fourth terminal of every npn13G2 is E. A dummy unit has C and B tied to the ring on Metal1, so all its terminals sit on E. A common-centroid array is drawn inside a ring of dummy units as wide as the dummies key, so the 3 x 3 core of a 1:8 pair fills the middle of a 5 x 5 site array and every unit of either device has a unit on all four sides.
 
-The schematic lists A as one npn13G2 and B as multiplier repeated instances, each with Nx = fingers, and one instance with every terminal on E for each dummy. LVS compares emitters, so a unit of the wrong Nx fails it. The cell areas and wiring capacitances of the run of section 15 are given below.
+Each emitter pad runs out on Metal2 and drops through two Via1 to the nearer ring line. Units left of the array's vertical centre line take the ring on their left and units right of it the ring on their right, and the dummies' Metal1 ties follow the same rule. C rises and B drops on a Metal2 riser at the unit's centre to Metal3 buses inside the unit, and each riser has vias only at its own net's bus. The buses are set out by row as given in the following table.
 
-| cell            | array (rows x units) | area (um2) | wiring (fF) |
-| --------------- | -------------------- | ---------- | ----------- |
-| npn_1x1_nx1_id  | 1 x 4                | 171.35     | 12.04       |
-| npn_1x8_nx1_cc  | 3 x 5                | 583.95     | 29.01       |
-| npn_1x1_nx2_id  | 1 x 4                | 223.97     | 16.36       |
+| row                                          | bus levels                     | bus length     | riser reaches | buses crossed by each riser |
+| -------------------------------------------- | ------------------------------ | -------------- | ------------- | --------------------------- |
+| one row, A and B units not interleaved (1:1) | A and B on the inner level     | over own units | inner level   | none                        |
+| one row, A among B units                     | A inner, B outer               | whole row      | outer level   | one of the other device     |
+| every unit row of a common-centroid array    | A inner, B outer, in every row | whole row      | outer level   | one of the other device     |
 
-Each bus spans its whole row. A's buses lie beside B's in the middle row of npn_1x8_nx1_cc, where CA and CB couple by 4.36 fF in the same run's extracted netlist, as do BA and BB.
+Every unit of a cell therefore has risers of one length and crosses the same number of buses of the other device. The two bus ends of a 1:1 row stand 0.5 um apart at the row centre, and the row is its own mirror image with A and B exchanged. The rows of an array are joined on Metal4 over the end dummies, collectors on the left and bases on the right, and A's buses run through the rows that hold only B units, so that those units cross a bus of A as A's unit crosses one of B.
 
-cells/benches/dvbe.tcl forces 1 uA into each collector from an ideal source, drives each base from its collector with a unity VCVS so that V_CB is zero and both collector currents are exact, and holds E at ground. At each corner it simulates -40, 27 and 85 C in one run, with `option temp` overriding the corner's own temperature, and prints V_BE(A) - V_BE(B) at each. The bench fails when A's V_BE is not the larger for a multiplier above 1. The hand value of sizing/dvbe.tcl is V_T ln(multiplier), which is 41.779, 53.785 and 64.178 mV for ratio 8 at the three temperatures, and its slope is (k/q) ln 8 = 0.17919 mV/K, from -40 to 85 C. The rows of npn_1x8_nx1_cc hold each temperature's delta-V_BE within 3 % of the hand value and the slope within 3 % of its hand value. The 1:1 sets have a row of at most 0.1 mV on the largest delta-V_BE.
+The schematic lists A as one npn13G2 and B as multiplier repeated instances, each with Nx = fingers, and one instance with every terminal on E for each dummy. LVS compares emitters, so a unit of the wrong Nx fails it. The cell areas and wiring capacitances of `signoff run signoff/primitives.toml` at commit f277971 are given below.
 
-The figures of the run of section 15 are given below. The error is |simulated - hand| / hand.
+| cell           | array (rows x units) | dummies | area (um2) | wiring (fF) |
+| -------------- | -------------------- | ------- | ---------- | ----------- |
+| npn_1x1_nx1_id | 1 x 4                | 2       | 171.35     | 3.06        |
+| npn_1x8_nx1_cc | 5 x 5                | 16      | 955.30     | 50.33       |
+| npn_1x1_nx2_id | 1 x 4                | 2       | 223.97     | 4.56        |
 
-| corner  | -40 C (mV) | error (%) | 27 C (mV) | error (%) | 85 C (mV) | error (%) | slope error (%) |
-| ------- | ---------- | --------- | --------- | --------- | --------- | --------- | --------------- |
-| tt      | 42.295     | 1.24      | 55.057    | 2.37      | 66.331    | 3.35      | 7.31            |
-| ss_slow | 42.303     | 1.25      | 55.065    | 2.38      | 66.338    | 3.37      | 7.30            |
-| ff_fast | 42.287     | 1.22      | 55.050    | 2.35      | 66.324    | 3.34      | 7.31            |
+The dummy ring takes npn_1x8_nx1_cc from 583.95 um2 to 955.30 um2. Its wiring grew from 29.01 fF to 50.33 fF, because A's buses now span three rows beside B's, so that CA and CB couple by 13.81 fF and BA and BB by 13.79 fF. Its inner and outer bus levels also see different neighbours, so CB carries 22.47 fF against 18.57 fF on CA, and the pair's C-B coupling is 1.22 fF on A against 2.40 fF on B's eight units. No row holds the wiring of a 1:8 pair, because its two devices differ eight to one.
 
-The rows at -40 C and 27 C are met at every corner. The 85 C row misses by 0.37 % and the slope row by 4.3 %. Both come from the kit's model rather than the layout. Its emission coefficient NF is 1.018 at 27 C and rises by TNF = 1.5e-4 per K, so NF V_T ln 8 gives 42.103, 54.753 and 65.901 mV, within 0.46 %, 0.56 % and 0.65 % of the simulation, and its reverse Early voltage of 5.3 V accounts for most of that rest. The same coefficient steepens the slope by 6.2 %. Three attempts that changed the emitter current density (Nx 2 and Nx 4 per unit) and the ratio (1:24 in a 5 x 5 array) moved neither figure by more than 0.05 %, and each is recorded in doc/out_of_reach. The locked pending list takes no primitives:spec row, so dvbe_85_1x8_nx1_cc and slope_1x8_nx1_cc are written as stretch rows with their records (out_of_reach). They are simulated and printed on every run, gate nothing, and the npn_pair kind stays open as tagcells:cell:npn_pair in signoff/pending.
+### 10.1 Wiring symmetry
+
+cells/benches/npn_symmetry.tcl reads the capacitors of each 1:1 pair's extracted netlist with the reader of the MOS pair's bench (section 7) and prints three figures, each held by an own row: ccollector_ratio, the larger over the smaller total capacitance of CA and CB (at most 1.05), cbase_ratio, the same for BA and BB (at most 1.05), and ccb_ff, the difference between CA-to-BA and CB-to-BB coupling (at most 0.02 fF). No corner changes them, so the bench gives the same figures at every corner.
+
+The figures before the redraw come from the bench and its reader run on `signoff extract signoff/primitives.toml` at commit 361442d, and those after it from the same at commit f277971, whose spec check of the run above gives the same three figures. All values except the ratios are in fF.
+
+| cell           | drawing | CA-BA | CB-BB | CA-E  | CB-E  | BA-E  | BB-E  | CA-CB | ccollector | cbase  | ccb   |
+| -------------- | ------- | ----- | ----- | ----- | ----- | ----- | ----- | ----- | ---------- | ------ | ----- |
+| npn_1x1_nx1_id | before  | 0.290 | 0.017 | 1.023 | 1.429 | 1.042 | 1.398 | 3.418 | 1.0283     | 1.0173 | 0.273 |
+| npn_1x1_nx1_id | after   | 0.086 | 0.086 | 0.705 | 0.705 | 0.705 | 0.705 | 0.034 | 1.0000     | 1.0000 | 0.000 |
+| npn_1x1_nx2_id | before  | 0.398 | 0.034 | 1.501 | 2.000 | 1.492 | 1.923 | 4.505 | 1.0216     | 1.0098 | 0.365 |
+| npn_1x1_nx2_id | after   | 0.130 | 0.130 | 1.068 | 1.068 | 1.050 | 1.050 | 0.031 | 1.0000     | 1.0000 | 0.000 |
+
+Both ratios were inside 1.05 before the redraw, because the 3.4 fF to 4.5 fF between the two whole-row buses of one kind counted for both sides. The ccb row is the one that fails the old drawing. tests/npn_symmetry.test holds the reader to a hand sum of the review's figures for npn_1x1_nx1_id (ratios 1.0283 and 1.0173, ccb 0.273 fF), and tests/npn.test requires the built 1:1 cells to equal their mirror image on every drawn layer, which the old drawing fails on Metal1, Metal2, Via1 and Via2.
+
+### 10.2 Delta-V_BE
+
+cells/benches/dvbe.tcl forces 1 uA into each collector from an ideal source, drives each base from its collector with a unity VCVS so that V_CB is zero and both collector currents are exact, and holds E at ground. At each corner it simulates -40, 27 and 85 C in one run, with `option temp` overriding the corner's own temperature, and prints V_BE(A) - V_BE(B) at each. The bench fails when A's V_BE is not the larger for a multiplier above 1.
+
+Two hand values are compared. The ideal one of sizing/dvbe.tcl is V_T ln(multiplier), which is 41.779, 53.785 and 64.178 mV for ratio 8 at the three temperatures, and its slope is (k/q) ln 8 = 0.17919 mV/K, from -40 to 85 C. The model-aware one is NF(T) V_T ln(multiplier), with NF(T) = NF (1 + TNF (T - TNOM)) as the kit's VBIC model scales it. The bench reads NF, TNF and TNOM at run time from the npn13G2 card of the section of cornerHBT.lib that the corner header names, following that section's include and its parameters. The sections hbt_typ, hbt_bcs and hbt_wcs set no parameter that the card's NF uses, so every corner reads NF 1.018, TNF 1.5e-4 per K and TNOM 27 C, which give 42.103, 54.753 and 65.901 mV and a slope of 0.19038 mV/K between the end points. The rows of npn_1x8_nx1_cc are given in the following table.
+
+| rows                                    | figure                         | limit  |
+| --------------------------------------- | ------------------------------ | ------ |
+| dvbe_m40_, dvbe_27_, dvbe_85_1x8_nx1_cc | error against V_T ln 8         | 3 %    |
+| slope_1x8_nx1_cc                        | slope error against (k/q) ln 8 | 3 %    |
+| dvbe_nf_m40_, _27_, _85_1x8_nx1_cc      | error against NF(T) V_T ln 8   | 1 %    |
+| slope_nf_1x8_nx1_cc                     | slope error against the same   | 2 %    |
+| dvbe_1x1_nx1_id, dvbe_1x1_nx2_id        | largest delta-V_BE             | 0.1 mV |
+
+The figures of `signoff run signoff/primitives.toml` at commit f277971 are given below. Each error is |simulated - hand| / hand in %.
+
+| corner  | T (C) | simulated (mV) | V_T ln 8 (mV) | error | NF(T) V_T ln 8 (mV) | error |
+| ------- | ----- | -------------- | ------------- | ----- | ------------------- | ----- |
+| tt      | -40   | 42.295         | 41.779        | 1.24  | 42.103              | 0.46  |
+| tt      | 27    | 55.057         | 53.785        | 2.37  | 54.753              | 0.56  |
+| tt      | 85    | 66.331         | 64.178        | 3.35  | 65.901              | 0.65  |
+| ss_slow | -40   | 42.303         | 41.779        | 1.25  | 42.103              | 0.47  |
+| ss_slow | 27    | 55.065         | 53.785        | 2.38  | 54.753              | 0.57  |
+| ss_slow | 85    | 66.338         | 64.178        | 3.37  | 65.901              | 0.66  |
+| ff_fast | -40   | 42.287         | 41.779        | 1.22  | 42.103              | 0.44  |
+| ff_fast | 27    | 55.050         | 53.785        | 2.35  | 54.753              | 0.54  |
+| ff_fast | 85    | 66.324         | 64.178        | 3.34  | 65.901              | 0.64  |
+
+The slope errors against (k/q) ln 8 are 7.31 %, 7.30 % and 7.31 % at tt, ss_slow and ff_fast, and against the model-aware slope 1.00 %, 0.99 % and 1.00 %. The figures equal those before the dummy ring to the last printed digit, because the extracted netlist carries no wire resistance to an npn13G2 and the bench is DC.
+
+The model-aware rows are met at every corner. The ideal rows at -40 C and 27 C are met as well, while the 85 C row misses by 0.37 % and the slope row by 4.3 %. Both come from the kit's model rather than the layout, since the same coefficient steepens the slope by 6.2 % and the rest lies within 0.66 % of the model-aware value. Three attempts that changed the emitter current density (Nx 2 and Nx 4 per unit) and the ratio (1:24 in a 5 x 5 array) moved neither figure by more than 0.05 %, and each is recorded in doc/out_of_reach. dvbe_85_1x8_nx1_cc and slope_1x8_nx1_cc are therefore gating rows with those records (out_of_reach), and they stand in signoff/pending with their best figures, so the npn_pair kind stays open as tagcells:cell:npn_pair.
 
 The 1:1 pairs read 0.0000 mV at every corner and temperature. Magic extracts no wire resistance to an npn13G2, so this row sees only the device sizes and not the emitter wiring.
 
-tests/dvbe.test runs the bench at tt on a fixture netlist of the schematic form, and requires each temperature's delta-V_BE within 10 % of V_T ln 8 and A's V_BE to be the larger. On a fixture whose B side has 64 times A's area the bench reads twice the hand value, and on one with A and B exchanged it stops with a wrong-sign error. Both cases are held by the test.
+tests/dvbe.test runs the bench at tt on fixture netlists of the schematic form. The ratio 8 must lie within 10 % of V_T ln 8 at every temperature and within 1 % of NF(T) V_T ln 8 at 27 C, which fails a 1:7 array (6.4 % low) and either sign. A fixture with seven B devices reads about 6 % low, one whose B side has 64 times A's area reads twice the hand value, and one with A and B exchanged stops with a wrong-sign error. The model reader must read the kit's card at all three sections and must fail on a missing file, a missing section, a card without nf or tnf, a garbled value and an expression of a parameter that its section does not set.
 
 ## 11. rppd resistor string
 
@@ -466,7 +511,7 @@ The largest LU.b distance is 3.705 um (stack_hvn_w1_l0p45_s4_f2) and the largest
 
 ## 15. Sign-off state
 
-The figures of sections 10 to 14 are from the `signoff run signoff/primitives.toml`, `make kit-rules` and `make strap-check` that `.ci/run` makes on a fresh clone at commit c0d01b8, run with an empty HOME on two cores. The run ended SIGNOFF OPEN. DRC in the kit's KLayout deck passed on all 32 cells, LVS passed on the 26 cells with devices, extraction passed on the 29 cells other than the straps, the spec check passed all 62 gating rows, and the planted fault rppd_spacing_cut was caught. The two stretch rows of section 10 were simulated and missed, as recorded. The same run passed every row of the MOS cells, and the tables of sections 6 to 9 keep the figures of the runs that they name.
+The figures of sections 11 to 14 are from the `signoff run signoff/primitives.toml`, `make kit-rules` and `make strap-check` that `.ci/run` makes on a fresh clone at commit c0d01b8, run with an empty HOME on two cores. Section 10 names its own run. The run ended SIGNOFF OPEN. DRC in the kit's KLayout deck passed on all 32 cells, LVS passed on the 26 cells with devices, extraction passed on the 29 cells other than the straps, the spec check passed all 62 gating rows, and the planted fault rppd_spacing_cut was caught. The two out-of-reach rows of section 10, stretch rows at that commit, were simulated and missed, as recorded. They gate since commit f277971 and stand in signoff/pending. The same run passed every row of the MOS cells, and the tables of sections 6 to 9 keep the figures of the runs that they name.
 
 The three rings have no device, and signoff's LVS refuses an analog cell whose schematic holds no device, so each ring's LVS item stays open as a 'tool:' row of signoff/pending. tests/ring_extract.test stands in for it. The test extracts each ring in Magic and requires no device and one node carrying the port label. It cannot see a ring with one side removed, which is still one node, so ring closure is left to the layout check, which is not built yet (tagcells:part:layout_check). None of the primitives has been run at the crossing corners yet (tagcells:part:crossings).
 
