@@ -73,19 +73,60 @@ test limit-from-hand {each max is the Pelgrom limit of its pair} -body {
     regexp "name      = \"offset_a\"\n.*?max       = $wanted\n" $text
 } -result 1
 
-test stack-rows {a stack gets one bench and one row, its max from the hand value} -body {
+test stack-rows {a stack gets an on-resistance and an off-current bench and row} -body {
     set params {device sg13_hv_nmos W 2 L 0.45 series 2 fingers 1 multiplier 1 dummies 1 ring ptap}
     set stack_text [signoff_config::text [list stack stack_d $params]]
     set table [kit_fit::read_table [file join $root sizing kit_fit.txt]]
     set worst 0.0
-    foreach corner [ron::corners] {
+    foreach corner [signoff_config::corners] {
         set worst [expr {max($worst, [ron::hand $params $table $corner])}]
     }
     set wanted [ron::limit_ohm $worst]
     list [regexp -all {\[\[bench\]\]} $stack_text] [regexp -all {\[\[spec\]\]} $stack_text] \
          [regexp "name   = \"ron_d\"\nfigure = \"ron_d.ron_ohm\"\nmax    = $wanted\n" $stack_text] \
-         [regexp {command = "tclsh cells/benches/ron.tcl stack_d"} $stack_text]
-} -result {1 1 1 1}
+         [regexp {command = "tclsh cells/benches/ron.tcl stack_d"} $stack_text] \
+         [regexp {command = "tclsh cells/benches/ioff.tcl stack_d"} $stack_text] \
+         [regexp "name    = \"ioff_d\"\nfigure  = \"ioff_d.err_pct\"\nmin     = -10\nmax     = 10\nunit    = \"%\"\ncorners = \\\[\"tt\", \"ff_leak\"\\\]\nreason  = \"\[^\"\]+\"\n" $stack_text]
+} -result {2 2 1 1 1 1}
+
+# ------------------------------------------------------------------------------
+# Corners
+# ------------------------------------------------------------------------------
+
+# Values as in the ff_leak corner of signoff/demod.limits.toml
+test corner-ff-leak {ff_leak is written once with the demodulator's values} -body {
+    list [regexp -all {\[\[corner\]\]} $text] \
+         [regexp "\\\[\\\[corner\\\]\\\]\nname    = \"ff_leak\"\nprocess = \"ff\"\nres     = \"bcs\"\ncap     = \"bcs\"\nhbt     = \"bcs\"\nvdd     = 3.6\ntemp    = 85\n" $text]
+} -result {1 1}
+
+test corners-all {the rows run at the locked corners and ff_leak} -body {
+    signoff_config::corners
+} -result {tt ss_slow ff_fast ff_leak}
+
+test corner-missing {an added corner absent from its limits file fails} -body {
+    set saved $signoff_config::added_corners
+    set signoff_config::added_corners {ff_cold signoff/demod.limits.toml}
+    catch {signoff_config::corners} message
+    set signoff_config::added_corners $saved
+    set message
+} -result {signoff/demod.limits.toml has no corner ff_cold}
+
+test corner-twice {an added corner that the locked file holds already fails} -body {
+    set saved $signoff_config::added_corners
+    set signoff_config::added_corners {tt signoff/demod.limits.toml}
+    catch {signoff_config::corners} message
+    set signoff_config::added_corners $saved
+    set message
+} -result {corner tt is already in signoff/primitives.limits.toml}
+
+test ioff-corner-unknown {an off-current corner that no row runs at fails} -body {
+    set saved $signoff_config::ioff_corners
+    set signoff_config::ioff_corners {tt fs_slow}
+    set params {device sg13_hv_nmos W 2 L 0.45 series 2 fingers 1 multiplier 1 dummies 1 ring ptap}
+    catch {signoff_config::text [list stack stack_d $params]} message
+    set signoff_config::ioff_corners $saved
+    set message
+} -result {off-current corner fs_slow is not a corner of the rows}
 
 test mirror-rows {a mirror gets one bench, a sigma row and a mean row from its hand sigma} -body {
     set params {device sg13_hv_nmos W 2 L 1 fingers {2 8} multiplier 1 pattern common_centroid dummies 1 ring ptap}
