@@ -510,26 +510,20 @@ foreach {label params} {
         set found
     } -result {1 1}
 
-    # The dummy beside each end strip joins it to S; every other dummy is
-    # shorted on S
+    # Every dummy is shorted on the net of the end strip beside it
     test spice-dummies-$label "dummy lines of $label" -body {
         set strips [dict get [core_plan $params] strips]
         set dummies [dict get $params dummies]
         set expected {}
         foreach net [list [lindex $strips 0] [lindex $strips end]] {
-            if {$net eq "S"} {
-                dict incr expected S $dummies
-            } else {
-                dict incr expected $net 1
-                dict incr expected S [expr {$dummies - 1}]
-            }
+            dict incr expected $net $dummies
         }
         set fingers {}
         set faults {}
         foreach item [instances [pair_text $params] XD] {
             set net [dict get $item drain]
             if {[dict get $item gate] ne "B" || [dict get $item bulk] ne "B" ||
-                    [dict get $item source] ne "S" ||
+                    [dict get $item source] ne $net ||
                     [nm [dict get $item w]] != [nm [dict get $params W]] * [dict get $item ng] ||
                     [nm [dict get $item l]] != [nm [dict get $params L]] ||
                     [dict get $item m] != 1} {
@@ -626,9 +620,10 @@ foreach {pattern fingers dummies} {
         set inner [lrange $gates $dummies end-$dummies]
         list [lrange $gates 0 [expr {$dummies - 1}]] [lrange $gates end-[expr {$dummies - 1}] end] \
              [lsearch -exact $inner D] \
-             [lsort -unique [lrange $strips 0 [expr {$dummies - 1}]]] \
-             [lsort -unique [lrange $strips end-[expr {$dummies - 1}] end]]
-    } -result [list [lrepeat $dummies D] [lrepeat $dummies D] -1 S S]
+             [lsort -unique [lrange $strips 0 $dummies]] \
+             [lsort -unique [lrange $strips end-$dummies end]]
+    } -result [list [lrepeat $dummies D] [lrepeat $dummies D] -1 \
+                   {*}[expr {$fingers % 2 ? {DA DB} : {S S}}]]
 }
 
 # ------------------------------------------------------------------------------
@@ -741,7 +736,7 @@ test stack-ports {series 3 ports bring out both inner nodes} -body {
 
 test stack-text-series-2 {series 2 against its expected subcircuit} -body {
     netlist [stack_text $stack]
-} -result {{.subckt stack_test D X1 G1 G2 S B} {XM1 D G1 X1 B sg13_hv_nmos w=2u l=0.45u ng=1 m=1} {XM2 X1 G2 S B sg13_hv_nmos w=2u l=0.45u ng=1 m=1} {XD1 D B S B sg13_hv_nmos w=2u l=0.45u ng=1 m=1} {XD2 S B S B sg13_hv_nmos w=2u l=0.45u ng=1 m=1} {.ends stack_test}}
+} -result {{.subckt stack_test D X1 G1 G2 S B} {XM1 D G1 X1 B sg13_hv_nmos w=2u l=0.45u ng=1 m=1} {XM2 X1 G2 S B sg13_hv_nmos w=2u l=0.45u ng=1 m=1} {XD1 S B S B sg13_hv_nmos w=2u l=0.45u ng=1 m=1} {XD2 D B D B sg13_hv_nmos w=2u l=0.45u ng=1 m=1} {.ends stack_test}}
 
 test stack-text-series-1 {a 4-finger switch has shorted dummies only} -body {
     netlist [stack_text [dict replace $stack series 1 fingers 4 multiplier 1]]
@@ -773,9 +768,10 @@ foreach {series fingers multiplier} {1 1 1  1 16 1  2 1 1  2 3 1  3 2 1  4 2 1  
         for {set k 1} {$k <= $series} {incr k} {
             dict set wanted $k [expr {$fingers * $multiplier}]
         }
+        set dummies [dict get $params dummies]
         list $faults [expr {[lsort -stride 2 $counts] eq [lsort -stride 2 $wanted]}] \
-             [lindex $strips 0] [lindex $strips end]
-    } -result [list {} 1 S S]
+             [lsort -unique [lrange $strips 0 $dummies]] [lsort -unique [lrange $strips end-$dummies end]]
+    } -result [list {} 1 S [expr {$fingers * $multiplier % 2 ? "D" : "S"}]]
 }
 
 # ------------------------------------------------------------------------------

@@ -59,16 +59,19 @@ namespace eval tagcells {
         return [dict create gates $gates strips $strips]
     }
 
-    # Dummy strips beyond the end strips sit on the source, so that a drain
-    # at a row end keeps a single strip of diffusion.
+    # Dummy strips beyond an end strip take that strip's net, so every dummy
+    # is shorted on one net. A dummy from a drain at the row end to the
+    # source would be an off device across the whole cell.
     proc add_dummies {plan dummies} {
         set gates [dict get $plan gates]
         set strips [dict get $plan strips]
+        set left [lindex $strips 0]
+        set right [lindex $strips end]
         for {set k 0} {$k < $dummies} {incr k} {
             set gates [linsert $gates 0 D]
-            set strips [linsert $strips 0 S]
+            set strips [linsert $strips 0 $left]
             lappend gates D
-            lappend strips S
+            lappend strips $right
         }
         return [dict create gates $gates strips $strips]
     }

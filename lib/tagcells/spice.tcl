@@ -73,30 +73,21 @@ namespace eval tagcells {
             [um $width] [um [dict get $params L]] $fingers [dict get $params multiplier]]
     }
 
-    # Dummies sit at the row ends with their gates on B. The one beside an
-    # end strip joins that strip's net to the source, and every other dummy
-    # is shorted on the source.
+    # Dummies sit at the row ends with their gates on B, each shorted on the
+    # net of the end strip beside it. One line per net carries them all.
     proc dummy_lines {kind params} {
         set strips [dict get [row_plan $params $kind] strips]
         set dummies [dict get $params dummies]
-        set ends [list [lindex $strips $dummies] [lindex $strips end-$dummies]]
-        set lines {}
-        set shorted 0
-        set index 1
-        foreach end $ends {
-            set net [strip_net $kind $end]
-            if {$net eq "S"} {
-                incr shorted $dummies
-                continue
-            }
-            set dummy [dict replace $params fingers 1 multiplier 1]
-            lappend lines [mos_line XD$index $net B S B $dummy]
-            incr shorted [expr {$dummies - 1}]
-            incr index
+        set counts {}
+        foreach end [list [lindex $strips $dummies] [lindex $strips end-$dummies]] {
+            dict incr counts [strip_net $kind $end] $dummies
         }
-        if {$shorted > 0} {
-            set dummy [dict replace $params fingers $shorted multiplier 1]
-            lappend lines [mos_line XD$index S B S B $dummy]
+        set lines {}
+        set index 1
+        dict for {net count} $counts {
+            set dummy [dict replace $params fingers $count multiplier 1]
+            lappend lines [mos_line XD$index $net B $net B $dummy]
+            incr index
         }
         return $lines
     }
