@@ -158,6 +158,12 @@ foreach {cell devices drain rail} {
     } -result {0 1 1 1}
 }
 
+# 806032 / 805983 - 1 = 6.08e-5, which whole-number division would give as 0
+test ioff-3.6 {figures printed as whole numbers divide as reals} -body {
+    lassign [bench stack_hvn_w2_l0p45_s2 -path stub_whole] status output
+    list $status [dict get [figures $output] err_pct]
+} -result {0 0.0061}
+
 test ioff-3.5 {a dummy from D to S is caught} -body {
     lassign [bench stack_hvn_w2_l0p45_ds] status output
     list $status [expr {[dict get [figures $output] err_pct] > 100}]

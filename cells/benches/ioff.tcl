@@ -148,7 +148,8 @@ proc ioff::main {argv} {
             fail "ngspice printed $name as '[set $name]', not an off current into the drain"
         }
     }
-    set error [expr {100.0 * ($ioff_fa / $bare_fa - 1.0)}]
+    # ngspice prints a whole number of fA without a decimal point
+    set error [expr {100.0 * (double($ioff_fa) / $bare_fa - 1.0)}]
     puts "ioff_fa = $ioff_fa"
     puts "bare_fa = $bare_fa"
     puts "err_pct = [format %.4f $error]"
