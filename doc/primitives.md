@@ -62,7 +62,9 @@ The cap_cmim array takes the keys of section 12. The via strap takes no device, 
 
 Every MOS primitive is one horizontal diffusion row with vertical gates, drawn from Magic layers, so no kit generator is used. Source and drain strips between gates are shared. In a pair or a mirror a device's drain strip always lies between two of its own gates, or at a row end when a pair's fingers x multiplier is odd. The pattern gives the order of the two-finger units, ABAB for interdigitated and ABBA repeated for common centroid. A stack repeats one unit of all its series gates (S Gn ... G1 D), each unit the mirror image of the one before, and starts at the source.
 
-The dummies at each end have their gates on the body. The dummy beside an end strip joins that strip to S, and every further dummy is shorted on S, so a drain at a row end keeps a single strip of diffusion. The subcircuit lists the dummies as devices of their own (XD1, XD2 and so on), so LVS matches them like any other device.
+The dummies at each end have their gates on the body, and every strip beyond an end strip takes the net of that end strip, so each dummy is shorted on one net and none joins two nets of the cell. A dummy from a drain at the row end to S would be an off device across the whole cell (section 9). A pair with an even fingers x multiplier, a mirror and a stack with an even unit count have S at both row ends. An odd pair has DA at one end and DB at the other, and a stack with an odd unit count ends on D, so these drains carry one more strip for each dummy. The subcircuit gives the dummies of each end net one line (XD1, XD2), shorted on that net. Netgen drops shorted dummies on both sides, so LVS compares the real devices, and a drawn dummy that joins two nets is left over in the layout and fails it. The drawing of the old rule failed LVS in this way against the new subcircuit of stack_hvn_w2_l0p45_s2 ("port D lacks 1 sg13_hv_nmos source/drain").
+
+tests/dummy_nets.test reads every subcircuit that `make` writes for the MOS cells of cells/primitives.tcl and fails when a dummy's drain and source lie on different nets, or when the file, the subcircuit or a line cannot be read, or when the dummy fingers differ from twice the dict's dummies. It also copies the library, applies a patch that restores the earlier rule (strips beyond an end strip on S), and requires the check to fail on exactly the four cells with a drain at a row end.
 
 The wiring is placed so that the two devices of a pair see the same wiring:
 
@@ -210,6 +212,8 @@ The figures before the redraw are from the bench run on `signoff extract signoff
 
 The interdigitated and odd pairs come out exactly equal, because their rows map onto themselves under a half turn with A and B exchanged. The common-centroid pairs keep up to 2.8 % between the gates, because device A's outer units sit beside the dummies. The odd pair pair_hvn_w0p8_l0p5_f5_id lost 36 % of its drain capacitance, most of it the two dummy strips that used to sit on each drain.
 
+With the dummy rule of section 3 the two odd pairs carry their dummies on their drains. In `signoff extract signoff/primitives.toml` at commit 856667e (old rule) and a176d7d (new rule), the drawn DA diffusion of pair_hvn_w0p8_l0p5_f5_id grows from three strips (0.912 um2) to five (1.520 um2) and that of pair_lvn_w0p4_l0p13_f1_id from one strip (0.152 um2) to two (0.304 um2), while the DA wiring capacitance moves from 4.99 fF to 5.28 fF and from 1.41 fF to 1.33 fF. The symmetry rows of both cells still read 1, 1 and 0 fF, and their offsets are unchanged, so no reason was found to keep a dummy from a pair's drain to S. Note that Magic gives a dummy whose drain and source are one node more area than is drawn, and not equally at the two ends: the extracted DA and DB of pair_lvn_w0p4_l0p13_f1_id hold 0.414 um2 and 0.338 um2 of junction area. The symmetry rows read wiring capacitors only and do not see this.
+
 The figures were compared with a second simulation. cells/benches/balance.tcl runs the extracted pair_hvn_w2_l1_f4_cc as an integrating comparator at tt: a 60 uA tail, both drains precharged to 3.3 V and released, the gates at 1.5 V plus and minus half a difference, which a 20-pass bisection sets so that both drains cross 1.65 V at the same instant. The balance offset V(GB) - V(GA) is given below for `tclsh cells/benches/balance.tcl NETLIST pair_hvn_w2_l1_f4_cc FOLDER` on the netlists kept in tests/fixtures/pair. It must lie below a tenth of the pair's random sigma of 4.04 mV after the redraw.
 
 | netlist                                   | balance (mV) |
@@ -237,7 +241,7 @@ The bench measured gm / I_D of 6.5 to 7.3 per volt rather than 8, so the hand va
 | mirror_lvn_w1_l0p13_f2x4_cc  | 1:2   | 7.713          | 10.80     | 8.622               | 1.118         | -0.303   | 5.13           | 46.23      |
 | mirror_hvn_w1_l0p45_f2x6_id  | 1:3   | 6.869          | 9.62      | 6.510               | 0.948         | -1.447   | 4.57           | 84.05      |
 
-## 9. Stacked switch on-resistance
+## 9. Stacked switch on-resistance and off current
 
 cells/benches/ron.tcl drives every gate of a stack on, holds D 50 mV from S and prints ron_ohm = 0.05 V / |I_D| at every corner. The gate drive of an hv device is the corner's VDD, held at 3.3 V at the 3.6 V corners, because the kit's process specification rates the hv gate at 3.3 V and the bench refuses any voltage above a device's rating. An lv device is driven at the kit's 1.2 V scaled by VDD / 3.3 (1.09 V to 1.31 V), because VDD is the hv rail.
 
@@ -268,6 +272,31 @@ Each row's limit is 1.5 times the hand value at its largest corner, which is ss_
 | stack_hvn_w1_l0p45_s4_f2   | ff_fast | 1889       | 2196            | 1.16             |             |
 
 The narrow PMOS reads 17 % below its hand value and the short devices up to 22 % above it, from width and length effects that the fit at one size does not carry. The areas of the same run are 50.55, 148.31, 132.56, 27.42 and 99.93 um2 in the order of the table.
+
+The rows also run at ff_leak, which the configuration adds to the corners of the primitives (below). In `signoff run signoff/primitives.toml` at commit a176d7d the five sets read 1643, 226362, 51.39, 359.3 and 3378 Ohm there, 0.91 to 1.12 times their hand values at ff_leak and below their ss_slow figures, so every limit stays where it was.
+
+cells/benches/ioff.tcl measures the off current of a stack. Every gate and the bulk sit on the source, and |V_DS| is the drive of the on-resistance bench, the corner's VDD held at the 3.3 V rating of the hv devices and the lv rail of 1.2 V scaled by VDD / 3.3 for sg13_lv_nmos, because no deck of the project puts more than a device's rating across it. An NMOS stack has D at that voltage and S at ground, a PMOS stack S at that voltage and D at ground. In the same deck the bench simulates the series devices of the dict as kit device lines without dummies, and it prints the current into the drain of both (ioff_fa and bare_fa, positive for an off current) and err_pct = 100 (ioff_fa / bare_fa - 1). Each stack has a row that holds err_pct within -10 % to 10 % at tt and ff_leak. The ff_leak corner (ff, res, cap and hbt bcs, 3.6 V, 85 C) is the leakage corner of the demodulator and is not among the corners of signoff/primitives.limits.toml, so cells/signoff_config.tcl writes it into signoff/primitives.toml with the values that signoff/demod.limits.toml gives it, and every row of the library runs there.
+
+tests/ioff.test runs the bench at tt on stacks without dummies and requires err_pct within 0.01 % and bare_fa within 1 % of the same devices written by hand in a plain ngspice deck, for an NMOS and a PMOS two-high stack, the 16-finger switch and the lv switch, so a factor of 2, a wrong width or a swapped drain and source rail fails. A stack with a dummy from D to S reads more than 100 % there.
+
+The off currents of the five sets are given below. The old rule is the library of commit a176d7d with the patch tests/cases/dummies/old_rule.patch applied, and the new rule is commit a176d7d itself, each run with `signoff sim signoff/primitives.toml ioff_NAME`.
+
+| cell                     | corner  | bare (fA) | old rule (fA) | error (%) | new rule (fA) | error (%) |
+| ------------------------ | ------- | --------- | ------------- | --------- | ------------- | --------- |
+| stack_hvn_w2_l0p45_s2    | tt      | 49.43     | 319.95        | 547.24    | 60.62         | 22.63     |
+| stack_hvn_w2_l0p45_s2    | ff_leak | 10324     | 60678         | 487.73    | 10383         | 0.57      |
+| stack_hvp_w0p4_l4_s2     | tt      | 73.25     | 51.35         | -29.90    | 68.71         | -6.21     |
+| stack_hvp_w0p4_l4_s2     | ff_leak | 2957.7    | 2280.3        | -22.90    | 2998.0        | 1.36      |
+| stack_hvn_w2_l0p45_f16   | tt      | 4345.1    | 4394.6        | 1.14      | 4394.6        | 1.14      |
+| stack_hvn_w2_l0p45_f16   | ff_leak | 805983    | 806032        | 0.01      | 806032        | 0.01      |
+| stack_lvn_w1_l0p13_f2    | tt      | 52751     | 52078         | -1.28     | 52078         | -1.28     |
+| stack_lvn_w1_l0p13_f2    | ff_leak | 3735940   | 3729970       | -0.16     | 3729970       | -0.16     |
+| stack_hvn_w1_l0p45_s4_f2 | tt      | 18.29     | 18.44         | 0.85      | 18.44         | 0.85      |
+| stack_hvn_w1_l0p45_s4_f2 | ff_leak | 4271.3    | 4270.7        | -0.01     | 4270.7        | -0.01     |
+
+Only the two stacks of one unit end on D, and the other three are drawn alike under both rules. Under the old rule the NMOS stack had a single off device from D to S beside it and read 6.5 times its bare devices at tt. The old figure of 319.95 fA matches the 320 fA that the design review (finding 33) measured on the same cell. The long PMOS leaks mostly through its drain junction (a one-off deck gave 75.58 fA for one bare device against 73.25 fA for two in series), so its figure follows the drain diffusion, of which the extracted row held less than the kit's default geometry gives a bare device.
+
+Under the new rule the NMOS stack reads 22.63 % at tt against its 10 % row. Its dummy is now a device shorted on D, and at 27 C, where the stack's channel current is small, the junction leakage of its two strips of drain diffusion shows. A one-off deck at tt, not kept in the project, gave 45.29 fA for the extracted stack devices without the dummy (the review's 45.3 fA), 15.33 fA for the dummy alone with the area and perimeter of the extracted netlist, and 2.09 fA with those set to zero. Magic gives the D node 1.874 um2 and 13.60 um of diffusion where the drawn strips hold 1.520 um2 and 9.52 um, because it over-counts a device whose drain and source are one node. With the drawn figures the same deck gave 53.31 fA, 7.85 % above the bare devices. At ff_leak the channel current dominates and the row is met. The row keeps its 10 % limit, so the item primitives:spec:ioff_hvn_w2_l0p45_s2 fails, and it cannot be listed in signoff/pending, whose locked list holds no such row.
 
 ## 10. npn13G2 pair
 
