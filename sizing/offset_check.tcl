@@ -4,7 +4,7 @@
 # ==============================================================================
 #
 # Usage: tclsh sizing/offset_check.tcl ?-report FILE? ?-built FILE? ?-cells FILE?
-#        ?-config FILE? ?-models DIR?
+#        ?-config FILE? ?-models DIR? ?-gm_id FILE?
 # after `signoff run signoff/primitives.toml`.
 
 package require json
@@ -287,6 +287,7 @@ proc offset_check::main {argv} {
             -cells  { set cells_path $value }
             -config { set config_path $value }
             -models { set pelgrom::models $value }
+            -gm_id  { set pelgrom::gm_table $value }
             default { error "unknown option '$option'" }
         }
     }

@@ -14,6 +14,10 @@ namespace eval pelgrom {
     # Kit models folder, empty for $PDK_ROOT/ihp-sg13g2
     variable models ""
 
+    # gm/I_D table of sizing/gm_id.tcl, empty for the committed one
+    variable gm_table ""
+    variable gm_columns {device w_um l_um corner temp_c vov_v vgs_v gm_id_v}
+
     variable mismatch_files {
         sg13_hv_nmos sg13g2_moshv_mismatch.lib
         sg13_hv_pmos sg13g2_moshv_mismatch.lib
@@ -152,27 +156,123 @@ proc pelgrom::mirror_units {params} {
     return [list [expr {$reference * $multiplier}] [expr {$output * $multiplier}]]
 }
 
+# ------------------------------------------------------------------------------
+# gm/I_D of the mirror devices
+# ------------------------------------------------------------------------------
+
+proc pelgrom::gm_table_path {} {
+    variable root
+    variable gm_table
+    if {$gm_table ne ""} {
+        return $gm_table
+    }
+    return [file join $root sizing gm_id.txt]
+}
+
+# Reads a table of sizing/gm_id.tcl as a dict keyed by device, W and L in nm.
+# Every line after the header must hold every column, a table made at
+# another overdrive than the benches' is refused, and no MOS device has a
+# gm/I_D at or above q/kT, its limit in weak inversion.
+proc pelgrom::read_gm_table {path} {
+    variable gm_columns
+    variable overdrive
+    if {![file readable $path]} {
+        error "gm/I_D table missing: $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set header ""
+    set table [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set fields [regexp -inline -all {\S+} $line]
+        if {$header eq ""} {
+            if {$fields ne $gm_columns} {
+                error "$path:$number: header is not '$gm_columns'"
+            }
+            set header $fields
+            continue
+        }
+        if {[llength $fields] != [llength $gm_columns]} {
+            error "$path:$number: garbled line '$line'"
+        }
+        set row [dict create]
+        foreach column $gm_columns value $fields {
+            if {$column ni {device corner} && ![string is double -strict $value]} {
+                error "$path:$number: $column is '$value', not a number"
+            }
+            dict set row $column $value
+        }
+        dict with row {}
+        if {$w_um <= 0 || $l_um <= 0} {
+            error "$path:$number: W and L must be positive"
+        }
+        if {abs($vov_v - $overdrive) > 1e-6} {
+            error "$path:$number: made at an overdrive of $vov_v V, the benches run at $overdrive V"
+        }
+        set ceiling [expr {1.0 / (8.617333262e-5 * ($temp_c + 273.15))}]
+        if {$gm_id_v <= 0 || $gm_id_v >= $ceiling} {
+            error "$path:$number: gm/I_D $gm_id_v /V lies outside 0 to q/kT ([format %.1f $ceiling] /V)"
+        }
+        set key [list $device [expr {round($w_um * 1000)}] [expr {round($l_um * 1000)}]]
+        if {[dict exists $table $key]} {
+            error "$path:$number: $device W $w_um L $l_um is listed twice"
+        }
+        dict set table $key $row
+    }
+    if {$header eq ""} {
+        error "$path holds no table"
+    }
+    if {[dict size $table] == 0} {
+        error "$path holds no row"
+    }
+    return $table
+}
+
+# gm/I_D of one finger of the device, mismatch-free, at the mirror bench's
+# bias
+proc pelgrom::gm_id {device W L} {
+    set path [gm_table_path]
+    set table [read_gm_table $path]
+    set key [list $device [expr {round($W * 1000)}] [expr {round($L * 1000)}]]
+    if {![dict exists $table $key]} {
+        error "$path has no row for $device W $W um L $L um; run sizing/gm_id.tcl"
+    }
+    return [dict get $table $key gm_id_v]
+}
+
+# ------------------------------------------------------------------------------
+# Mirror ratio
+# ------------------------------------------------------------------------------
+
 # Ratio error of a mirror with its DOUT held at V(DIN), in %. Both devices sit
 # at one gate voltage, so
-#   dI/I = dbeta/beta - (gm/Id) dvt   with gm/Id = 2/Vov
+#   dI/I = dbeta/beta - (gm/Id) dvt
 # for each of them, and
-#   sigma(ratio)^2 = (2/Vov)^2 dvt^2 (1/A_a + 1/A_b)
+#   sigma(ratio)^2 = (gm/Id)^2 dvt^2 (1/A_a + 1/A_b)
 #                  + fu^2 (1/A_a + 1/A_b) + ((dw/W)^2 + (dl/L)^2) (1/n_a + 1/n_b)
-# with the draws n and areas A = n W L of sigma_mv. This is the pair's variance
-# over (Vov/2)^2 when n_a = n_b. The bench's reference device shows gm/Id of
-# 6.5 to 7.3 /V at tt rather than 8 /V, which alone puts this value 9 to 24 %
-# high. Over 40 samples of the extracted netlists the library's mirrors lay
-# 0.78 to 1.12 times it.
+# with the draws n and areas A = n W L of sigma_mv. gm/Id is the simulated one
+# of sizing/gm_id.txt, because the square law's 2/Vov, 8 /V at the bench's
+# overdrive, lies 9 to 24 % above it for the library's devices and made this
+# value read 9 to 23 % high. Over 1000 samples of the extracted netlists the
+# library's mirrors lay 1.00 to 1.06 times it.
 proc pelgrom::ratio_sigma_pct {params} {
-    variable overdrive
     lassign [mirror_units $params] units_a units_b
     dict with params {}
 
     set kit     [coefficients $device]
+    set gain    [gm_id $device $W $L]
     set areas   [expr {1.0 / ($units_a * $W * $L) + 1.0 / ($units_b * $W * $L)}]
     set counts  [expr {1.0 / $units_a + 1.0 / $units_b}]
 
-    set threshold [expr {(2.0 / $overdrive) ** 2 * [dict get $kit delvto] ** 2 * $areas}]
+    set threshold [expr {$gain ** 2 * [dict get $kit delvto] ** 2 * $areas}]
     set beta [expr {[dict get $kit factuo] ** 2 * $areas
                     + (([dict get $kit dw] / $W) ** 2 + ([dict get $kit dl] / $L) ** 2) * $counts}]
     return [expr {100.0 * sqrt($threshold + $beta)}]
@@ -215,16 +315,18 @@ proc pelgrom::mirrors {{path ""}} {
 
 proc pelgrom::main {argv} {
     variable models
+    variable gm_table
     set path ""
     set kind pair
     if {[llength $argv] % 2} {
-        error "usage: tclsh sizing/pelgrom.tcl ?-kind pair|mirror? ?-cells FILE? ?-models DIR?"
+        error "usage: tclsh sizing/pelgrom.tcl ?-kind pair|mirror? ?-cells FILE? ?-models DIR? ?-gm_id FILE?"
     }
     foreach {option value} $argv {
         switch -- $option {
             -kind   { set kind $value }
             -cells  { set path $value }
             -models { set models $value }
+            -gm_id  { set gm_table $value }
             default { error "unknown option '$option'" }
         }
     }
@@ -246,7 +348,8 @@ proc pelgrom::main {argv} {
             lappend row [format %.3f $sigma] [limit_mv $sigma]
         } else {
             set sigma [ratio_sigma_pct $params]
-            lappend row [format %.3f $sigma] [limit_pct $sigma] [mean_limit_pct $sigma 40]
+            set gain [gm_id [dict get $params device] [dict get $params W] [dict get $params L]]
+            lappend row [format %.3f $gain] [format %.3f $sigma] [limit_pct $sigma] [mean_limit_pct $sigma 40]
         }
         lappend rows $row
     }
@@ -255,8 +358,8 @@ proc pelgrom::main {argv} {
         set format "%-26s %-14s %6s %6s %8s %11s %10s %10s"
         puts [format $format cell device W_um L_um fingers multiplier sigma_mV limit_mV]
     } else {
-        set format "%-28s %-14s %6s %6s %8s %11s %10s %10s %10s"
-        puts [format $format cell device W_um L_um fingers multiplier sigma_pct limit_pct mean_pct]
+        set format "%-28s %-14s %6s %6s %8s %11s %8s %10s %10s %10s"
+        puts [format $format cell device W_um L_um fingers multiplier gm_id_v sigma_pct limit_pct mean_pct]
     }
     foreach row $rows {
         puts [format $format {*}$row]

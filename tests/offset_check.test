@@ -26,7 +26,8 @@ proc run {args} {
 # Runs the check on one report of cases/offset, against the cells, sign-off
 # rows and made-up coefficients there. Hand sigmas: pair_hvn_w2_l0p5_f2_cc
 # 10.458 mV, pair_lvn_w1_l1_m4_id 2.828 mV, mirror_hvn_w2_l0p5_f1x2_id 10.247 %
-# and mirror_lvn_w1_l1_f2x2_cc 3.200 % (worked in pelgrom.test).
+# and mirror_lvn_w1_l1_f2x2_cc 3.200 % at the made-up gm/I_D of 8 per volt
+# (worked in pelgrom.test).
 proc check {report {cells cells.tcl} {models models} {built ""} {config config.toml}} {
     if {$built eq ""} {
         set built $::old_stamp
@@ -36,7 +37,8 @@ proc check {report {cells cells.tcl} {models models} {built ""} {config config.t
         -built  $built \
         -cells  [file join $::cases $cells] \
         -config [file join $::cases $config] \
-        -models [file join $::cases $models]
+        -models [file join $::cases $models] \
+        -gm_id  [file join $::here cases gm_id made_up.txt]
 }
 
 # Build stamps dated before and after every case report

@@ -12,6 +12,10 @@ set cases  [file join $here cases offset]
 
 source $script
 
+# Made-up gm/I_D of 8 per volt, the square law's 2/Vov, for the mirrors below
+set gm_cases [file join $here cases gm_id]
+set pelgrom::gm_table [file join $gm_cases made_up.txt]
+
 # Runs a command and returns its exit status and output.
 proc run {args} {
     set channel [open |[list {*}$args 2>@1] r]
@@ -181,9 +185,10 @@ test pelgrom-4.5 {script exits non-zero on a missing cell list} -body {
 # Mirror ratio
 # ------------------------------------------------------------------------------
 
-# The sg13_hv_nmos coefficients of pelgrom-1.1, W 2, L 0.5, fingers {1 2}:
-# n_a = 1, n_b = 2, A_a = 1 um2, A_b = 2 um2, so 1/A_a + 1/A_b = 1/n_a + 1/n_b = 1.5.
-#   (2/Vov)^2 delvto^2 * 1.5      = 64 * 1e-4 * 1.5          = 9.6e-3
+# The sg13_hv_nmos coefficients of pelgrom-1.1, W 2, L 0.5, fingers {1 2},
+# gm/I_D 8 /V: n_a = 1, n_b = 2, A_a = 1 um2, A_b = 2 um2, so
+# 1/A_a + 1/A_b = 1/n_a + 1/n_b = 1.5.
+#   (gm/I_D)^2 delvto^2 * 1.5     = 64 * 1e-4 * 1.5          = 9.6e-3
 #   factuo^2 * 1.5                = 4e-4 * 1.5               = 6.0e-4
 #   ((dw/W)^2 + (dl/L)^2) * 1.5   = (1e-4 + 1e-4) * 1.5      = 3.0e-4
 #   sigma = 100 * sqrt(1.05e-2)                              = 10.247 %
@@ -200,6 +205,31 @@ test pelgrom-5.2 {threshold term alone} -body {
         format %.3f [pelgrom::ratio_sigma_pct $mirror_lvn]
     }
 } -result 3.200
+
+# The same at gm/I_D 6 /V: 100 * 6 * 0.004 = 2.400 %
+test pelgrom-5.2a {the threshold term follows the table's gm/I_D} -body {
+    set pelgrom::gm_table [file join $gm_cases low_gain.txt]
+    with_models [file join $cases models] {
+        format %.3f [pelgrom::ratio_sigma_pct $mirror_lvn]
+    }
+} -cleanup {
+    set pelgrom::gm_table [file join $gm_cases made_up.txt]
+} -result 2.400
+
+test pelgrom-5.2b {a mirror whose size the table lacks is refused} -body {
+    with_models [file join $cases models] {
+        pelgrom::ratio_sigma_pct [dict replace $mirror_lvn L 2]
+    }
+} -returnCodes error -match glob -result {*made_up.txt has no row for sg13_lv_nmos W 1 um L 2 um; run sizing/gm_id.tcl}
+
+test pelgrom-5.2c {a garbled table fails the mirror} -body {
+    set pelgrom::gm_table [file join $gm_cases not_number.txt]
+    with_models [file join $cases models] {
+        pelgrom::ratio_sigma_pct $mirror_hvn
+    }
+} -cleanup {
+    set pelgrom::gm_table [file join $gm_cases made_up.txt]
+} -returnCodes error -match glob -result {*gm_id_v is '8.0.0', not a number}
 
 test pelgrom-5.3 {four times the fingers of both devices halve the sigma} -body {
     with_models [file join $cases models] {
@@ -279,7 +309,7 @@ test pelgrom-5.15 {mirrors are picked from a list and pairs are not} -body {
 
 test pelgrom-5.16 {mirror table has one row per mirror cell} -body {
     lassign [run [info nameofexecutable] $script -kind mirror -cells [file join $cases cells_mirrors.tcl] \
-                 -models [file join $cases models]] status output
+                 -models [file join $cases models] -gm_id [file join $gm_cases made_up.txt]] status output
     set rows [lrange [split [string trim $output] \n] 1 end]
     list $status [lmap row $rows {lindex $row 0}] [lmap row $rows {lrange $row end-2 end}]
 } -result {0 {mirror_hvn_w2_l0p5_f1x2_id mirror_lvn_w1_l1_f2x2_cc} {{10.247 14.35 6.81} {3.200 4.48 2.13}}}
