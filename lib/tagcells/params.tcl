@@ -36,7 +36,6 @@ namespace eval tagcells {
     variable library_max_length 100.0
 
     variable kinds    {pair ring mirror stack npn_pair res_string cap_array strap}
-    variable max_series 4
     variable patterns {interdigitated common_centroid}
     variable rings    {none ptap ntap}
 
@@ -51,6 +50,31 @@ namespace eval tagcells {
         cap_array  {device W L multiplier rows dummies}
         strap      {layers current}
     }
+
+    # --------------------------------------------------------------------------
+    # Largest counts
+    # --------------------------------------------------------------------------
+
+    # Every count of every kind is bounded, so that a mistyped count is
+    # refused at once instead of being drawn for hours. The latch-up reach
+    # already bounds the width of a MOS row, and these bound its length. A
+    # key that a kind does not list takes the largest bound of that key;
+    # npn13G2 fingers are then held to the PCell's Nx by npn.tcl.
+    variable count_bounds {
+        {pair mirror stack}  fingers     64  "a 300 Ohm load-modulator switch of 0.4 x 0.45 um sg13_hv_nmos fingers takes 17 at ss_slow, and 64 leave room for a lower R_on"
+        {pair mirror stack}  multiplier  16  "16 units of 64 fingers make a pair row over 1 mm long at the shortest L"
+        {stack}              series      4   "the gate buses hold two levels above and two below the row"
+        {npn_pair}           multiplier  48  "the next common-centroid core (7 x 7) after the 1:24 one"
+        {res_string}         fingers     64  "64 segments of 100 um bars at the kit's minimum W hold 3.3 MOhm"
+        {res_string}         multiplier  16  "beyond 16 bars in parallel a wider bar serves"
+        {cap_array}          multiplier  64  "twice the 30 units of the front end's 30 pF array of 1 pF units"
+        {cap_array}          rows        64  "a row holds one unit or more, so 64 rows hold the largest single device"
+        {pair mirror stack npn_pair res_string cap_array}
+                             dummies     8   "one or two dummies shield the end devices from the etch and stress at a row end, more add area only"
+    }
+
+    # Kind whose dict validate is checking, for the bounds of count
+    variable checking ""
 
     proc fail {key message} {
         return -code error -errorcode [list TAGCELLS $key] "tagcells: key '$key': $message"
@@ -74,10 +98,37 @@ namespace eval tagcells {
 
     # Decimal digits only, because Tcl would read 010 as octal and 0x4 as hex
     proc count {key value least} {
+        variable checking
+        lassign [count_bound $key] most reason
         if {![regexp {^(0|[1-9][0-9]{0,5})$} $value] || $value < $least} {
             fail $key "'$value' must be a decimal integer of at least $least"
         }
+        if {$value > $most} {
+            fail $key "'$value' is above $most, the largest $key of a [expr {$checking eq "" ? "cell" : $checking}] ($reason)"
+        }
         return $value
+    }
+
+    # Largest value of a count key and its reason, for the kind being checked
+    proc count_bound {key} {
+        variable count_bounds
+        variable checking
+        set found {}
+        foreach {kinds name most reason} $count_bounds {
+            if {$name ne $key} {
+                continue
+            }
+            if {$checking in $kinds} {
+                return [list $most $reason]
+            }
+            if {$found eq "" || $most > [lindex $found 0]} {
+                set found [list $most $reason]
+            }
+        }
+        if {$found eq ""} {
+            error "tagcells: count key '$key' has no largest value"
+        }
+        return $found
     }
 
     proc choice {key value allowed} {
@@ -95,10 +146,20 @@ namespace eval tagcells {
     # the key 'kit'. Raises an error naming the first bad key.
     proc validate {kind params} {
         variable kinds
+        variable checking
+        choice kind $kind $kinds
+        set checking $kind
+        try {
+            return [validate_kind $kind $params]
+        } finally {
+            set checking ""
+        }
+    }
+
+    proc validate_kind {kind params} {
         variable keys
         variable devices
 
-        choice kind $kind $kinds
         if {[catch {dict size $params}]} {
             fail params "not a dict of key and value pairs"
         }
@@ -213,12 +274,8 @@ namespace eval tagcells {
     }
 
     proc validate_stack {params facts} {
-        variable max_series
         set params [validate_row $params $facts]
         set series [count series [dict get $params series] 1]
-        if {$series > $max_series} {
-            fail series "'$series' must be 1 to $max_series"
-        }
         dict set params series $series
         dict set params fingers [count fingers [dict get $params fingers] 1]
         return [check_tie stack $params]
