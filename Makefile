@@ -22,14 +22,20 @@ STAMP   := build/primitives.stamp
 all: $(STAMP)
 
 # The npn13G2 devices come from the kit's KLayout PCell, and Magic leaves
-# EXTBlock off every rppd body, so KLayout adds it to the written GDS.
-$(STAMP): $(LIBRARY) cells/primitives.tcl cells/build.tcl cells/kit_npn.py cells/extblock.py
-	rm -rf build/mag build/spice build/gds build/kit
+# EXTBlock off every rppd body, so KLayout adds it to the written GDS. A
+# failed step removes every view, so that no partial library is signed off,
+# and every listed cell must end with a .mag, a .spice and a GDS that is not
+# empty.
+DROP_VIEWS := rm -rf build/mag build/spice build/gds
+
+$(STAMP): $(LIBRARY) cells/primitives.tcl cells/build.tcl cells/check_views.tcl cells/kit_npn.py cells/extblock.py
+	rm -rf $@ build/mag build/spice build/gds build/kit
 	mkdir -p build/kit
 	$(PYTHON) cells/kit_npn.py build/kit/npn13G2.gds > build/kit.log 2>&1 || { tail -20 build/kit.log; exit 1; }
-	$(MAGIC) cells/build.tcl > build/primitives.log 2>&1 || { tail -20 build/primitives.log; exit 1; }
-	grep -q '^tagcells: built' build/primitives.log || { tail -20 build/primitives.log; exit 1; }
-	$(PYTHON) cells/extblock.py build/gds/*.gds > build/extblock.log 2>&1 || { tail -20 build/extblock.log; exit 1; }
+	$(MAGIC) cells/build.tcl > build/primitives.log 2>&1 || { tail -20 build/primitives.log; $(DROP_VIEWS); exit 1; }
+	grep -q '^tagcells: built' build/primitives.log || { tail -20 build/primitives.log; $(DROP_VIEWS); exit 1; }
+	$(PYTHON) cells/extblock.py build/gds/*.gds > build/extblock.log 2>&1 || { tail -20 build/extblock.log; $(DROP_VIEWS); exit 1; }
+	$(TCLSH) cells/check_views.tcl || { $(DROP_VIEWS); exit 1; }
 	touch $@
 
 # ------------------------------------------------------------------------------

@@ -14,7 +14,13 @@ if {[info exists ::env(TAGCELLS_CELLS)] && $::env(TAGCELLS_CELLS) ne ""} {
 }
 
 set tagcells::build_dir build
-file mkdir build/gds
+
+# Magic exits with status 0 when a script fails, so every failure ends the
+# run here with status 1.
+proc build_failed {message} {
+    puts stderr "tagcells: build failed: $message"
+    exit 1
+}
 
 # ------------------------------------------------------------------------------
 # Cells of the library's parameter sets
@@ -25,15 +31,26 @@ rename tagcells::cell tagcells::draw_one
 proc tagcells::cell {kind name params} {
     lappend ::made [tagcells::draw_one $kind $name $params]
 }
-source $cells
+if {[catch {source $cells} message]} {
+    build_failed $message
+}
 
 # ------------------------------------------------------------------------------
 # GDS from each saved cell
 # ------------------------------------------------------------------------------
 
+file mkdir build/gds
 foreach name $made {
-    load build/mag/$name -silent
-    gds write build/gds/$name.gds
+    set gds build/gds/$name.gds
+    if {[catch {
+        load build/mag/$name -silent
+        gds write $gds
+    } message]} {
+        build_failed "$name: $message"
+    }
+    if {![file isfile $gds] || [file size $gds] == 0} {
+        build_failed "Magic wrote no GDS for $name"
+    }
 }
 puts "tagcells: built [llength $made] cells"
 quit -noprompt
