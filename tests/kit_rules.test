@@ -61,6 +61,11 @@ if {![info exists env(PDK_ROOT)]} {
 #   lua_far_20p01           LU.a (max.)   fail  20.010  yes
 #   lua_other_well          LU.a (max.)   fail          yes
 #   lua_order_ab, _ba       pass (max.)   pass   7.000  yes
+#
+# The cases lub_far_20p00 and lua_far_20p00 (exactly 20 um, which passes)
+# and lub_nsd_block and lub_pwell_block (Activ under nSD.block or PWell.block,
+# which is no N+ in the substrate) were added later and have not been run
+# through the kit's decks.
 #   metal1_wide_below       M1.e          fail   0.215  yes
 #   metalN_wide_below       MN.e          fail   0.235  yes, N = 2 to 5
 #   topmetal2_wide_below    TM2.bR        fail   4.995  yes
@@ -136,7 +141,7 @@ test python-klayout "$python has the klayout module" -body {
 test make-cases {the generator writes every case} -body {
     lassign [run_python $maker $cases] status output
     list $status [llength [glob -nocomplain -directory $cases *.gds]]
-} -result {0 61}
+} -result {0 65}
 
 # ------------------------------------------------------------------------------
 # Latch-up
@@ -145,6 +150,9 @@ test make-cases {the generator writes every case} -body {
 foreach {case rule expected} {
     lub_far_19p99   LU.b {0 {19.990 um} pass}
     lub_far_20p01   LU.b {1 {20.010 um} fail}
+    lub_far_20p00   LU.b {0 {20.000 um} pass}
+    lub_nsd_block   LU.b {0 {6.000 um} pass}
+    lub_pwell_block LU.b {0 {6.000 um} pass}
     lub_near_19p99  LU.b {1 {21.000 um} fail}
     lub_near_20p01  LU.b {1 {21.000 um} fail}
     lub_strip_25    LU.b {1 {26.000 um} fail}
@@ -157,6 +165,7 @@ foreach {case rule expected} {
     lub_nwell_only  LU.a {0 {n/a, no P+ active in N-well} n/a}
     lua_far_19p99   LU.a {0 {19.990 um} pass}
     lua_far_20p01   LU.a {1 {20.010 um} fail}
+    lua_far_20p00   LU.a {0 {20.000 um} pass}
     lua_other_well  LU.a {1 {no ntap holding Cont in its N-well} fail}
     lua_order_ab    LU.a {0 {7.000 um} pass}
     lua_order_ba    LU.a {0 {7.000 um} pass}

@@ -221,6 +221,11 @@ test offset_check-4.5 {samples that are no count fail} -body {
     list $status [string match {offset_check: line 26 of *config_garbled.toml: samples is not a plain value: '"forty"'} [string trim $output]]
 } -result {1 1}
 
+test offset_check-4.5a {a row configured twice fails} -body {
+    lassign [check pass.json cells.tcl models "" config_twice.toml] status output
+    list $status [string match "offset_check: row offset_lvn_w1_l1_m4_id is configured twice in *config_twice.toml" [string trim $output]]
+} -result {1 1}
+
 test offset_check-4.6 {missing configuration fails} -body {
     lassign [check pass.json cells.tcl models "" nothere.toml] status output
     list $status [string match "offset_check: configuration missing: *nothere.toml" [string trim $output]]

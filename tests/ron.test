@@ -87,6 +87,11 @@ test ron-1.4 {hand value of the PMOS stack} -body {
     format %.0f [ron::hand [cell_params stack_hvp_w0p4_l4_s2] $made_up tt]
 } -result 320000
 
+#   stack_hvn_w2_l0p45_s2_m3: 2 * 0.45 / (100e-6 * 2 * 1 * 3 * 2.5) = 600 Ohm
+test ron-1.4a {the multiplier divides the hand value, as fingers do} -body {
+    format %.1f [ron::hand [cell_params stack_hvn_w2_l0p45_s2_m3] $made_up tt]
+} -result 600.0
+
 test ron-1.5 {a dict without series is refused} -body {
     ron::hand [dict remove [cell_params stack_hvn_w2_l0p45_s2] series] $made_up tt
 } -returnCodes error -result {parameter dict lacks 'series'}

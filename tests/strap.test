@@ -299,6 +299,25 @@ test via-outside {a Via2 beside the metals is not counted} -body {
     list $status [lindex [dict get [ratios $output] Via2] 0] [last_line $output]
 } -match glob -result {1 4 {strap_current: FAIL, ratio 1.07* on Via2 is above 1}}
 
+# A cut on the bottom metal's lead lies inside Metal1 and outside Metal2, and
+# one on the top metal's lead inside Metal3 and outside Metal2, so neither
+# carries the current
+test via-lower-only {a Via1 inside Metal1 only is not counted} -body {
+    set vias [hand_vias 1.0 $i_via]
+    set gds [make_case via_lower Metal1 Metal3 2 $vias --vias Via1=[expr {$vias - 1}] \
+        --lower Via1=1]
+    lassign [run_check $gds Metal1 Metal3 1] status output
+    list $status [lindex [dict get [ratios $output] Via1] 0] [last_line $output]
+} -match glob -result {1 4 {strap_current: FAIL, ratio 1.07* on Via1 is above 1}}
+
+test via-upper-only {a Via2 inside Metal3 only is not counted} -body {
+    set vias [hand_vias 1.0 $i_via]
+    set gds [make_case via_upper Metal1 Metal3 2 $vias --vias Via2=[expr {$vias - 1}] \
+        --upper Via2=1]
+    lassign [run_check $gds Metal1 Metal3 1] status output
+    list $status [lindex [dict get [ratios $output] Via2] 0] [last_line $output]
+} -match glob -result {1 4 {strap_current: FAIL, ratio 1.07* on Via2 is above 1}}
+
 test via-inside {Via1 and Via2 at the hand count pass} -body {
     set gds [make_case via_inside Metal1 Metal3 2 [hand_vias 1.0 $i_via]]
     outcome $gds Metal1 Metal3 1

@@ -196,6 +196,7 @@ foreach {number name pattern} {
     4.14 no_cap_ga     "symmetry: pair_case: net GA has no capacitor"
     4.15 zero_gb       "symmetry: pair_case: net GB has a total capacitance of zero"
     4.16 not_flat      "symmetry: *not_flat.spice line 13: pair_case is not flat, it instantiates wire"
+    4.17 twice_defined "symmetry: *twice_defined.spice defines subcircuit pair_case 2 times"
 } {
     test symmetry-$number "$name fails" -body {
         refused [case $name] $pattern

@@ -21,7 +21,9 @@ KIT_TECH = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
 ACTIV     = (1, 0)
 CONT      = (6, 0)
 PSD       = (14, 0)
+NSD_BLOCK = (7, 21)
 NWELL     = (31, 0)
+PWELL_BLOCK = (46, 21)
 METALS    = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0),
              "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal2": (134, 0)}
 
@@ -96,6 +98,7 @@ def latchup_cases():
 
     # N+ between its near and far edges, ptap edge at x = 2 um
     for name, near, far in (("lub_far_19p99", 8.0, 21.99), ("lub_far_20p01", 8.0, 22.01),
+                            ("lub_far_20p00", 8.0, 22.0),
                             ("lub_near_19p99", 21.99, 23.0), ("lub_near_20p01", 22.01, 23.0)):
         case = Case(name)
         case.ptap(0, 0, 2, 2)
@@ -143,6 +146,16 @@ def latchup_cases():
     case.nplus(0, -3, 60, 3)
     cases.append(case)
 
+    # Activ 30 um off the ptap, under nSD.block or PWell.block, is no N+ in
+    # the substrate; the N+ beside the ptap reaches 6 um
+    for name, block in (("lub_nsd_block", NSD_BLOCK), ("lub_pwell_block", PWELL_BLOCK)):
+        case = Case(name)
+        case.ptap(0, 0, 2, 2)
+        case.nplus(3, 0, 8, 2)
+        case.nplus(30, 0, 32, 2)
+        case.box(block, 29, -1, 33, 3)
+        cases.append(case)
+
     case = Case("lub_no_ptap")
     case.nplus(0, 0, 5, 2)
     cases.append(case)
@@ -158,7 +171,7 @@ def latchup_cases():
     cases.append(case)
 
     # P+ in an N-well 4 um tall, ntap edge at 2.5 um
-    for name, far in (("lua_far_19p99", 22.49), ("lua_far_20p01", 22.51)):
+    for name, far in (("lua_far_19p99", 22.49), ("lua_far_20p01", 22.51), ("lua_far_20p00", 22.5)):
         case = Case(name)
         case.box(NWELL, 0, 0, 25, 4)
         case.ntap(0.5, 0.5, 2.5, 3.5)

@@ -5,7 +5,7 @@
 #
 # Usage: make_strap.py OUT.gds BOTTOM TOP WIDTH_UM VIAS [--width LAYER=UM]...
 #        [--vias LAYER=N]... [--drop LAYER]... [--split LAYER]... [--bump LAYER]...
-#        [--stray LAYER]... [--outside LAYER=N]...
+#        [--stray LAYER]... [--outside LAYER=N]... [--lower VIA=N]... [--upper VIA=N]...
 
 import math
 import sys
@@ -32,14 +32,15 @@ def nm(value):
 
 
 def options(arguments):
-    found = {"width": {}, "vias": {}, "outside": {}, "drop": set(), "split": set(), "bump": set(), "stray": set()}
+    found = {"width": {}, "vias": {}, "outside": {}, "lower": {}, "upper": {},
+             "drop": set(), "split": set(), "bump": set(), "stray": set()}
     while arguments:
         option = arguments.pop(0)
         if not option.startswith("--") or option[2:] not in found or not arguments:
             raise SystemExit(f"make_strap: bad option '{option}'")
         value = arguments.pop(0)
         key = option[2:]
-        if key in ("width", "vias", "outside"):
+        if key in ("width", "vias", "outside", "lower", "upper"):
             layer, _, amount = value.partition("=")
             found[key][layer] = float(amount) if key == "width" else int(amount)
         else:
@@ -108,6 +109,25 @@ def main(argv):
         for index in range(extra["outside"].get(via, 0)):
             x = enclosure + index * pitch
             box(via, x, -1.0, x + size, -1.0 + size)
+
+        # Cuts on the lead of the bottom metal, left of every other metal, or
+        # on the lead of the top metal, right of every other metal: inside
+        # one metal of the via and outside the other
+        for side in ("lower", "upper"):
+            count = extra[side].get(via, 0)
+            if count == 0:
+                continue
+            index = path.index(via)
+            if side == "lower" and path[index - 1] != bottom or side == "upper" and path[index + 1] != top:
+                raise SystemExit(f"make_strap: {via} does not touch the {side} lead")
+            if count * pitch + enclosure > lead:
+                raise SystemExit(f"make_strap: {count} cuts do not fit on the {lead} um lead")
+            for column in range(count):
+                if side == "lower":
+                    x = -lead + enclosure + column * pitch
+                else:
+                    x = overlap + lead - enclosure - size - column * pitch
+                box(via, x, low, x + size, low + size)
 
     for layer in extra["stray"]:
         box(layer, -lead, -3.0, -lead + 1.0, -2.0)
