@@ -21,7 +21,7 @@ The primitives are listed in the table below. Each must be signed off at three o
 
 The npn13G2 devices are the kit's KLayout PCell, which `make` writes to GDS with KLayout's Python module and Magic reads after `gds readonly true`. The PCell passes the kit's DRC deck, so the kit's device cell in sg13g2_pr.gds is not used, and nothing from the kit is committed. Two delta-V_BE rows of the 1:8 pair are out of reach with the kit's model, so the npn13G2 pair stays open in signoff/pending (primitive datasheet, section 10).
 
-An NMOS dict must carry a ptap tie (ring ptap, or ring none, which draws ptap rows above and below the row), because the kit's latch-up rule LU.b flags N+ active with no ptap within 20 um. The library also refuses any MOS row whose farthest diffusion lies more than 20 um from its tie (LU.b, and LU.a for P+ in the N-well), naming W. A dict that breaks a rule leaves no file behind and raises an error naming the key.
+An NMOS dict must carry a ptap tie (ring ptap, or ring none, which draws ptap rows above and below the row), because the kit's latch-up rule LU.b flags N+ active with no ptap within 20 um. The library also refuses any MOS row whose farthest diffusion lies more than 20 um from its tie (LU.b, and LU.a for P+ in the N-well), naming W. A dict that breaks a rule leaves no file behind and raises an error naming the key. Every count of a dict has a largest value (primitive datasheet, section 2), a cell name can be built once in a Magic session, and the library draws nothing unless Magic has loaded the kit's technology.
 
 The cap_cmim arrays share one Metal5 bottom plate and bring their top plates out on TopMetal1 through TopVia1 only (MIM.h). The via straps are sized from their current and the kit's current density limits, which the SG13G2 Process Specification gives for 105 C and the library derates to 125 C (primitive datasheet, section 13). Both are the primitives that the demodulator's filter capacitors and supply wiring are built from.
 
@@ -54,7 +54,7 @@ Two commands set up and check a fresh clone:
     make
     make check
 
-`make` builds every layout, netlist and GDS of the primitive library into build/ (build/mag, build/spice and build/gds, one file per cell of cells/primitives.tcl). It first writes the kit's npn13G2 PCell cells to build/kit/npn13G2.gds with cells/kit_npn.py, and after Magic has written the GDS, cells/extblock.py adds the EXTBlock over every rppd body that Magic leaves out. `make check` runs the tcltest suites, check/kit_rules.py on every built GDS (the project's own measure of LU.a, LU.b and the wide-line spaces), check/straps.tcl (the current density of every via strap), `signoff run signoff/primitives.toml` and then sizing/offset_check.tcl, which compares each pair's simulated offset sigma and each mirror's simulated ratio sigma in the run's report with its Pelgrom hand value. The layout check joins it once it is written. The demodulator's sign-off run (`signoff run signoff/demod.toml`) joins `make check` when signoff/demod.toml exists. A failing step stops the target with a non-zero exit.
+`make` builds every layout, netlist and GDS of the primitive library into build/ (build/mag, build/spice and build/gds, one file per cell of cells/primitives.tcl). It first writes the kit's npn13G2 PCell cells to build/kit/npn13G2.gds with cells/kit_npn.py, and after Magic has written the GDS, cells/extblock.py adds the EXTBlock over every rppd body that Magic leaves out. It then fails, and removes the views it made, unless every cell has a .mag, a .spice and a GDS that is not empty (cells/check_views.tcl). `make check` runs the tcltest suites, check/kit_rules.py on every built GDS (the project's own measure of LU.a, LU.b and the wide-line spaces), check/straps.tcl (the current density of every via strap), `signoff run signoff/primitives.toml` and then sizing/offset_check.tcl, which compares each pair's simulated offset sigma and each mirror's simulated ratio sigma in the run's report with its Pelgrom hand value. The layout check joins it once it is written. The demodulator's sign-off run (`signoff run signoff/demod.toml`) joins `make check` when signoff/demod.toml exists. A failing step stops the target with a non-zero exit.
 
 Four more targets are given in the following table.
 

@@ -9,6 +9,8 @@ tagcells is a Magic Tcl package that draws analog layout primitives for the IHP 
 
 The call writes build/mag/NAME.mag and build/spice/NAME.spice and returns the cell name. The subcircuit is written from the parameter dict alone, never from the layout, so LVS compares two independent views. `make` draws every cell of cells/primitives.tcl and writes build/gds/NAME.gds from each saved cell. A dict that breaks a rule raises an error that names the key, and leaves neither file behind.
 
+A name can be built once in a Magic session. A second call with a name already built, of any kind and in any case, or with the name of a cell that Magic already holds (such as the kit's npn13G2_nx1), is refused naming the key name, because it would overwrite the first cell's views. The library draws nothing unless Magic has loaded the kit's technology ihp-sg13g2, which a wrong PDK_ROOT or PDK replaces with Magic's minimum technology and its empty cells. `make` fails when a step fails, removes the views of that build, and checks with cells/check_views.tcl that every listed cell has a .mag, a .spice and a GDS that is not empty.
+
 This release contains every primitive of the library: the MOS pair, the current mirror, the stacked switch, the guard ring, the npn13G2 pair, the rppd resistor string, the cap_cmim array and the via strap. Two delta-V_BE rows of the npn13G2 pair are out of reach with the kit's model (section 10), so the npn_pair kind stays open in signoff/pending as well.
 
 ## 2. Parameters
@@ -20,12 +22,12 @@ The MOS primitives take the keys below. Every key of a kind is required, an unkn
 | device     | pair, mirror, stack  | sg13_lv_nmos, sg13_hv_nmos, sg13_hv_pmos | kit device drawn                                     |
 | W          | pair, mirror, stack  | 0.40 um to 100 um                        | width of one finger                                  |
 | L          | pair, mirror, stack  | kit minimum to 100 um                    | gate length                                          |
-| fingers    | pair, stack          | 1 or more                                | gate fingers of one device (SPICE ng)                |
-| fingers    | mirror               | {reference output}, each 1 or more       | fingers of the diode-connected reference and output  |
-| multiplier | pair, mirror, stack  | 1 or more                                | parallel units of one device (SPICE m)               |
+| fingers    | pair, stack          | 1 to 64                                  | gate fingers of one device (SPICE ng)                |
+| fingers    | mirror               | {reference output}, each 1 to 64         | fingers of the diode-connected reference and output  |
+| multiplier | pair, mirror, stack  | 1 to 16                                  | parallel units of one device (SPICE m)               |
 | pattern    | pair, mirror         | interdigitated, common_centroid          | order of the two devices along the row               |
 | series     | stack                | 1 to 4                                   | series gates of the stack                            |
-| dummies    | pair, mirror, stack  | 1 or more                                | dummy gates at each end of the row                   |
+| dummies    | pair, mirror, stack  | 1 to 8                                   | dummy gates at each end of the row                   |
 | ring       | pair, mirror, stack  | ptap, ntap, none                         | guard ring, or tap rows above and below when none    |
 
 The kit minimum L is 0.13 um for sg13_lv_nmos, 0.45 um for sg13_hv_nmos and 0.40 um for sg13_hv_pmos. The kit allows W down to 0.15 um, but the library needs 0.40 um, because a finger must hold a contact column, a Via1 and a Metal1 strap of 0.09 um2 (M1.d) inside its diffusion.
@@ -43,20 +45,36 @@ The npn13G2 pair and the rppd string take the keys in the following table.
 | device     | npn_pair   | npn13G2                         | kit device drawn                                          |
 | device     | res_string | rppd                            | kit device drawn                                          |
 | fingers    | npn_pair   | 1 to 10                         | emitters Nx of every unit                                 |
-| multiplier | npn_pair   | 1 or more                       | units of device B; device A is one unit                   |
+| multiplier | npn_pair   | 1 to 48                         | units of device B; device A is one unit                   |
 | pattern    | npn_pair   | interdigitated, common_centroid | one row with A among the B units, or a square array       |
-| dummies    | npn_pair   | 1 or more                       | dummy units at each end of every row                      |
+| dummies    | npn_pair   | 1 to 8                          | dummy units at each end of every row                      |
 | W          | res_string | 0.50 um to 100 um, 0.01 um grid | width of one bar (Rppd.a)                                 |
 | L          | res_string | 0.50 um to 100 um, 0.01 um grid | length of one bar between its heads                       |
-| fingers    | res_string | 1 or more                       | segments in series, with a tap between each two           |
-| multiplier | res_string | 1 or more                       | bars in parallel in every segment (SPICE m of a segment)  |
-| dummies    | res_string | 1 or more                       | dummy bars at each end of the row                         |
+| fingers    | res_string | 1 to 64                         | segments in series, with a tap between each two           |
+| multiplier | res_string | 1 to 16                         | bars in parallel in every segment (SPICE m of a segment)  |
+| dummies    | res_string | 1 to 8                          | dummy bars at each end of the row                         |
 
 A common-centroid npn pair is a square array of odd side k with k x k = multiplier + 1 and A in the centre, so multiplier 8 gives the 3 x 3 array of a 1:8 bandgap core and 24 a 5 x 5 array. Any other multiplier is refused as common centroid. In an interdigitated row A sits in the middle of the B units, half a pitch off the row centre when multiplier is odd.
 
 The rppd string's W and L lie on a 0.01 um grid, not the 5 nm grid of the other kinds, because the kit's generator centres every bar on its origin and Magic rounds a half-width off the grid. The multiplier of a string puts that many bars side by side in each segment, joined at both ends, so a segment is W x multiplier wide in effect and the string's resistance is divided by multiplier.
 
 The cap_cmim array takes the keys of section 12. The via strap takes no device, only the keys layers and current of section 13.
+
+Every count has a largest value, so that a mistyped count is refused at once, naming its key, before anything is drawn. The latch-up reach already bounds W of a MOS row, and these values bound the length of every row. They are given in the following table with their reasons. npn13G2 fingers are held to the PCell's Nx of 1 to 10.
+
+| kinds               | key        | largest | reason                                                                                        |
+| ------------------- | ---------- | ------- | --------------------------------------------------------------------------------------------- |
+| pair, mirror, stack | fingers    | 64      | a 300 Ohm load-modulator switch of 0.4 x 0.45 um sg13_hv_nmos fingers takes 17 at ss_slow     |
+| pair, mirror, stack | multiplier | 16      | 16 units of 64 fingers make a pair row over 1 mm long at the shortest L                       |
+| stack               | series     | 4       | the gate buses hold two levels above and two below the row                                    |
+| npn_pair            | multiplier | 48      | the next common-centroid core (7 x 7) after the 1:24 one                                      |
+| res_string          | fingers    | 64      | 64 segments of 100 um bars at the kit's minimum W hold 3.3 MOhm                               |
+| res_string          | multiplier | 16      | beyond 16 bars in parallel a wider bar serves                                                 |
+| cap_array           | multiplier | 64      | twice the 30 units of the 30 pF array of 1 pF units                                           |
+| cap_array           | rows       | 64      | a row holds one unit or more, so 64 rows hold the largest single device                       |
+| every kind          | dummies    | 8       | one or two dummies shield the end devices from the etch and stress at a row end               |
+
+A stack at every bound (series 4, 64 fingers, multiplier 16 and 8 dummies, 4,096 gates) was drawn once in Magic 8.3.629 in 3.9 s with 75 MB and written to GDS in 2.1 s, by a one-off script of tagcells::cell and `gds write` at commit 827b897 that is not kept in the project. Before the bounds, a dict with fingers, multiplier and dummies of 999999 ran for ten minutes and took 20 GB.
 
 ## 3. MOS row
 
@@ -224,18 +242,38 @@ Before the redraw DA carried 4.55 fF of wiring and DB 2.01 fF besides the 3.21 f
 
 cells/benches/mirror.tcl feeds DIN from a current that a mismatch-free copy of the reference draws at its threshold plus 0.25 V, holds DOUT at the DIN voltage, and prints the signed ratio error 100 ((I_DOUT / I_DIN) / N - 1) in %, with N the output over the reference fingers. Two own rows judge it at tt over 40 mismatch samples: the sigma, at most 1.4 times the hand value, and the mean, within three standard errors of a 40-sample mean at that limit. With DOUT held at the DIN voltage a matched mirror has no systematic error. Without mismatch (`signoff sim signoff/primitives.toml ratio_NAME --samples 0` on the clean clone of section 6) the error on the extracted netlists was at most 7e-6 % at tt, ss_slow and ff_fast, the largest for the lv mirror.
 
-The hand value of sizing/pelgrom.tcl takes the reference of n_a = fingers x multiplier units and the output of n_b, with A = n W L and gm / I_D = 2 / Vov:
+The hand value of sizing/pelgrom.tcl takes the reference of n_a = fingers x multiplier units and the output of n_b, with A = n W L:
 
-    sigma^2 = ( (2 / Vov)^2 delvto^2 + factuo^2 ) (1/A_a + 1/A_b) + ((dw / W)^2 + (dl / L)^2) (1/n_a + 1/n_b)
+    sigma^2 = ( (gm / I_D)^2 delvto^2 + factuo^2 ) (1/A_a + 1/A_b) + ((dw / W)^2 + (dl / L)^2) (1/n_a + 1/n_b)
 
-The bench measured gm / I_D of 6.5 to 7.3 per volt rather than 8, so the hand value reads 9 % to 24 % high. The figures below are from the run of section 6.
+gm / I_D is that of one finger of the device, free of mismatch and biased as the bench's reference device at tt (27 C, diode-connected at its threshold plus 0.25 V). sizing/gm_id.tcl simulates it for every mirror size of cells/primitives.tcl and writes sizing/gm_id.txt, which the hand value reads, so that signoff/primitives.toml is generated without a simulation. `tclsh sizing/gm_id.tcl -check` fails when the table differs from a fresh run by more than 0.5 %, and tests/gm_id.test runs it. The table's values are given below. The bench logged gm_id 7.262 per volt for mirror_hvn_w2_l1_f4x4_cc at tt (`signoff sim signoff/primitives.toml ratio_hvn_w2_l1_f4x4_cc --corner tt --samples 0` at commit 361442d), the table's value for that size to four digits.
+
+| device       | W (um) | L (um) | gm / I_D (1/V) |
+| ------------ | ------ | ------ | -------------- |
+| sg13_hv_nmos | 2      | 1      | 7.262          |
+| sg13_hv_pmos | 1      | 1      | 6.468          |
+| sg13_lv_nmos | 1      | 0.13   | 7.319          |
+| sg13_hv_nmos | 1      | 0.45   | 6.812          |
+
+The square law's 2 / Vov, 8 per volt at the bench's overdrive, lies 9 % to 24 % above these values, and the hand values that used it read 9 % to 23 % high. The hand value was compared once with 1000-sample runs of the bench, made outside CI with `signoff sim signoff/primitives.toml ratio_NAME --samples 1000` at commit 361442d, whose bench and extracted netlists are those of this release. A 1000-sample sigma has a standard error of 2.2 %.
+
+| cell                         | hand sigma with 2 / Vov (%) | hand sigma (%) | simulated sigma, 1000 samples (%) | ratio to hand | mean, 1000 samples (%) |
+| ---------------------------- | --------------------------- | -------------- | --------------------------------- | ------------- | ---------------------- |
+| mirror_hvn_w2_l1_f4x4_cc     | 2.821                       | 2.565          | 2.639                             | 1.029         | -0.052                 |
+| mirror_hvp_w1_l1_f2x8_cc     | 2.883                       | 2.347          | 2.374                             | 1.012         | -0.029                 |
+| mirror_lvn_w1_l0p13_f2x4_cc  | 7.713                       | 7.095          | 7.107                             | 1.002         | 0.464                  |
+| mirror_hvn_w1_l0p45_f2x6_id  | 6.869                       | 5.866          | 6.212                             | 1.059         | 0.261                  |
+
+Three mirrors agree within 3 %. The 0.45 um hv NMOS mirror lies 5.9 % above its hand value, 2.7 standard errors, and the cause of that has not been looked into. The hand value's formula is held by tests/pelgrom.test, whose worked cases fail a factor of 2, and by sizing/offset_check.tcl after every sign-off run.
+
+The 40-sample figures of the spec rows below are from `make check` at commit 3afb27e (`signoff run signoff/primitives.toml`, then `tclsh sizing/offset_check.tcl`). The simulated figures equal those of the run of section 6 at d59946c, because the benches, seeds and netlists are unchanged, and only the hand values, limits and bounds are new. That run ended SIGNOFF FAIL on the two pending npn13G2 rows of section 10 alone, and every mirror row passed.
 
 | cell                         | ratio | hand sigma (%) | limit (%) | simulated sigma (%) | ratio to hand | mean (%) | mean bound (%) | area (um2) |
 | ---------------------------- | ----- | -------------- | --------- | ------------------- | ------------- | -------- | -------------- | ---------- |
-| mirror_hvn_w2_l1_f4x4_cc     | 1:1   | 2.821          | 3.95      | 2.926               | 1.037         | 0.062    | 1.88           | 141.45     |
-| mirror_hvp_w1_l1_f2x8_cc     | 1:4   | 2.883          | 4.04      | 2.246               | 0.779         | -0.205   | 1.92           | 164.26     |
-| mirror_lvn_w1_l0p13_f2x4_cc  | 1:2   | 7.713          | 10.80     | 8.622               | 1.118         | -0.303   | 5.13           | 46.23      |
-| mirror_hvn_w1_l0p45_f2x6_id  | 1:3   | 6.869          | 9.62      | 6.510               | 0.948         | -1.447   | 4.57           | 84.05      |
+| mirror_hvn_w2_l1_f4x4_cc     | 1:1   | 2.565          | 3.60      | 2.926               | 1.141         | 0.062    | 1.71           | 141.45     |
+| mirror_hvp_w1_l1_f2x8_cc     | 1:4   | 2.347          | 3.29      | 2.246               | 0.957         | -0.205   | 1.56           | 164.26     |
+| mirror_lvn_w1_l0p13_f2x4_cc  | 1:2   | 7.095          | 9.94      | 8.622               | 1.215         | -0.303   | 4.72           | 46.23      |
+| mirror_hvn_w1_l0p45_f2x6_id  | 1:3   | 5.866          | 8.22      | 6.510               | 1.110         | -1.447   | 3.90           | 84.05      |
 
 ## 9. Stacked switch on-resistance
 
@@ -344,9 +382,9 @@ The array takes the keys in the following table.
 | device     | cap_cmim                            | kit device drawn                                               |
 | W          | 2 um to 30 um, 0.01 um grid         | width of one unit's MIM                                        |
 | L          | 2 um to 30 um, 0.01 um grid         | height of one unit's MIM                                       |
-| multiplier | one count, or two counts {A B}      | units of the one device, or of devices A and B                 |
-| rows       | 1 or more, 1 for two devices        | rows of the array; one device's units fill them evenly         |
-| dummies    | 1 or more                           | dummy units at each end of every row                           |
+| multiplier | 1 to 64, or two such counts {A B}   | units of the one device, or of devices A and B                 |
+| rows       | 1 to 64, 1 for two devices          | rows of the array; one device's units fill them evenly         |
+| dummies    | 1 to 8                              | dummy units at each end of every row                           |
 
 The side limits are the generator's. A unit holds CMIMA W L + CMIMP 2 (W + L), and the library refuses a unit above 1 pF at the typical values, so 25.76 um x 25.76 um (999.5 fF) is the largest square unit. Two devices are placed as a palindrome of units, so both centroids lie on the row centre. At most one of the two counts may be odd, and that device takes the middle unit. The schematic lists each device as one cap_cmim with m = its unit count and the top plate first, and the dummies as one cap_cmim with both plates on BOT, which LVS drops as shorted.
 
