@@ -6,8 +6,8 @@
 Design review table
 ===================
 
-The architecture of rebar-tagcells was reviewed in three rounds, and the MOS
-pair cells were given a layout review once they had landed. Every finding is
+The design review of the architecture of rebar-tagcells ran in four rounds,
+and the MOS pair cells were given a layout review once they had landed. Every finding is
 listed here with its failing case, its severity, the fix and the test or run
 that covers it. A finding is closed when its cover exists and passes. Until
 then the part that will add the cover stands as a row of signoff/pending, and
@@ -604,10 +604,14 @@ measure gave findings 29 to 32. They are given in the following table.
      - medium
      - The on-resistance bench and the kit fit hold the hv gate drive at
        3.3 V at the 3.6 V corners, and the bench refuses more than the
-       rating. The demodulator's stress row will meet the same limit and
-       must say how it treats a 3.6 V rail.
-     - tests/ron.test (the refusal above the rating), and
-       tagcells:part:benches for the stress bench.
+       rating; the off-current bench holds the hv drain at 3.3 V the same
+       way. For the demodulator the architecture, section 8, now gives the
+       answer: its stress rows hold 3.3 V at the corners whose rail is
+       3.3 V or 3.0 V, and 3.6 V at every corner, the rail's upper
+       tolerance, at which the kit's own I/O cell library is characterised.
+     - tests/ron.test (the refusal above the rating), tests/ioff.test,
+       cases ioff-1.3 and ioff-1.5, and tagcells:part:benches for the
+       stress rows.
    * - 25
      - delta-V_BE rows out of reach, and no pending row for them
      - The rows of npn_1x8_nx1_cc compare delta-V_BE with V_T ln 8 and its
@@ -714,3 +718,205 @@ measure gave findings 29 to 32. They are given in the following table.
        coupling of the two devices.
      - Spec row ratio_2x2p_cc of ``signoff run signoff/primitives.toml``
        (primitive datasheet, section 12).
+
+7. Fourth round
+===============
+
+The landed primitives were given a layout review (extraction of every new
+cell, geometry read with KLayout), a held-out draw of 103 parameter sets of
+all eight kinds, a second computation of every figure that the project
+computes itself, and a probe of the tests with small mutations and bad
+input. One reviewer then read the plan's changes and the next three work
+orders and ran small decks with a stand-in trigger. Findings 33 to 47 are
+theirs, and findings 48 and 49 came from the work that mended the first
+nine. Findings 42, 43 and 45 to 47 bear on the demodulator, which is not
+built yet, so their covers are rows of signoff/pending. They are given in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 13 31 7 24 21
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - 33
+     - A stack's end dummy bypasses the stack
+     - In a stack with an odd unit count the dummy beside the D end strip
+       had its outer strip on S, so the subcircuit held XD1 D B S B, an off
+       device across the whole stack. The extracted stack_hvn_w2_l0p45_s2
+       at tt, D at 3.3 V and the gates, S and B at 0, leaked 320 fA against
+       45.3 fA without it at 27 C.
+     - high
+     - Every strip beyond an end strip takes that end strip's net, so each
+       dummy is shorted on one net, in stacks, pairs and mirrors alike
+       (primitive datasheet, section 3). The same stack now reads 60.6 fA
+       at tt and 10.38 pA at ff_leak, against 49.4 fA and 10.32 pA for its
+       devices without dummies (``signoff sim signoff/primitives.toml
+       ioff_hvn_w2_l0p45_s2`` at commit a176d7d).
+     - tests/dummy_nets.test (every written subcircuit, and a copy of the
+       library with the old rule, which fails on the four cells with a
+       drain at a row end); the ioff rows of ``signoff run
+       signoff/primitives.toml`` at tt and ff_leak; tests/ioff.test,
+       case ioff-3.5.
+   * - 34
+     - The npn 1:8 core has no dummy rows
+     - The 3 x 3 common-centroid array had dummies only at its row ends, so
+       A had active neighbours on four sides while six of the eight B units
+       sat at the array edge.
+     - medium
+     - A common-centroid npn array sits inside a ring of dummy units as
+       wide as the dummies key, a 5 x 5 site array for 1:8 (primitive
+       datasheet, section 10).
+     - tests/npn.test, cases grid-ring-* (no active unit on the array edge,
+       and the dummy count), and the LVS of npn_1x8_nx1_cc (25 devices).
+   * - 35
+     - The npn units see different wiring
+     - A's risers stopped at the inner Metal3 bus and B's ran on to the
+       outer one. On npn_1x1_nx1_id collector to base was 0.290 fF for A
+       and 0.017 fF for B.
+     - medium
+     - Every unit has risers of equal length with equal crossings, and a
+       1:1 row is drawn as its own mirror image with A and B exchanged.
+       npn_1x1_nx1_id now reads 0.086 fF for both.
+     - Rows ccollector, cbase and ccb of the 1:1 sets (tests/npn_symmetry.test
+       for their bench), and tests/npn.test, cases plan-* and
+       built-mirror-*.
+   * - 36
+     - The two-device MIM array loads one device more
+     - In cap_2x2p_cc (D B A A B D) TOPA had 6.46 fF to BOT and TOPB
+       10.53 fF, and TOPA to TOPB was 12.15 fF, which the bench could not
+       see because it holds the other plate at AC ground.
+     - medium
+     - CAP_FIX
+     - CAP_COVER
+   * - 37
+     - A short MIM side is accepted and drawn dirty
+     - Held-out cap_cmim dicts with a unit side near the documented 2 um
+       lower end were drawn and failed MIM.h, TM1.a, TM1.b and LVS, and
+       other sides there were refused by a generator message that names no
+       key.
+     - medium
+     - CAP_BOUND_FIX
+     - CAP_BOUND_COVER
+   * - 38
+     - Out-of-reach rows were made stretch rows
+     - The two delta-V_BE rows of npn_1x8_nx1_cc that the kit's model puts
+       out of reach (3.37 % and 7.31 % against 3 %) were stretch rows,
+       which gate nothing and stay off the pending list.
+     - medium
+     - They gate with their out_of_reach records and stand in the locked
+       pending list with their best figures. Beside them, rows hold
+       delta-V_BE within 1 % of NF(T) V_T ln 8 at -40, 27 and 85 C and its
+       slope within 2 %, with NF and TNF read from the kit's model file.
+     - The spec check of ``signoff run signoff/primitives.toml``;
+       tests/dvbe.test, cases dvbe-2.11 to 2.17 (a 1:7 array reads 6.42 %
+       low, and the wrong sign) and dvbe-6.* (the model reader).
+   * - 39
+     - A second cell of the same name overwrites the first
+     - A pair, then another pair, then a ring built under one name were
+       all accepted, and the last one's .mag and .spice won.
+     - medium
+     - A name already built in the Magic session, of any kind and in any
+       case, or held by Magic already, is refused naming the key name.
+     - tests/build.test, cases name-*.
+   * - 40
+     - Magic without the kit's technology builds empty cells
+     - With a wrong PDK_ROOT Magic falls back to its minimum technology,
+       the library wrote a .mag with no layers and a 0-byte GDS, and
+       cells/build.tcl printed that it had built the cell and exited 0.
+     - medium
+     - The library draws nothing unless ihp-sg13g2 is loaded, cells/build.tcl
+       exits 1 on any failure, and make checks every view with
+       cells/check_views.tcl.
+     - tests/build.test, cases nokit-*, views-* and make-nokit.
+   * - 41
+     - Validation does not bound counts
+     - fingers, multiplier and dummies of 999999 ran for ten minutes and
+       took 20 GB before the process was stopped.
+     - medium
+     - Every count of every kind has a largest value with its reason, in
+       one table of lib/tagcells/params.tcl (primitive datasheet, section
+       2), and is refused at once naming the key.
+     - tests/bounds.test (each bound at and just past it, and the 999999
+       dict refused within 1 s).
+   * - 42
+     - The M3 fault cannot take the hysteresis below 0.3 V
+     - With V_IL near the 0.25 V residue floor the trial trigger keeps
+       0.36 V to 0.54 V of hysteresis over the six corners with M3 removed.
+     - high
+     - V_IL is raised by a weaker M6 until M3 at its smallest drawn size
+       takes the hysteresis below 0.3 V at one corner or more
+       (architecture, section 5).
+     - tagcells:part:hand_sizing and tagcells:fault:m3_missized.
+   * - 43
+     - The V_GS rating holds only for long gates
+     - The process specification rates sg13_hv V_GS at 3.3 V for L of at
+       least 0.6 um (NMOS) and 0.5 um (PMOS); the trial trigger used
+       0.45 um.
+     - high
+     - Every sg13_hv_nmos of ask_demod has L of at least 0.6 um and every
+       sg13_hv_pmos at least 0.5 um.
+     - tagcells:part:hand_sizing (a test on demod/cells.tcl).
+   * - 44
+     - A dummy ring around every MIM array breaks the area budget
+     - At 695 um2 a site the 30 pF array with a full ring takes 56 to 60
+       sites, about 45,800 um2 for both arrays against 36,000 um2.
+     - medium
+     - The ring is for arrays of two or more matched devices only.
+       cap_30p_r3 and cap_6p keep dummies at their row ends.
+     - Rows area_30p_r3 and area_6p of ``signoff run
+       signoff/primitives.toml``.
+   * - 45
+     - The Monte Carlo rows overrun the simulation budget
+     - The two own 40-sample rows at all six corners are 480 of about 640
+       runs, about 26 CPU minutes with the rest against 20.
+     - medium
+     - Each runs its samples at the two corners that bind it, and the step
+       limit is 2 ns once a 1 ns run agrees within 1 %.
+     - tagcells:part:benches (stage times in the closing notes).
+   * - 46
+     - The rail-current hand check sits where the trigger draws nothing
+     - At vpk 3.3 V the trigger draws 2 pA, so a crowbar term off by a
+       factor of 2 passes a hand check made there.
+     - medium
+     - The hand check is made at tt and vpk 1.5 V.
+     - tagcells:part:benches (the current bench's hand test).
+   * - 47
+     - The hysteresis row held its samples at the typical corner only
+     - A row with samples and no corners key runs at tt only, so a trigger
+       whose hysteresis falls below 0.3 V in one sample at ff_leak would
+       pass.
+     - high
+     - The locked hysteresis row names all six corners.
+     - signoff/demod.limits.toml as locked, and tagcells:part:benches.
+   * - 48
+     - Shorted dummies' drain junction counted twice by the extraction
+     - Magic's extraction gives a dummy whose two terminals share a node the
+       whole node's area on top of its terminals' shares. The D node of
+       stack_hvn_w2_l0p45_s2 holds 1.874 um2 of junction where 1.520 um2 is
+       drawn, and its off current at tt reads +22.6 % against its devices
+       without dummies, where a one-off deck with the drawn areas gives
+       +7.9 % (a one-off ngspice deck at commit a176d7d, not kept). The
+       two drain ends of an odd pair are extracted unequal as
+       well (0.414 against 0.338 um2 in pair_lvn_w0p4_l0p13_f1_id).
+     - low
+     - None in the layout. The off-current row of that stack runs at ff_leak
+       only, where channel leakage dominates (+0.6 %), with the reason in
+       the row. The locked pending list takes no new 'tool:' row, so the tt
+       point is not held.
+     - Row ioff_hvn_w2_l0p45_s2 at ff_leak; the tt figure is printed by
+       ``signoff sim signoff/primitives.toml ioff_hvn_w2_l0p45_s2``.
+   * - 49
+     - The 1:8 npn buses see unequal neighbours
+     - Every unit of npn_1x8_nx1_cc has equal risers and crossings, but A's
+       buses run on the inner tracks and B's on the outer ones, so CB holds
+       22.47 fF against 18.57 fF on CA, and CA to BA is 1.22 fF against
+       2.40 fF for CB to BB. No row judges a 1:8 pair's wiring.
+     - low
+     - None yet. delta-V_BE is a DC figure and no wire resistance is
+       extracted for an npn13G2, so the rows cannot see it.
+     - None; named here as a known weakness.
