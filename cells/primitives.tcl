@@ -63,7 +63,7 @@ tagcells::cell res_string res_wmin_w0p5_f3_m2 {device rppd W 0.5 L 2     fingers
 # ------------------------------------------------------------------------------
 
 tagcells::cell cap_array cap_6p       {device cap_cmim W 25.76 L 25.76 multiplier 6     rows 1 dummies 1}
-tagcells::cell cap_array cap_2x2p_cc  {device cap_cmim W 25.76 L 25.76 multiplier {2 2} rows 1 dummies 1}
+tagcells::cell cap_array cap_2x2p_cc  {device cap_cmim W 25.76 L 25.76 multiplier {2 2} rows 2 dummies 1}
 tagcells::cell cap_array cap_30p_r3   {device cap_cmim W 25.76 L 25.76 multiplier 30    rows 3 dummies 1}
 
 # ------------------------------------------------------------------------------

@@ -32,6 +32,12 @@ namespace eval signoff_config {
     variable c_max_pct     1
     variable ratio_max_pct 0.5
 
+    # Two-device MIM arrays: larger over smaller wiring capacitance of the
+    # top plates to BOT, and the coupling of the two top plates, held at
+    # the 12.15 fF that the one-row array of commit 361442d extracted to
+    variable cwire_max     1.05
+    variable couple_max_ff 12.15
+
     # The demodulator's two arrays share the 36,000 um2 MIM budget of the
     # plan's section 13 in proportion to their 30 pF and 6 pF
     variable mim_budget {cap_30p_r3 30000 cap_6p 6000}
@@ -326,10 +332,13 @@ proc signoff_config::res_rows {strings} {
 }
 
 # Capacitance against the hand value at the corner, the two devices' ratio
-# against their unit counts, and the area of the demodulator's arrays
+# against their unit counts, their wiring balance and coupling, and the
+# area of the demodulator's arrays
 proc signoff_config::cap_rows {arrays} {
     variable c_max_pct
     variable ratio_max_pct
+    variable cwire_max
+    variable couple_max_ff
     variable mim_budget
     set out ""
     if {[llength $arrays] == 0} {
@@ -337,8 +346,10 @@ proc signoff_config::cap_rows {arrays} {
     }
 
     append out "\n" [rule "cap_cmim array capacitance"] "\n"
-    append out "# Row names are c_, ratio_ and area_ and the cell name without cap_. The\n"
-    append out "# hand value of sizing/mim.tcl follows the corner's capacitor case.\n"
+    append out "# Row names are c_, ratio_, cwire_, couple_ and area_ and the cell name\n"
+    append out "# without cap_. The hand value of sizing/mim.tcl follows the corner's\n"
+    append out "# capacitor case. cwire_ sums the capacitors of the extracted netlist and\n"
+    append out "# couple_ is the AC current into the held top plate.\n"
     foreach {name params} $arrays {
         append out [bench_entry c_[cell_list::suffix $name cap_] mim.tcl $name]
     }
@@ -354,6 +365,12 @@ proc signoff_config::cap_rows {arrays} {
             append out [entry spec [list name ratio_$suffix figure c_$suffix.ratio_err_pct \
                 max $ratio_max_pct unit % \
                 about "ratio of the two capacitances of $name against [join $counts :]" cell $name]]
+            append out [entry spec [list name cwire_$suffix figure c_$suffix.cwire_ratio \
+                max $cwire_max \
+                about "larger over smaller wiring capacitance of TOPA and TOPB to BOT of $name" cell $name]]
+            append out [entry spec [list name couple_$suffix figure c_$suffix.ccouple_ff \
+                max $couple_max_ff unit fF \
+                about "coupling of TOPA and TOPB of $name" cell $name]]
         }
         if {[dict exists $mim_budget $name]} {
             append out [entry spec [list name area_$suffix figure $name.area_um2 \

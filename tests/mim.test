@@ -114,8 +114,8 @@ test mim-1.2 {bcs takes the minimum and wcs the maximum area capacitance} -body 
 
 # A unit of 10 x 20 um: 1.5 * 200 + 0.04 * 60 = 302.4 fF
 test mim-1.3 {two devices give one value each, A first} -body {
-    lmap value [mim::hand_pf [cell_params cap_3x1p_cc] typ] {format %.4f $value}
-} -result {0.9072 0.6048}
+    lmap value [mim::hand_pf [cell_params cap_4x2p_cc] typ] {format %.4f $value}
+} -result {1.2096 0.6048}
 
 test mim-1.4 {a dict without W is refused} -body {
     mim::hand_pf [dict remove $six W] typ
@@ -240,7 +240,7 @@ test mim-4.4 {a B device counted once too often fails the ratio, not the A value
 test mim-4.5 {every array of the fixture within 0.1 % at all three headers} -body {
     set result {}
     foreach corner {tt ss_slow ff_fast} {
-        foreach cell {cap_6p cap_2x2p_cc cap_3x1p_cc} {
+        foreach cell {cap_6p cap_2x2p_cc cap_4x2p_cc} {
             lassign [bench $cell -corner $corner] status output
             set found [figures $output]
             if {$status != 0 || [dict get $found c_err_pct] >= 0.1
@@ -252,10 +252,60 @@ test mim-4.5 {every array of the fixture within 0.1 % at all three headers} -bod
     set result
 } -result {}
 
-test mim-4.6 {two devices print both values and the ratio} -body {
-    lassign [bench cap_3x1p_cc] status output
+test mim-4.6 {two devices print both values, the ratio and the wiring figures} -body {
+    lassign [bench cap_4x2p_cc] status output
     list $status [lsort [dict keys [figures $output]]]
-} -result {0 {c_a_pf c_b_pf c_err_pct ratio_err_pct}}
+} -result {0 {c_a_pf c_b_pf c_err_pct ccouple_ff cwire_a_ff cwire_b_ff cwire_ratio ratio_err_pct}}
+
+# ------------------------------------------------------------------------------
+# Wiring of two devices
+# ------------------------------------------------------------------------------
+
+# 0.52 / 0.50 = 1.04, with TOPB the larger in cap_2x2p_cc and TOPA, from
+# 0.30 fF on a piece and 0.22 fF on the port, in cap_4x2p_cc
+test mim-6.1 {the wiring ratio is larger over smaller with either plate the larger} -body {
+    set result {}
+    foreach cell {cap_2x2p_cc cap_4x2p_cc} {
+        lassign [bench $cell] status output
+        set found [figures $output]
+        lappend result $status [dict get $found cwire_a_ff] [dict get $found cwire_b_ff] \
+            [dict get $found cwire_ratio]
+    }
+    set result
+} -result {0 0.5000 0.5200 1.04000 0 0.5200 0.5000 1.04000}
+
+# The AC current into the held TOPB against the 12.15 fF and 3.3 fF drawn
+# between the plates. On the extraction of cap_2x2p_cc at commit 361442d
+# the bench read 12.1482 fF, the extracted capacitor's 1.21482e-14 F.
+test mim-6.2 {the coupling from the AC run matches the capacitor between the plates} -body {
+    set result {}
+    foreach {cell hand} {cap_2x2p_cc 12.15 cap_4x2p_cc 3.3} {
+        lassign [bench $cell] status output
+        lappend result $status [expr {abs([dict get [figures $output] ccouple_ff] - $hand) < 0.01}]
+    }
+    set result
+} -result {0 1 0 1}
+
+test mim-6.3 {the wiring ratio is the same in both orders} -body {
+    list [format %.5f [mim_bench::wiring_ratio {6.46e-15 10.53e-15}]] \
+         [format %.5f [mim_bench::wiring_ratio {10.53e-15 6.46e-15}]]
+} -result {1.63003 1.63003}
+
+test mim-6.4 {a wiring value of zero cannot give a ratio} -body {
+    mim_bench::wiring_ratio {0.0 1e-15}
+} -returnCodes error -result {wiring ratio of '0.0 1e-15'}
+
+test mim-6.5 {a netlist without wiring from TOPB to BOT fails} -body {
+    bench cap_2x2p_nowire -netlist wiring.spice
+} -match glob -result {1 {mim: cap_2x2p_nowire: TOPB has no wiring capacitance to BOT in */wiring.spice}}
+
+test mim-6.6 {a garbled capacitor value fails} -body {
+    bench cap_2x2p_garbled -netlist wiring.spice
+} -match glob -result {1 {mim: cap_2x2p_garbled: */wiring.spice line * capacitor Cw1 value '0.5.2f' is not a number}}
+
+test mim-6.7 {wiring hidden in a subcircuit fails} -body {
+    bench cap_2x2p_flat -netlist wiring.spice
+} -match glob -result {1 {mim: cap_2x2p_flat: */wiring.spice line *: cap_2x2p_flat is not flat, it instantiates wires}}
 
 # ------------------------------------------------------------------------------
 # Inputs that cannot be judged

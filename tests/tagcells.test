@@ -783,7 +783,7 @@ foreach {series fingers multiplier} {1 1 1  1 16 1  2 1 1  2 3 1  3 2 1  4 2 1  
 # ------------------------------------------------------------------------------
 
 set cap {device cap_cmim W 25.76 L 25.76 multiplier 6 rows 1 dummies 1}
-set cap_cc [dict replace $cap multiplier {2 2}]
+set cap_cc [dict replace $cap multiplier {2 2} rows 2]
 
 proc cap_text {params} {
     tagcells::spice_text cap_array cap_test [tagcells::validate cap_array $params]
@@ -804,7 +804,7 @@ test cap-unit-at-kit-max {a 30 um side passes at 904 fF and is refused at 1129.4
 } -result {accepted {tagcells: key 'W': a unit of 30.0 x 25.0 um holds 1129.4 fF, above the 1 pF unit limit}}
 
 test cap-side-over-kit {a side over the generator's 30 um is refused} -body {
-    verdict cap_array [dict replace $cap W 2 L 30.01] L
+    verdict cap_array [dict replace $cap W 3 L 30.01] L
 } -result {refused L}
 
 test cap-side-under-kit {a side under the generator's 2 um is refused} -body {
@@ -820,16 +820,23 @@ test cap-three-counts {three unit counts are refused} -body {
 } -result {refused multiplier}
 
 test cap-zero-count {a zero unit count is refused} -body {
-    verdict cap_array [dict replace $cap multiplier {2 0}] multiplier
+    verdict cap_array [dict replace $cap_cc multiplier {2 0}] multiplier
 } -result {refused multiplier}
 
-test cap-two-odd {two odd unit counts cannot share a centre} -body {
-    verdict cap_array [dict replace $cap multiplier {3 1}] multiplier
+# A cross-quad pairs every unit with its image through the array centre
+test cap-two-odd {two odd unit counts cannot be centred} -body {
+    verdict cap_array [dict replace $cap_cc multiplier {3 1}] multiplier
 } -result {refused multiplier}
 
-test cap-two-rows {two devices in two rows are refused} -body {
-    verdict cap_array [dict replace $cap_cc rows 2] rows
-} -result {refused rows}
+test cap-one-odd {one odd unit count cannot be centred either} -body {
+    list [verdict cap_array [dict replace $cap_cc multiplier {3 2}] multiplier] \
+         [verdict cap_array [dict replace $cap_cc multiplier {2 3}] multiplier]
+} -result {{refused multiplier} {refused multiplier}}
+
+test cap-two-rows {two devices in one row or three rows are refused} -body {
+    list [verdict cap_array [dict replace $cap_cc rows 1] rows] \
+         [verdict cap_array [dict replace $cap_cc rows 3] rows]
+} -result {{refused rows} {refused rows}}
 
 test cap-uneven-rows {six units in four rows are refused} -body {
     verdict cap_array [dict replace $cap rows 4] rows
@@ -851,25 +858,26 @@ test cap-spice-one {one device: top plate first, dummies shorted on BOT} -body {
     netlist [cap_text [dict replace $cap rows 2]]
 } -result {{.subckt cap_test TOP BOT} {XC TOP BOT cap_cmim w=25.76u l=25.76u m=6} {XD BOT BOT cap_cmim w=25.76u l=25.76u m=4} {.ends cap_test}}
 
-test cap-spice-two {two devices: TOPA TOPB BOT} -body {
-    netlist [cap_text [dict replace $cap multiplier {3 2}]]
-} -result {{.subckt cap_test TOPA TOPB BOT} {XCA TOPA BOT cap_cmim w=25.76u l=25.76u m=3} {XCB TOPB BOT cap_cmim w=25.76u l=25.76u m=2} {XD BOT BOT cap_cmim w=25.76u l=25.76u m=2} {.ends cap_test}}
+# 4 x 5 sites less 6 units leave 14 dummies
+test cap-spice-two {two devices: TOPA TOPB BOT, the ring's dummies shorted on BOT} -body {
+    netlist [cap_text [dict replace $cap_cc multiplier {4 2}]]
+} -result {{.subckt cap_test TOPA TOPB BOT} {XCA TOPA BOT cap_cmim w=25.76u l=25.76u m=4} {XCB TOPB BOT cap_cmim w=25.76u l=25.76u m=2} {XD BOT BOT cap_cmim w=25.76u l=25.76u m=14} {.ends cap_test}}
 
 test cap-grid-one {one device fills every row between its dummies} -body {
     tagcells::cap_grid [tagcells::validate cap_array [dict replace $cap rows 2 dummies 2]]
 } -result {{D D T T T D D} {D D T T T D D}}
 
-# A palindrome puts both centroids on the row centre
-foreach {counts grid} {
-    {2 2} {D B A A B D}
-    {4 2} {D A B A A B A D}
-    {3 2} {D B A A A B D}
-    {2 3} {D B A B A B D}
-    {2 6} {D B B A B B A B B D}
+# The upper core row is the lower one turned through 180 degrees
+foreach {counts dummies grid} {
+    {2 2} 1 {{D D D D} {D B A D} {D A B D} {D D D D}}
+    {4 4} 1 {{D D D D D D} {D B A B A D} {D A B A B D} {D D D D D D}}
+    {4 2} 1 {{D D D D D} {D A B A D} {D A B A D} {D D D D D}}
+    {2 6} 1 {{D D D D D D} {D B B A B D} {D B A B B D} {D D D D D D}}
+    {2 2} 2 {{D D D D D D} {D D D D D D} {D D B A D D} {D D A B D D} {D D D D D D} {D D D D D D}}
 } {
-    test cap-grid-[join $counts x] "two devices $counts in common centroid" -body {
-        tagcells::cap_grid [tagcells::validate cap_array [dict replace $cap multiplier $counts]]
-    } -result [list $grid]
+    test cap-grid-[join $counts x]-d$dummies "two devices $counts as a cross-quad in a ring of $dummies" -body {
+        tagcells::cap_grid [tagcells::validate cap_array [dict replace $cap_cc multiplier $counts dummies $dummies]]
+    } -result $grid
 }
 
 # ------------------------------------------------------------------------------

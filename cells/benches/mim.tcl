@@ -14,6 +14,7 @@ namespace eval mim_bench {
 }
 
 source [file join $mim_bench::root sizing mim.tcl]
+source [file join $mim_bench::root cells benches symmetry.tcl]
 source [file join $mim_bench::root cells benches bench.tcl]
 set bench::name mim
 namespace eval mim_bench {
@@ -46,6 +47,8 @@ proc mim_bench::circuit {cell devices header netlist} {
     return $text
 }
 
+# With two devices the current into the held TOPB of the copy that drives
+# TOPA gives the coupling of the two top plates
 proc mim_bench::control {deck devices} {
     variable frequency
     set text [bench::control_head Capacitance $deck]
@@ -54,6 +57,10 @@ proc mim_bench::control {deck devices} {
         set tag [string tolower $device]
         append text "let c_$tag = abs(i(vbot_$tag)) / (2 * pi * $frequency)\n"
         append text "echo figure c_$tag \$&c_$tag\n"
+    }
+    if {[llength $devices] == 2} {
+        append text "let c_ab = abs(i(va_b)) / (2 * pi * $frequency)\n"
+        append text "echo figure c_ab \$&c_ab\n"
     }
     append text ".endc\n.end\n"
     return $text
@@ -89,6 +96,34 @@ proc mim_bench::ratio_error_pct {values counts} {
     expr {100.0 * abs(($a / $b) / (double($units_a) / $units_b) - 1.0)}
 }
 
+# Wiring capacitance of TOPA and of TOPB to BOT, in F, from the capacitors
+# of the netlist. The reader of the symmetry bench folds the pieces of a net
+# with "rc" parasitics onto its port; it is given this cell's ports.
+proc mim_bench::wiring_to_bot {path cell} {
+    set symmetry::ports {TOPA TOPB BOT}
+    set netlist [symmetry::read_netlist $path $cell]
+    set coupling [dict get [symmetry::sums [dict get $netlist capacitors]] coupling]
+    set result {}
+    foreach top {TOPA TOPB} {
+        set pair [lsort [list $top BOT]]
+        set farad [expr {[dict exists $coupling $pair] ? [dict get $coupling $pair] : 0.0}]
+        if {$farad <= 0} {
+            error "$top has no wiring capacitance to BOT in $path"
+        }
+        lappend result $farad
+    }
+    return $result
+}
+
+# Larger over smaller of the two plates' wiring capacitance to BOT
+proc mim_bench::wiring_ratio {values} {
+    lassign $values a b
+    if {[llength $values] != 2 || $a <= 0 || $b <= 0} {
+        error "wiring ratio of '$values'"
+    }
+    expr {max($a, $b) / min($a, $b)}
+}
+
 # ------------------------------------------------------------------------------
 # Run
 # ------------------------------------------------------------------------------
@@ -110,11 +145,22 @@ proc mim_bench::main {argv} {
     write_file [file join $folder mim.cir] [circuit $cell $devices $header $netlist]
     write_file [file join $folder mim_control.cir] [control mim.cir $devices]
 
+    # The wiring figures are read first, so that a netlist without them
+    # fails before any run
+    if {[llength $devices] == 2} {
+        if {[catch {wiring_to_bot $netlist $cell} wiring]} {
+            fail "$cell: $wiring"
+        }
+    }
+
     set names [lmap device $devices {string cat c_ [string tolower $device]}]
+    if {[llength $devices] == 2} {
+        lappend names c_ab
+    }
     set log [bench::ngspice $folder mim_control.cir mim.log]
     set found [bench::figures $log $names]
     set values {}
-    foreach name $names {
+    foreach name [lrange $names 0 [llength $devices]-1] {
         set farad [dict get $found $name]
         if {$farad <= 0} {
             fail "$name is $farad F"
@@ -128,6 +174,11 @@ proc mim_bench::main {argv} {
     puts "c_err_pct = [format %.4f [worst_error_pct $values $hands]]"
     if {[llength $devices] == 2} {
         puts "ratio_err_pct = [format %.4f [ratio_error_pct $values $counts]]"
+        lassign $wiring wiring_a wiring_b
+        puts "cwire_a_ff = [format %.4f [expr {$wiring_a * 1e15}]]"
+        puts "cwire_b_ff = [format %.4f [expr {$wiring_b * 1e15}]]"
+        puts "cwire_ratio = [format %.5f [wiring_ratio $wiring]]"
+        puts "ccouple_ff = [format %.4f [expr {[dict get $found c_ab] * 1e15}]]"
     }
 }
 
