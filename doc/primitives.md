@@ -335,48 +335,64 @@ The planted fault rppd_spacing_cut (tests/faults/rppd_spacing_cut.patch) cuts th
 
 ## 12. cap_cmim array
 
-A cap_array cell is a row or a block of equal cap_cmim units drawn by one call of the kit's Magic generator sg13g2::cap_cmim, with the unit at most 1 pF and dummy units at both ends of every row. The units share one Metal5 bottom plate (BOT), so neighbouring MIMs stand at the MIM space of 0.6 um (MIM.b) and the Metal5 encloses the array by 0.6 um (MIM.c). The generator steps its units by its own plate pitch plus cap_spacing, and the library gives it a cap_spacing of minus one enclosure to reach that pitch. Every top plate of TopMetal1 lies 0.52 um inside its MIM and holds the generator's TopVia1 array, so that plates of two nets keep the TopMetal1 space of 1.64 um (TM1.b) across the gap, and the top plate is reached only through TopVia1 (MIM.h). A dummy's top plate runs out past the row end to a column of TopVia1 on the extended Metal5, which ties it to BOT. One device takes a single TopMetal1 plate over all its units (TOP). Two devices lie in one row in common centroid, and each unit reaches its own TopMetal1 bus across its MIM edge, TOPA above the row and TOPB below it, each 1.12 um off the MIMs so that it keeps TM1.b to every foreign plate.
+A cap_array cell is an array of equal cap_cmim units drawn by the kit's Magic generator sg13g2::cap_cmim, with the unit at most 1 pF. The units share one Metal5 bottom plate (BOT), so neighbouring MIMs stand at the MIM space of 0.6 um (MIM.b) and the Metal5 encloses every MIM by 0.6 um (MIM.c). The generator steps its units by its own plate pitch plus cap_spacing, and the library gives it a cap_spacing of minus one enclosure to reach that pitch. Every top plate of TopMetal1 lies 0.52 um inside its MIM and holds the generator's TopVia1 array, so that plates of two nets keep the TopMetal1 space of 1.64 um (TM1.b) across the gap, and a top plate is reached only through TopVia1 and TopMetal1 (MIM.h). Every dummy unit has its own top plate, which runs out past the array to TopVia1 on the extended Metal5 and so is tied to BOT.
+
+One device takes a single TopMetal1 plate over all its units (TOP), in one or more rows with dummy units at both ends of every row and none above or below. A full ring of dummies is left out there, because it would add about 10,000 um2 to the two arrays of the demodulator and take them past the architecture's budget of 36,000 um2 for all MIM arrays.
+
+Two devices are placed as a cross-quad inside a ring of dummy units. They fill two core rows, and the upper row is the lower row turned through 180 degrees, so every unit has an image of its own device through the array centre and both centroids lie exactly on it. The dummies key gives the width of the ring. The two core rows stand 12.68 um apart, and this wiring channel holds the TOPA bus next to the lower row and the TOPB bus next to the upper row, 1.64 um apart. TOPA leaves the array to the west and TOPB to the east. Each unit of the lower row brings its plate into the channel on a 1.64 um lane at the west edge of its column, and each unit of the upper row on a lane at the east edge. A lane that meets the other device's bus first (TOPB in the lower row, TOPA in the upper row) drops through TopVia1 to a Metal5 run, which passes under that bus and comes up inside its own bus. Half the units of each device cross in this way, and the other half reach their bus directly. The channel holds no Metal5 apart from these runs and a link at each end, which joins the bottom plates of the two halves. In cap_2x2p_cc every unit of both devices has the other device on one side, a dummy on two sides and the channel on the fourth.
 
 The array takes the keys in the following table.
 
-| key        | values                              | meaning                                                        |
-| ---------- | ----------------------------------- | -------------------------------------------------------------- |
-| device     | cap_cmim                            | kit device drawn                                               |
-| W          | 2 um to 30 um, 0.01 um grid         | width of one unit's MIM                                        |
-| L          | 2 um to 30 um, 0.01 um grid         | height of one unit's MIM                                       |
-| multiplier | one count, or two counts {A B}      | units of the one device, or of devices A and B                 |
-| rows       | 1 or more, 1 for two devices        | rows of the array; one device's units fill them evenly         |
-| dummies    | 1 or more                           | dummy units at each end of every row                           |
+| key        | values                                                   | meaning                                                              |
+| ---------- | -------------------------------------------------------- | -------------------------------------------------------------------- |
+| device     | cap_cmim                                                 | kit device drawn                                                     |
+| W          | 2.68 um (4.12 um for two devices) to 30 um, 0.01 um grid | width of one unit's MIM                                              |
+| L          | 2.68 um to 30 um, 0.01 um grid                           | height of one unit's MIM                                             |
+| multiplier | one count, or two even counts {A B}                      | units of the one device, or of devices A and B                       |
+| rows       | 1 or more, 2 for two devices                             | rows of the array; one device's units fill them evenly               |
+| dummies    | 1 or more                                                | dummy units at each row end, or the width of the ring of two devices |
 
-The side limits are the generator's. A unit holds CMIMA W L + CMIMP 2 (W + L), and the library refuses a unit above 1 pF at the typical values, so 25.76 um x 25.76 um (999.5 fF) is the largest square unit. Two devices are placed as a palindrome of units, so both centroids lie on the row centre. At most one of the two counts may be odd, and that device takes the middle unit. The schematic lists each device as one cap_cmim with m = its unit count and the top plate first, and the dummies as one cap_cmim with both plates on BOT, which LVS drops as shorted.
+The lower bound of a side is set by TM1.a. The TopMetal1 plate stands 0.52 um inside each side of the MIM and must be 1.64 um wide, so W and L are at least 2.68 um. With two devices a column can hold a lower lane at its west edge and an upper lane at its east edge that both cross, and their Metal5 runs, each 1.2 um wide and 0.74 um inside a side of the MIM, pass side by side under the buses. They must keep the Metal5 space of 0.24 um (M5.e), so W is at least 2 x (0.74 + 1.2) + 0.24 = 4.12 um for two devices. The generator's own limits are 2 um to 30 um. A smaller side is refused with an error that names W or L and the bound. A count that cannot be centred (an odd count of either device) is refused naming multiplier, and two devices in other than two rows naming rows.
 
-The sets of cells/primitives.tcl are given below. cap_6p is the paper's 6 pF ripple filter capacitor and cap_30p_r3 its 30 pF envelope detector capacitor, the largest array that the demodulator may need. The two together take 31,261 um2 of the 36,000 um2 that the architecture's budget allows for all MIM arrays, and each has a row that holds its area to its share of that budget (30,000 um2 and 6,000 um2).
+The arrays of tests/cases/cap/bounds.tcl sit at these bounds: one device at W 2.68 um, at L 2.68 um and at both in two rows with a ring of two, and two devices at W 4.12 um and at L 2.68 um, with {2 2}, {4 2}, {4 4} and {2 6} units. They were drawn with cells/build.tcl and run once, outside CI, with `signoff run tests/cases/cap/bounds.toml --only drc,lvs,pex` on commit 074179c. All seven passed DRC in the kit's decks, LVS and extraction, and check/kit_rules.py found no violation. Drawn one grid step past the bound from a copy of the library with the bound lowered, L 2.67 um failed TM1.a and TM1.b for one and for two devices, and W 2.67 um for one device stopped at the generator, which widens a plate under 1.64 um and so moves every unit off its pitch. W 4.11 um for two devices brings two Metal5 runs 0.23 um apart over a 3.7 um run, which neither the kit's M5.e nor the Mn.e figure of section 14 flags, because both compare the layer with its own wide part. The bound follows M5.e as the layout rules state it.
+
+A unit holds CMIMA W L + CMIMP 2 (W + L), and the library refuses a unit above 1 pF at the typical values, so 25.76 um x 25.76 um (999.5 fF) is the largest square unit. The schematic lists each device as one cap_cmim with m = its unit count and the top plate first, and the dummies as one cap_cmim with both plates on BOT, which LVS drops as shorted.
+
+The sets of cells/primitives.tcl are given below. cap_6p is the paper's 6 pF ripple filter capacitor and cap_30p_r3 its 30 pF envelope detector capacitor, the largest array that the demodulator may need. The two together take 31,261 um2 of the 36,000 um2 that the architecture's budget allows for all MIM arrays, and each has a row that holds its area to its share of that budget (30,000 um2 and 6,000 um2). cap_2x2p_cc is the two-device set.
 
 | cell        | W x L (um)    | multiplier | rows | dummies | sites    | area (um2) |
 | ----------- | ------------- | ---------- | ---- | ------- | -------- | ---------- |
 | cap_6p      | 25.76 x 25.76 | 6          | 1    | 1       | 1 x 8    | 5,779.1    |
-| cap_2x2p_cc | 25.76 x 25.76 | {2 2}      | 1    | 1       | 1 x 6    | 5,056.1    |
+| cap_2x2p_cc | 25.76 x 25.76 | {2 2}      | 2    | 1       | 4 x 4    | 13,179     |
 | cap_30p_r3  | 25.76 x 25.76 | 30         | 3    | 1       | 3 x 12   | 25,482     |
 
 cells/benches/mim.tcl builds one copy of the cell for each device, drives that device's top plate with 1 V AC at 1 MHz, holds every other top plate and BOT at AC ground, and takes the capacitance from the current into BOT, so the wiring to the substrate is left out. The hand value of sizing/mim.tcl takes the figures of the kit's process specification, section 2.12 MIM Capacitor: CMIMA 1.5 fF/um2 (1.35 minimum, 1.65 maximum) and CMIMP 0.04 fF/um. The bench reads the corner's capacitor case from the cornerCAP.lib line of its header, and cap_bcs and cap_wcs scale the kit's area term by 0.9 and 1.1, which are the minimum and the maximum. Each set has a row of at most 1 % error against its hand value, and the two-device set a row of at most 0.5 % on C_A / C_B against the unit counts.
 
-The figures of the run of section 15 are given below, on the extracted netlist. The error is the larger of the devices' |simulated - hand| / hand.
+The held top plate hides the two devices' coupling from the capacitance, so for two devices the bench prints two more figures, each with its own row. cwire_ratio is the larger over the smaller wiring capacitance of TOPA and of TOPB to BOT, summed over the capacitors of the extracted netlist (pieces of a net that "rc" parasitics write are counted to their port), and is held to at most 1.05. ccouple_ff is the coupling of TOPA and TOPB, taken from the AC current into the held TOPB of the copy that drives TOPA, and is held to at most 12.15 fF, the figure that the one-row array of commit 361442d (D B A A B D) extracted to. On that array's extracted netlist the bench read 6.4561 fF and 10.5294 fF to BOT (ratio 1.631) and a coupling of 12.1482 fF, which is the extracted capacitor between the plates to five digits.
+
+The figures below are from `signoff run signoff/primitives.toml` on commit 074179c, on the extracted netlist. The error is the larger of the devices' |simulated - hand| / hand.
 
 | cell        | corner  | case | hand (pF)     | simulated (pF)  | error (%) | ratio error (%) |
 | ----------- | ------- | ---- | ------------- | --------------- | --------- | --------------- |
 | cap_6p      | tt      | typ  | 5.9969        | 6.0095          | 0.21      |                 |
 | cap_6p      | ss_slow | wcs  | 6.5941        | 6.6081          | 0.21      |                 |
 | cap_6p      | ff_fast | bcs  | 5.3997        | 5.4110          | 0.21      |                 |
-| cap_2x2p_cc | tt      | typ  | 1.9990 each   | 2.0054, 2.0095  | 0.53      | 0.20            |
-| cap_2x2p_cc | ss_slow | wcs  | 2.1980 each   | 2.2050, 2.2091  | 0.50      | 0.18            |
-| cap_2x2p_cc | ff_fast | bcs  | 1.7999 each   | 1.8059, 1.8100  | 0.56      | 0.22            |
+| cap_2x2p_cc | tt      | typ  | 1.9990 each   | 2.0124 each     | 0.67      | 0.00            |
+| cap_2x2p_cc | ss_slow | wcs  | 2.1980 each   | 2.2120 each     | 0.63      | 0.00            |
+| cap_2x2p_cc | ff_fast | bcs  | 1.7999 each   | 1.8130 each     | 0.73      | 0.00            |
 | cap_30p_r3  | tt      | typ  | 29.9846       | 30.0379         | 0.18      |                 |
 | cap_30p_r3  | ss_slow | wcs  | 32.9707       | 33.0311         | 0.18      |                 |
 | cap_30p_r3  | ff_fast | bcs  | 26.9985       | 27.0456         | 0.17      |                 |
 
-The simulation reads up to 0.56 % high, which is the extracted coupling of the top plates and buses to BOT that the hand value leaves out (12.6 fF in cap_6p). In cap_2x2p_cc the B units stand at the row ends beside the dummies, whose top plates are on BOT, so TOPB couples 4 fF more to BOT than TOPA, and that sets the ratio error of 0.2 %.
+The simulation reads up to 0.73 % high, which is the extracted coupling of the top plates, lanes and buses to BOT that the hand value leaves out (12.6 fF in cap_6p). The wiring figures of cap_2x2p_cc in the same run are given below. The extraction gives the same figures at every corner.
 
-tests/mim.test runs the bench at tt on fixture netlists of the schematic form and requires the capacitance within 0.1 % of the hand value, so a factor of 2, half the unit area and a unit counted twice (16.7 % in six) would fail, and the test holds each of these cases. It also holds the worst error and the ratio with unequal values in both orders, and every input that must fail.
+| cell        | TOPA to BOT (fF) | TOPB to BOT (fF) | cwire_ratio | ccouple_ff (fF) |
+| ----------- | ---------------- | ---------------- | ----------- | --------------- |
+| cap_2x2p_cc | 13.4778          | 13.4778          | 1.00000     | 10.6570         |
+
+Each core unit of cap_2x2p_cc has two dummy plates beside it, on BOT, where the one-row array gave A none and B one, so each device couples about twice as much to BOT as A did there, and both couple equally. The coupling between the plates is that of the two pairs of neighbouring plates and of the two buses along the channel.
+
+tests/mim.test runs the bench at tt on fixture netlists of the schematic form, with small wiring capacitors on the two-device arrays, and requires the capacitance within 0.1 % of the hand value, so a factor of 2, half the unit area and a unit counted twice (16.7 % in six) would fail, and the test holds each of these cases. It also holds the worst error, the ratio and the wiring ratio with unequal values in both orders, the coupling against the fixture's capacitor between the plates, and every input that must fail, among them a netlist without wiring from a top plate to BOT, a garbled capacitor and wiring hidden in a subcircuit. tests/cap.test holds the side bounds one grid step inside and past, for W and L and for one and two devices, the centroids of six cross-quads within 5 nm of the centre, the neighbours of cap_2x2p_cc, and draws the arrays of tests/cases/cap/bounds.tcl in Magic.
 
 ## 13. Via strap
 
