@@ -340,8 +340,11 @@ def wide_space(cell, rules, layer, key):
     run = cell.dbu_of(rules[key + "_cr"]) + 1
 
     # Projection pairs only edges that face each other over a common run,
-    # which is all that the rule covers, and measures them square across
+    # which is all that the rule covers, and measures them square across.
+    # The separation of the layer from its own wide part skips two lines
+    # that are both wide, so the wide part's own space is measured too.
     pairs = metal.separation_check(wide, search, metrics=db.Region.Projection, min_projection=run)
+    pairs += wide.space_check(search, metrics=db.Region.Projection, min_projection=run)
     return min(pairs.each(), key=lambda pair: pair.distance(), default=None)
 
 

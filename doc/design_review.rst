@@ -713,11 +713,11 @@ measure gave findings 29 to 32. They are given in the following table.
        whose top plates are on BOT, so TOPB couples 4 fF more to BOT than
        TOPA and C_A / C_B reads 0.2 % off the unit ratio.
      - low
-     - None yet. The ratio row holds it at most 0.5 %. A wider TopMetal1
-       space between the dummies and the end units would even the
-       coupling of the two devices.
-     - Spec row ratio_2x2p_cc of ``signoff run signoff/primitives.toml``
-       (primitive datasheet, section 12).
+     - The ratio row held it at most 0.5 %. Finding 36 gave the same case
+       with its extracted figures, and the cross-quad in a dummy ring now
+       mends it.
+     - Rows ratio_2x2p_cc, cwire_2x2p_cc and couple_2x2p_cc of ``signoff
+       run signoff/primitives.toml`` (primitive datasheet, section 12).
 
 7. Fourth round
 ===============
@@ -791,8 +791,14 @@ the following table.
        10.53 fF, and TOPA to TOPB was 12.15 fF, which the bench could not
        see because it holds the other plate at AC ground.
      - medium
-     - CAP_FIX
-     - CAP_COVER
+     - Two-device arrays are a cross-quad in two core rows, the upper row
+       the lower one turned 180 degrees, inside a full ring of dummy units
+       on BOT (primitive datasheet, section 12). In cap_2x2p_cc both top
+       plates now hold 13.48 fF to BOT and couple 10.66 fF to each other
+       (``signoff run signoff/primitives.toml`` at commit 074179c).
+     - Rows cwire_2x2p_cc (at most 1.05) and couple_2x2p_cc (at most
+       12.15 fF); tests/mim.test, cases mim-6.*; tests/cap.test, cases
+       centroid-*, neighbours-* and ring-*.
    * - 37
      - A short MIM side is accepted and drawn dirty
      - Held-out cap_cmim dicts with a unit side near the documented 2 um
@@ -800,8 +806,13 @@ the following table.
        other sides there were refused by a generator message that names no
        key.
      - medium
-     - CAP_BOUND_FIX
-     - CAP_BOUND_COVER
+     - The TopMetal1 plate stands 0.52 um inside the MIM and must meet TM1.a,
+       so W and L are at least 2.68 um, and W at least 4.12 um for two
+       devices, whose Metal5 crossings must keep M5.e. A smaller side is
+       refused naming W or L. The arrays at the bounds passed DRC, LVS and
+       extraction in a run outside CI (primitive datasheet, section 12).
+     - tests/cap.test, cases bound-* (one grid step inside and past each
+       bound for W and L, one and two devices) and draw-bounds*.
    * - 38
      - Out-of-reach rows were made stretch rows
      - The two delta-V_BE rows of npn_1x8_nx1_cc that the kit's model puts

@@ -96,14 +96,15 @@ foreach {key at past} {multiplier 16 17 dummies 8 9} {
     } -result "above $key"
 }
 
-# Two capacitor devices in one row, each count bounded, in both orders
+# Two capacitor devices in their two cross-quad rows, each count bounded,
+# in both orders
 foreach {label counts expected} {
     both-at   {64 64} accepted
     a-past    {65 2}  {above multiplier}
     b-past    {2 65}  {above multiplier}
 } {
     test cap-two-$label "cap_array multiplier {$counts}" -body {
-        verdict cap_array [dict replace $cap multiplier $counts] multiplier
+        verdict cap_array [dict replace $cap multiplier $counts rows 2] multiplier
     } -result $expected
 }
 

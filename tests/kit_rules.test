@@ -76,6 +76,14 @@ if {![info exists env(PDK_ROOT)]} {
 #   metal3_f_below          M3.f          fail   0.595  yes
 #   metal1_f_*, metal3_f_*  pass          pass          yes, above, narrow, short
 #   metal1_order_ab, _ba    M1.e (2)      fail   0.190  yes
+#
+# The cases metal1_both_* and metal5_both_* (two lines both wider than the
+# width bound, 5 nm under and over the space) were added later. The kit
+# deck's M1.e and Mn.e are a separation of the layer from its own wide part,
+# which KLayout does not report between two wide lines; the same separation
+# in a KLayout Python run at this work gave no pair for two 1.2 um wide
+# lines 0.23 um apart, where a wide line beside a narrow one gives 0.230 um.
+# The cases themselves have not been run through the kit's decks.
 #   metaln_order_ab, _ba    M2.e, M4.e    fail   0.215  yes
 
 # ------------------------------------------------------------------------------
@@ -141,7 +149,7 @@ test python-klayout "$python has the klayout module" -body {
 test make-cases {the generator writes every case} -body {
     lassign [run_python $maker $cases] status output
     list $status [llength [glob -nocomplain -directory $cases *.gds]]
-} -result {0 65}
+} -result {0 69}
 
 # ------------------------------------------------------------------------------
 # Latch-up
@@ -230,6 +238,10 @@ foreach {case rule expected} {
     metal3_f_above  M1.f/Mn.f {0 {0.605 um (Metal3)} pass}
     metal3_f_narrow M1.f/Mn.f {0 {none within 1.8 um} pass}
     metal3_f_short  M1.f/Mn.f {0 {none within 1.8 um} pass}
+    metal1_both_below M1.e    {1 {0.215 um} fail}
+    metal1_both_above M1.e    {0 {0.225 um} pass}
+    metal5_both_below Mn.e    {1 {0.235 um (Metal5)} fail}
+    metal5_both_above Mn.e    {0 {0.245 um (Metal5)} pass}
     metal1_order_ab M1.e      {1 {0.190 um} fail}
     metal1_order_ba M1.e      {1 {0.190 um} fail}
     metaln_order_ab Mn.e      {1 {0.215 um (Metal4)} fail}

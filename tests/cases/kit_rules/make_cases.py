@@ -224,6 +224,15 @@ def wide_cases():
             case.line_pair(layer, 0, line, common, gap, neighbour)
             cases.append(case)
 
+    # Both lines wide, which a separation of the layer from its own wide
+    # part does not see
+    for layer in ("Metal1", "Metal5"):
+        width, run, space, neighbour = WIDE[layer]
+        for suffix, gap in (("both_below", space - 0.005), ("both_above", space + 0.005)):
+            case = Case(f"{layer.lower()}_{suffix}")
+            case.line_pair(layer, 0, width + 0.01, run + 0.01, gap, width + 0.01)
+            cases.append(case)
+
     for name, spaces in (("metal1_order_ab", (0.19, 0.20)), ("metal1_order_ba", (0.20, 0.19))):
         case = Case(name)
         for pair, gap in enumerate(spaces):

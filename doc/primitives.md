@@ -547,9 +547,9 @@ check/strap_current.py takes the GDS, the two metals and the current, and reads 
 
 check/kit_rules.py reads every GDS that `make` builds with KLayout's Python module and measures two of the kit's rules itself, LU.b (and LU.a, which costs nothing more) and the wide-line spaces. Layer numbers come from the kit's KLayout layer table and the rule values from the kit's DRC rule file, so a layer or a value missing there fails the run, as do an unreadable GDS and a file with no top cell or more than one. `make kit-rules` runs it, `make check` calls that target, and the table is kept in build/kit_rules.txt.
 
-The latch-up figure is the largest Euclidean distance from any point of N+ active outside an N-well to the nearest ptap, or of P+ active in an N-well to the nearest ntap of the same well. It is found by a best-first split of the active shapes to 1 nm, because the distance is 1-Lipschitz and its largest value over a convex piece lies on a vertex. A tap counts only where it holds a contact. The kit's deck flags only an N+ shape that has no part within its 20 um zone, which it grows in octagon steps, and it counts every tap, so the script is the stricter of the two (design review, finding 17). A wide line is the metal that survives an opening by half the width bound, as in the deck, and the figure is the smallest space between wide metal and any metal of its layer over a common run above the run bound. The search reaches three times the limit, so a figure of 'none within' means that no such pair lies closer.
+The latch-up figure is the largest Euclidean distance from any point of N+ active outside an N-well to the nearest ptap, or of P+ active in an N-well to the nearest ntap of the same well. It is found by a best-first split of the active shapes to 1 nm, because the distance is 1-Lipschitz and its largest value over a convex piece lies on a vertex. A tap counts only where it holds a contact. The kit's deck flags only an N+ shape that has no part within its 20 um zone, which it grows in octagon steps, and it counts every tap, so the script is the stricter of the two (design review, finding 17). A wide line is the metal that survives an opening by half the width bound, as in the deck, and the figure is the smallest space between wide metal and any metal of its layer over a common run above the run bound, two wide lines included. The deck's separation of the layer from its own wide part does not report two lines that are both wide, so the script also measures the space of the wide part itself. The search reaches three times the limit, so a figure of 'none within' means that no such pair lies closer.
 
-tests/kit_rules.test builds its cases in KLayout at run time: N+ at 19.99 um and 20.01 um from a ptap, the 25 um strip with a ptap 1 um past one end (26.000 um, which the script fails and the deck passes), hand cases by Pythagoras, and on each metal a space just below and just above the wide-line limit beside a line just wider than the width bound over a run just over the run bound, beside a line just narrower, and over a run just under the bound. The deck was run once on the same cases, and every case that it fails the script fails too. The cases where the two differ are recorded in the test file.
+tests/kit_rules.test builds its cases in KLayout at run time: N+ at 19.99 um and 20.01 um from a ptap, the 25 um strip with a ptap 1 um past one end (26.000 um, which the script fails and the deck passes), hand cases by Pythagoras, and on each metal a space just below and just above the wide-line limit beside a line just wider than the width bound over a run just over the run bound, beside a line just narrower, and over a run just under the bound, and on Metal1 and Metal5 two lines both just wider than the bound at a space just below and just above the limit. The deck was run once on the same cases, and every case that it fails the script fails too. The cases where the two differ are recorded in the test file.
 
 The library computes the same distance for a MOS row from its dict (section 2) and refuses a row beyond 20 um. tests/tie_reach.test compares that figure with the script's on every MOS cell, and they agree to 1 nm. It also draws the two tall rows of the review, an sg13_hv_nmos pair of W 25 um and 12 fingers and an sg13_hv_pmos pair of W 30 um and 6 fingers, both with ring none, and an NMOS row at the limit, W 34.98 um. The script measures 15.010 um, 17.510 um and 20.000 um, and the kit's main and maximal decks and signoff's drc report no violation on them. With tap rows above and below, the farthest point of these rows lies half the row height plus 2.51 um from the tie, not 26 um.
 
