@@ -61,14 +61,14 @@ proc figures {output} {
     return $found
 }
 
-# Drain current of a hand-written deck in plain ngspice, in fA, flowing
+# Drain current of a plain ngspice deck written by the test, in fA, flowing
 # into the node DRAIN from its source VD
 proc plain_deck {name devices drain rail} {
     set folder [file join $::work plain_$name]
     file delete -force $folder
     file mkdir $folder
     file copy [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
-    set deck "* Off current of $name by hand\n"
+    set deck "* Off current of $name, plain deck\n"
     append deck ".lib cornerMOShv.lib mos_tt\n.lib cornerMOSlv.lib mos_tt\n.temp 27\n"
     append deck $devices
     append deck "VD DR 0 dc=$drain\nVH RAIL 0 dc=$rail\n"
@@ -131,7 +131,7 @@ test ioff-2.2 {bare devices of a two-high stack from the dict} -body {
 # ------------------------------------------------------------------------------
 
 # The subcircuits of stacks.spice hold no dummy, so both figures must agree,
-# and the bare figure must equal the same devices written by hand.
+# and the bare figure must equal the same devices in a plain deck.
 foreach {cell devices drain rail} {
     stack_hvn_w2_l0p45_s2
         "XM1 DR 0 X1 0 sg13_hv_nmos w=2u l=0.45u ng=1 m=1\nXM2 X1 0 0 0 sg13_hv_nmos w=2u l=0.45u ng=1 m=1\n"

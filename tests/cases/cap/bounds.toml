@@ -2,7 +2,7 @@
 # bounds.toml   DRC and LVS of the cap_cmim arrays at the side bound
 # ==============================================================================
 #
-# Run by hand from the project's root, not in CI:
+# Run from the project's root, outside CI:
 #   mkdir -p build/cap_bounds && cd build/cap_bounds && \
 #     TAGCELLS_CELLS=$PWD/../../tests/cases/cap/bounds.tcl magic -dnull -noconsole \
 #     -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../cells/build.tcl

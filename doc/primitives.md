@@ -315,7 +315,7 @@ The rows also run at ff_leak, which the configuration adds to the corners of the
 
 cells/benches/ioff.tcl measures the off current of a stack. Every gate and the bulk sit on the source, and |V_DS| is the drive of the on-resistance bench, the corner's VDD held at the 3.3 V rating of the hv devices and the lv rail of 1.2 V scaled by VDD / 3.3 for sg13_lv_nmos, because no deck of the project puts more than a device's rating across it. An NMOS stack has D at that voltage and S at ground, a PMOS stack S at that voltage and D at ground. In the same deck the bench simulates the series devices of the dict as kit device lines without dummies, and it prints the current into the drain of both (ioff_fa and bare_fa, positive for an off current) and err_pct = 100 (ioff_fa / bare_fa - 1). Each stack has a row that holds err_pct within -10 % to 10 % at tt and ff_leak. The ff_leak corner (ff, res, cap and hbt bcs, 3.6 V, 85 C) is the leakage corner of the demodulator and is not among the corners of signoff/primitives.limits.toml, so cells/signoff_config.tcl writes it into signoff/primitives.toml with the values that signoff/demod.limits.toml gives it, and every row of the library runs there.
 
-tests/ioff.test runs the bench at tt on stacks without dummies and requires err_pct within 0.01 % and bare_fa within 1 % of the same devices written by hand in a plain ngspice deck, for an NMOS and a PMOS two-high stack, the 16-finger switch and the lv switch, so a factor of 2, a wrong width or a swapped drain and source rail fails. A stack with a dummy from D to S reads more than 100 % there.
+tests/ioff.test runs the bench at tt on stacks without dummies and requires err_pct within 0.01 % and bare_fa within 1 % of the same devices written out in a plain ngspice deck of the test, for an NMOS and a PMOS two-high stack, the 16-finger switch and the lv switch, so a factor of 2, a wrong width or a swapped drain and source rail fails. A stack with a dummy from D to S reads more than 100 % there.
 
 The off currents of the five sets are given below. The old rule is the library of commit a176d7d with the patch tests/cases/dummies/old_rule.patch applied, and the new rule is commit a176d7d itself, each run with `signoff sim signoff/primitives.toml ioff_NAME`.
 
