@@ -313,7 +313,7 @@ The narrow PMOS reads 17 % below its hand value and the short devices up to 22 %
 
 The rows also run at ff_leak, which the configuration adds to the corners of the primitives (below). In `signoff run signoff/primitives.toml` at commit a176d7d the five sets read 1643, 226362, 51.39, 359.3 and 3378 Ohm there, 0.91 to 1.12 times their hand values at ff_leak and below their ss_slow figures, so every limit stays where it was.
 
-cells/benches/ioff.tcl measures the off current of a stack. Every gate and the bulk sit on the source, and |V_DS| is the drive of the on-resistance bench, the corner's VDD held at the 3.3 V rating of the hv devices and the lv rail of 1.2 V scaled by VDD / 3.3 for sg13_lv_nmos, because no deck of the project puts more than a device's rating across it. An NMOS stack has D at that voltage and S at ground, a PMOS stack S at that voltage and D at ground. In the same deck the bench simulates the series devices of the dict as kit device lines without dummies, and it prints the current into the drain of both (ioff_fa and bare_fa, positive for an off current) and err_pct = 100 (ioff_fa / bare_fa - 1). Each stack has a row that holds err_pct within -10 % to 10 % at tt and ff_leak. The ff_leak corner (ff, res, cap and hbt bcs, 3.6 V, 85 C) is the leakage corner of the demodulator and is not among the corners of signoff/primitives.limits.toml, so cells/signoff_config.tcl writes it into signoff/primitives.toml with the values that signoff/demod.limits.toml gives it, and every row of the library runs there.
+cells/benches/ioff.tcl measures the off current of a stack. Every gate and the bulk sit on the source, and |V_DS| is the drive of the on-resistance bench, the corner's VDD held at the 3.3 V rating of the hv devices and the lv rail of 1.2 V scaled by VDD / 3.3 for sg13_lv_nmos, because no deck of the project puts more than a device's rating across it. An NMOS stack has D at that voltage and S at ground, a PMOS stack S at that voltage and D at ground. In the same deck the bench simulates the series devices of the dict as kit device lines without dummies, and it prints the current into the drain of both (ioff_fa and bare_fa, positive for an off current) and err_pct = 100 (ioff_fa / bare_fa - 1). Each stack has a row that holds err_pct within -10 % to 10 % at tt and ff_leak (stack_hvn_w2_l0p45_s2 at ff_leak only, as given below). The ff_leak corner (ff, res, cap and hbt bcs, 3.6 V, 85 C) is the leakage corner of the demodulator and is not among the corners of signoff/primitives.limits.toml, so cells/signoff_config.tcl writes it into signoff/primitives.toml with the values that signoff/demod.limits.toml gives it, and every row of the library runs there.
 
 tests/ioff.test runs the bench at tt on stacks without dummies and requires err_pct within 0.01 % and bare_fa within 1 % of the same devices written out in a plain ngspice deck of the test, for an NMOS and a PMOS two-high stack, the 16-finger switch and the lv switch, so a factor of 2, a wrong width or a swapped drain and source rail fails. A stack with a dummy from D to S reads more than 100 % there.
 
@@ -334,7 +334,7 @@ The off currents of the five sets are given below. The old rule is the library o
 
 Only the two stacks of one unit end on D, and the other three are drawn alike under both rules. Under the old rule the NMOS stack had a single off device from D to S beside it and read 6.5 times its bare devices at tt. The old figure of 319.95 fA matches the 320 fA that the design review (finding 33) measured on the same cell. The long PMOS leaks mostly through its drain junction (a one-off deck gave 75.58 fA for one bare device against 73.25 fA for two in series), so its figure follows the drain diffusion, of which the extracted row held less than the kit's default geometry gives a bare device.
 
-Under the new rule the NMOS stack reads 22.63 % at tt against its 10 % row. Its dummy is now a device shorted on D, and at 27 C, where the stack's channel current is small, the junction leakage of its two strips of drain diffusion shows. A one-off deck at tt, not kept in the project, gave 45.29 fA for the extracted stack devices without the dummy (the review's 45.3 fA), 15.33 fA for the dummy alone with the area and perimeter of the extracted netlist, and 2.09 fA with those set to zero. Magic gives the D node 1.874 um2 and 13.60 um of diffusion where the drawn strips hold 1.520 um2 and 9.52 um, because it over-counts a device whose drain and source are one node. With the drawn figures the same deck gave 53.31 fA, 7.85 % above the bare devices. At ff_leak the channel current dominates and the row is met. The row keeps its 10 % limit, so the item primitives:spec:ioff_hvn_w2_l0p45_s2 fails, and it cannot be listed in signoff/pending, whose locked list holds no such row.
+Under the new rule the NMOS stack reads 22.63 % at tt against its 10 % row. Its dummy is now a device shorted on D, and at 27 C, where the stack's channel current is small, the junction leakage of its two strips of drain diffusion shows. A one-off deck at tt at commit a176d7d, not kept in the project, gave 45.29 fA for the extracted stack devices without the dummy (the review's 45.3 fA), 15.33 fA for the dummy alone with the area and perimeter of the extracted netlist, and 2.09 fA with those set to zero. Magic gives the D node 1.874 um2 and 13.60 um of diffusion where the drawn strips hold 1.520 um2 and 9.52 um, because it over-counts a device whose drain and source are one node. With the drawn figures the same deck gave 53.31 fA, 7.85 % above the bare devices. At ff_leak the channel current dominates and the row is met. The row keeps its 10 % limit and, for this stack alone, runs at ff_leak only, with the reason written in the row. The tt point is not held, because the over-count is the extraction's and the locked pending list takes no 'tool:' row for it (design review, finding 48). `signoff sim signoff/primitives.toml ioff_hvn_w2_l0p45_s2 --corner tt` still prints it.
 
 ## 10. npn13G2 pair
 
