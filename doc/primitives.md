@@ -425,19 +425,22 @@ cells/benches/rstring.tcl holds A at ground, forces 10 uA into B, and prints the
 
 with dT from 27 C, the r3_cmc default tnom that the kit's res_rppd card leaves in place. A segment is multiplier bars in parallel and the string fingers segments in series. The bench takes the corner's resistor case from the cornerRES.lib line of its header: res_bcs gives the lowest sheet resistance (234 Ohm), so it takes the minimum, and res_wcs the highest (286 Ohm), the maximum. Each string has a row of at most 2 % error against the hand value and a row of at most 0.5 % tap offset.
 
-The figures of the run of section 15 are given below.
+The figures of the run of section 15 are given below, at the ff_leak corner that the configuration adds as well (section 9).
 
 | cell                 | corner  | case | temp (C) | hand (Ohm) | simulated (Ohm) | error (%) | tap offset (%) |
 | -------------------- | ------- | ---- | -------- | ---------- | --------------- | --------- | -------------- |
 | res_5k_w2_f4         | tt      | typ  | 27       | 5003.0     | 4988.5          | 0.29      | 0.0001         |
 | res_5k_w2_f4         | ss_slow | wcs  | 85       | 5522.6     | 5525.4          | 0.05      | 0.0001         |
 | res_5k_w2_f4         | ff_fast | bcs  | -40      | 4502.2     | 4470.7          | 0.70      | 0.0001         |
+| res_5k_w2_f4         | ff_leak | bcs  | 85       | 4577.0     | 4544.8          | 0.70      | 0.0000         |
 | res_10k_w2_f8        | tt      | typ  | 27       | 10006.0    | 9977.0          | 0.29      | 0.0001         |
 | res_10k_w2_f8        | ss_slow | wcs  | 85       | 11045.3    | 11050.8         | 0.05      | 0.0002         |
 | res_10k_w2_f8        | ff_fast | bcs  | -40      | 9004.3     | 8941.4          | 0.70      | 0.0001         |
+| res_10k_w2_f8        | ff_leak | bcs  | 85       | 9153.9     | 9089.7          | 0.70      | 0.0000         |
 | res_wmin_w0p5_f3_m2  | tt      | typ  | 27       | 1751.5     | 1733.4          | 1.03      | 0.0002         |
 | res_wmin_w0p5_f3_m2  | ss_slow | wcs  | 85       | 1907.1     | 1893.0          | 0.74      | 0.0002         |
 | res_wmin_w0p5_f3_m2  | ff_fast | bcs  | -40      | 1603.3     | 1581.3          | 1.37      | 0.0004         |
+| res_wmin_w0p5_f3_m2  | ff_leak | bcs  | 85       | 1607.3     | 1584.9          | 1.40      | 0.0002         |
 
 The simulation reads up to 1.4 % low, and most at the minimum width, because the kit's model widens each bar by a further 6 nm besides the specification's line width delta and takes 0.3 % off the sheet part for depletion. Its sheet resistances at bcs and wcs lie 1 Ohm outside the specification's range. The areas of the same run are 159.00, 264.15 and 25.63 um2, and the wiring capacitances 20.35, 32.33 and 4.38 fF.
 
@@ -553,48 +556,48 @@ tests/kit_rules.test builds its cases in KLayout at run time: N+ at 19.99 um and
 
 The library computes the same distance for a MOS row from its dict (section 2) and refuses a row beyond 20 um. tests/tie_reach.test compares that figure with the script's on every MOS cell, and they agree to 1 nm. It also draws the two tall rows of the review, an sg13_hv_nmos pair of W 25 um and 12 fingers and an sg13_hv_pmos pair of W 30 um and 6 fingers, both with ring none, and an NMOS row at the limit, W 34.98 um. The script measures 15.010 um, 17.510 um and 20.000 um, and the kit's main and maximal decks and signoff's drc report no violation on them. With tap rows above and below, the farthest point of these rows lies half the row height plus 2.51 um from the tie, not 26 um.
 
-The figures of the run of section 15 are given below. No cell holds a wide line with a neighbour of its layer within three times the limit over a common run above the run bound, so every wide-line row reads 'none within' three times its limit (0.66 um for M1.e, 0.72 um for Mn.e, 1.8 um for M1.f and Mn.f and 15 um for TM2.bR) and passes.
+The figures of the run of section 15 are given below. Only cap_2x2p_cc holds a wide line with a neighbour of its layer within three times the limit over a common run above the run bound, two Metal5 lines 0.600 um apart against 0.24 um. Every other wide-line row reads 'none within' three times its limit (0.66 um for M1.e, 0.72 um for Mn.e, 1.8 um for M1.f and Mn.f and 15 um for TM2.bR) and passes.
 
-| cell                        | LU.b (um) | LU.a (um) | wide-line rows    |
-| --------------------------- | --------- | --------- | ----------------- |
-| cap_2x2p_cc                 | n/a       | n/a       | pass, none within |
-| cap_30p_r3                  | n/a       | n/a       | pass, none within |
-| cap_6p                      | n/a       | n/a       | pass, none within |
-| mirror_hvn_w1_l0p45_f2x6_id | 3.010     | n/a       | pass, none within |
-| mirror_hvn_w2_l1_f4x4_cc    | 3.510     | n/a       | pass, none within |
-| mirror_hvp_w1_l1_f2x8_cc    | n/a       | 3.010     | pass, none within |
-| mirror_lvn_w1_l0p13_f2x4_cc | 3.010     | n/a       | pass, none within |
-| npn_1x1_nx1_id              | 2.100     | n/a       | pass, none within |
-| npn_1x1_nx2_id              | 2.100     | n/a       | pass, none within |
-| npn_1x8_nx1_cc              | 2.100     | n/a       | pass, none within |
-| pair_hvn_w0p8_l0p5_f5_id    | 2.910     | n/a       | pass, none within |
-| pair_hvn_w1_l0p45_m2_id     | 3.010     | n/a       | pass, none within |
-| pair_hvn_w2_l1_f4_cc        | 3.510     | n/a       | pass, none within |
-| pair_hvp_w0p5_l0p4_m2_cc    | n/a       | 2.760     | pass, none within |
-| pair_hvp_w2_l0p4_f2_id      | n/a       | 3.230     | pass, none within |
-| pair_hvp_w4_l2_f12_cc       | n/a       | 4.510     | pass, none within |
-| pair_lvn_w0p4_l0p13_f1_id   | 1.910     | n/a       | pass, none within |
-| pair_lvn_w1_l0p13_f8_cc     | 3.010     | n/a       | pass, none within |
-| res_10k_w2_f8               | n/a       | n/a       | pass, none within |
-| res_5k_w2_f4                | n/a       | n/a       | pass, none within |
-| res_wmin_w0p5_f3_m2         | n/a       | n/a       | pass, none within |
-| ring_hvntap_8x5             | n/a       | n/a       | pass, none within |
-| ring_hvptap_10x6            | n/a       | n/a       | pass, none within |
-| ring_ptap_4x4               | n/a       | n/a       | pass, none within |
-| stack_hvn_w1_l0p45_s4_f2    | 3.705     | n/a       | pass, none within |
-| stack_hvn_w2_l0p45_f16      | 3.000     | n/a       | pass, none within |
-| stack_hvn_w2_l0p45_s2       | 2.550     | n/a       | pass, none within |
-| stack_hvp_w0p4_l4_s2        | n/a       | 2.400     | pass, none within |
-| stack_lvn_w1_l0p13_f2       | 2.500     | n/a       | pass, none within |
-| strap_m1m2_0p1ma            | n/a       | n/a       | pass, none within |
-| strap_m1m3_1ma              | n/a       | n/a       | pass, none within |
-| strap_m1tm1_10ma            | n/a       | n/a       | pass, none within |
+| cell                        | LU.b (um) | LU.a (um) | wide-line rows               |
+| --------------------------- | --------- | --------- | ---------------------------- |
+| cap_2x2p_cc                 | n/a       | n/a       | pass, Mn.e 0.600 um (Metal5) |
+| cap_30p_r3                  | n/a       | n/a       | pass, none within            |
+| cap_6p                      | n/a       | n/a       | pass, none within            |
+| mirror_hvn_w1_l0p45_f2x6_id | 3.010     | n/a       | pass, none within            |
+| mirror_hvn_w2_l1_f4x4_cc    | 3.510     | n/a       | pass, none within            |
+| mirror_hvp_w1_l1_f2x8_cc    | n/a       | 3.010     | pass, none within            |
+| mirror_lvn_w1_l0p13_f2x4_cc | 3.010     | n/a       | pass, none within            |
+| npn_1x1_nx1_id              | 2.100     | n/a       | pass, none within            |
+| npn_1x1_nx2_id              | 2.100     | n/a       | pass, none within            |
+| npn_1x8_nx1_cc              | 2.100     | n/a       | pass, none within            |
+| pair_hvn_w0p8_l0p5_f5_id    | 2.910     | n/a       | pass, none within            |
+| pair_hvn_w1_l0p45_m2_id     | 3.010     | n/a       | pass, none within            |
+| pair_hvn_w2_l1_f4_cc        | 3.510     | n/a       | pass, none within            |
+| pair_hvp_w0p5_l0p4_m2_cc    | n/a       | 2.760     | pass, none within            |
+| pair_hvp_w2_l0p4_f2_id      | n/a       | 3.230     | pass, none within            |
+| pair_hvp_w4_l2_f12_cc       | n/a       | 4.510     | pass, none within            |
+| pair_lvn_w0p4_l0p13_f1_id   | 1.910     | n/a       | pass, none within            |
+| pair_lvn_w1_l0p13_f8_cc     | 3.010     | n/a       | pass, none within            |
+| res_10k_w2_f8               | n/a       | n/a       | pass, none within            |
+| res_5k_w2_f4                | n/a       | n/a       | pass, none within            |
+| res_wmin_w0p5_f3_m2         | n/a       | n/a       | pass, none within            |
+| ring_hvntap_8x5             | n/a       | n/a       | pass, none within            |
+| ring_hvptap_10x6            | n/a       | n/a       | pass, none within            |
+| ring_ptap_4x4               | n/a       | n/a       | pass, none within            |
+| stack_hvn_w1_l0p45_s4_f2    | 3.705     | n/a       | pass, none within            |
+| stack_hvn_w2_l0p45_f16      | 3.000     | n/a       | pass, none within            |
+| stack_hvn_w2_l0p45_s2       | 2.550     | n/a       | pass, none within            |
+| stack_hvp_w0p4_l4_s2        | n/a       | 2.400     | pass, none within            |
+| stack_lvn_w1_l0p13_f2       | 2.500     | n/a       | pass, none within            |
+| strap_m1m2_0p1ma            | n/a       | n/a       | pass, none within            |
+| strap_m1m3_1ma              | n/a       | n/a       | pass, none within            |
+| strap_m1tm1_10ma            | n/a       | n/a       | pass, none within            |
 
 The largest LU.b distance is 3.705 um (stack_hvn_w1_l0p45_s4_f2) and the largest LU.a distance 4.510 um (pair_hvp_w4_l2_f12_cc), both far inside 20 um, because every cell of the library is small. No smallest wide-line space exists in this release, as no pair of lines meets the rule's width and run bounds.
 
 ## 15. Sign-off state
 
-The figures of sections 11 to 14 are from the `signoff run signoff/primitives.toml`, `make kit-rules` and `make strap-check` that `.ci/run` makes on a fresh clone at commit c0d01b8, run with an empty HOME on two cores. Section 10 names its own run. The run ended SIGNOFF OPEN. DRC in the kit's KLayout deck passed on all 32 cells, LVS passed on the 26 cells with devices, extraction passed on the 29 cells other than the straps, the spec check passed all 62 gating rows, and the planted fault rppd_spacing_cut was caught. The two out-of-reach rows of section 10, stretch rows at that commit, were simulated and missed, as recorded. They gate since commit f277971 and stand in signoff/pending. The same run passed every row of the MOS cells, and the tables of sections 6 to 9 keep the figures of the runs that they name.
+The figures of sections 11, 13 and 14 are from the `signoff run signoff/primitives.toml`, `make strap-check` and `make kit-rules` that `.ci/run` makes on a fresh clone at commit c82b059, run with an empty HOME on two cores (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, 171 s in all, 1202 tests passed and none failed). Sections 3, 8, 9, 10 and 12 name the runs of their own figures, and the tables of sections 6, 7 and 11 keep the figures of the runs that they name. The sign-off run ended SIGNOFF OPEN. DRC in the kit's KLayout deck passed on all 32 cells, LVS passed on the 26 cells with devices, extraction passed on the 29 cells other than the straps, the spec check passed 79 of its 81 items, and the planted fault rppd_spacing_cut was caught. The two items that failed are the out-of-reach rows dvbe_85_1x8_nx1_cc (3.3656 % against 3 %) and slope_1x8_nx1_cc (7.3104 % against 3 %) of section 10, which stand in signoff/pending. Every row also runs at the ff_leak corner that the configuration adds (section 9), and the off-current row of stack_hvn_w2_l0p45_s2 runs there only.
 
 The three rings have no device, and signoff's LVS refuses an analog cell whose schematic holds no device, so each ring's LVS item stays open as a 'tool:' row of signoff/pending. tests/ring_extract.test stands in for it. The test extracts each ring in Magic and requires no device and one node carrying the port label. It cannot see a ring with one side removed, which is still one node, so ring closure is left to the layout check, which is not built yet (tagcells:part:layout_check). None of the primitives has been run at the crossing corners yet (tagcells:part:crossings).
 
