@@ -723,7 +723,7 @@ measure gave findings 29 to 32. They are given in the following table.
 ===============
 
 The landed primitives were given a layout review (extraction of every new
-cell, geometry read with KLayout), a held-out draw of 103 parameter sets of
+cell, geometry read with KLayout), a draw of 103 further parameter sets of
 all eight kinds, a second computation of every figure that the project
 computes itself, and a probe of the tests with small mutations and bad
 input. One reviewer then read the plan's changes and the next three work
@@ -801,7 +801,7 @@ the following table.
        centroid-*, neighbours-* and ring-*.
    * - 37
      - A short MIM side is accepted and drawn dirty
-     - Held-out cap_cmim dicts with a unit side near the documented 2 um
+     - cap_cmim dicts of that draw with a unit side near the documented 2 um
        lower end were drawn and failed MIM.h, TM1.a, TM1.b and LVS, and
        other sides there were refused by a generator message that names no
        key.
