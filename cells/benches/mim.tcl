@@ -98,11 +98,11 @@ proc mim_bench::ratio_error_pct {values counts} {
 
 # Wiring capacitance of TOPA and of TOPB to BOT, in F, from the capacitors
 # of the netlist. The reader of the symmetry bench folds the pieces of a net
-# with "rc" parasitics onto its port; it is given this cell's ports.
+# with "rc" parasitics onto the ports it is given.
 proc mim_bench::wiring_to_bot {path cell} {
-    set symmetry::ports {TOPA TOPB BOT}
-    set netlist [symmetry::read_netlist $path $cell]
-    set coupling [dict get [symmetry::sums [dict get $netlist capacitors]] coupling]
+    set ports {TOPA TOPB BOT}
+    set netlist [symmetry::read_netlist $path $cell $ports]
+    set coupling [dict get [symmetry::sums [dict get $netlist capacitors] $ports] coupling]
     set result {}
     foreach top {TOPA TOPB} {
         set pair [lsort [list $top BOT]]

@@ -30,8 +30,7 @@ proc npn_symmetry::fail {message} {
 # coupling in fF
 proc npn_symmetry::figures {capacitors} {
     variable ports
-    set symmetry::ports $ports
-    set sums [symmetry::sums $capacitors]
+    set sums [symmetry::sums $capacitors $ports]
     set total [dict get $sums total]
     set coupling [dict get $sums coupling]
 
@@ -44,12 +43,7 @@ proc npn_symmetry::figures {capacitors} {
         }
     }
 
-    set result [dict create]
-    foreach {figure one other} {ccollector_ratio CA CB cbase_ratio BA BB} {
-        set first  [dict get $total $one]
-        set second [dict get $total $other]
-        dict set result $figure [expr {max($first, $second) / min($first, $second)}]
-    }
+    set result [symmetry::ratios $total {ccollector_ratio CA CB cbase_ratio BA BB}]
     set own {}
     foreach pair {{BA CA} {BB CB}} {
         lappend own [expr {[dict exists $coupling $pair] ? [dict get $coupling $pair] : 0.0}]
@@ -72,8 +66,7 @@ proc npn_symmetry::main {argv} {
         fail "SIGNOFF_NETLIST is not set; this bench runs under signoff"
     }
 
-    set symmetry::ports $ports
-    if {[catch {symmetry::read_netlist $::env(SIGNOFF_NETLIST) $cell} netlist]} {
+    if {[catch {symmetry::read_netlist $::env(SIGNOFF_NETLIST) $cell $ports} netlist]} {
         fail $netlist
     }
     if {[catch {figures [dict get $netlist capacitors]} figures]} {

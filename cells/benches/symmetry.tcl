@@ -84,9 +84,12 @@ proc symmetry::lines {text} {
     return $result
 }
 
-# Ports and capacitors {name node node farads} of the subcircuit of one cell
-proc symmetry::read_netlist {path cell} {
-    variable ports
+# Ports and capacitors {name node node farads} of the subcircuit of one
+# cell, which must hold every port of the list given, the pair's by default
+proc symmetry::read_netlist {path cell {ports ""}} {
+    if {$ports eq ""} {
+        set ports $::symmetry::ports
+    }
     if {![file isfile $path]} {
         error "netlist missing: $path"
     }
@@ -192,8 +195,10 @@ proc symmetry::read_netlist {path cell} {
 
 # Port a node belongs to, or the node itself. With "rc" parasitics a net's
 # pieces are written as NET__suffix.
-proc symmetry::net {node} {
-    variable ports
+proc symmetry::net {node {ports ""}} {
+    if {$ports eq ""} {
+        set ports $::symmetry::ports
+    }
     set found [lsearch -exact -nocase $ports [regsub {__.*$} $node ""]]
     if {$found >= 0} {
         return [lindex $ports $found]
@@ -214,14 +219,15 @@ proc symmetry::add {name key amount} {
 }
 
 # Total capacitance of every net and coupling of every pair of nets, in F.
-# A capacitor between two pieces of one net counts for neither.
-proc symmetry::sums {capacitors} {
+# A capacitor between two pieces of one net counts for neither. Pieces are
+# folded onto the ports given, the pair's by default.
+proc symmetry::sums {capacitors {ports ""}} {
     set total [dict create]
     set coupling [dict create]
     foreach capacitor $capacitors {
         lassign $capacitor name node_a node_b farads
-        set net_a [net $node_a]
-        set net_b [net $node_b]
+        set net_a [net $node_a $ports]
+        set net_b [net $node_b $ports]
         if {$net_a eq $net_b} {
             continue
         }
@@ -232,6 +238,17 @@ proc symmetry::sums {capacitors} {
     add coupling {DB GA} 0.0
     add coupling {DA GB} 0.0
     return [dict create total $total coupling $coupling]
+}
+
+# Larger over smaller total capacitance of each figure's two nets
+proc symmetry::ratios {total pairs} {
+    set result [dict create]
+    foreach {figure one other} $pairs {
+        set first  [dict get $total $one]
+        set second [dict get $total $other]
+        dict set result $figure [expr {max($first, $second) / min($first, $second)}]
+    }
+    return $result
 }
 
 proc symmetry::figures {capacitors} {
@@ -248,12 +265,7 @@ proc symmetry::figures {capacitors} {
         }
     }
 
-    set result [dict create]
-    foreach {figure one other} {cdrain_ratio DA DB cgate_ratio GA GB} {
-        set first  [dict get $total $one]
-        set second [dict get $total $other]
-        dict set result $figure [expr {max($first, $second) / min($first, $second)}]
-    }
+    set result [ratios $total {cdrain_ratio DA DB cgate_ratio GA GB}]
     set cross_a [dict get $coupling {DB GA}]
     set cross_b [dict get $coupling {DA GB}]
     dict set result ccross_ff [expr {abs($cross_a - $cross_b) * 1e15}]
