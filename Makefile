@@ -10,10 +10,11 @@ MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 TCLSH   := tclsh
 PYTHON  := $(or $(PYTHON_EXE),python3)
 
-LIBRARY := $(wildcard lib/tagcells/*.tcl) lib/tagcells/current_limits.txt
-STAMP   := build/primitives.stamp
+LIBRARY   := $(wildcard lib/tagcells/*.tcl) lib/tagcells/current_limits.txt
+STAMP     := build/primitives.stamp
+EXT_STAMP := build/ext.stamp
 
-.PHONY: all test check clean signoff-primitives offset-check strap-check kit-rules
+.PHONY: all test check clean signoff-primitives offset-check strap-check kit-rules layout-check
 
 # ------------------------------------------------------------------------------
 # Views
@@ -38,6 +39,13 @@ $(STAMP): $(LIBRARY) cells/primitives.tcl cells/build.tcl cells/check_views.tcl 
 	$(TCLSH) cells/check_views.tcl || { $(DROP_VIEWS); exit 1; }
 	touch $@
 
+# Flat extraction of every cell into build/ext, read by the layout check
+$(EXT_STAMP): $(STAMP) check/extract.tcl cells/cell_list.tcl
+	rm -rf $@ build/ext
+	$(MAGIC) check/extract.tcl > build/extract.log 2>&1 || { tail -20 build/extract.log; rm -rf build/ext; exit 1; }
+	grep -q '^extract: [0-9]* cells extracted' build/extract.log || { tail -20 build/extract.log; rm -rf build/ext; exit 1; }
+	touch $@
+
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
@@ -51,6 +59,10 @@ signoff-primitives: $(STAMP)
 offset-check:
 	$(TCLSH) sizing/offset_check.tcl
 
+# Guard rings, end dummies and centroids of every cell
+layout-check: $(EXT_STAMP)
+	$(TCLSH) check/layout_check.tcl
+
 strap-check: $(STAMP)
 	PYTHON_EXE=$(PYTHON) $(TCLSH) check/straps.tcl
 
@@ -62,6 +74,7 @@ kit-rules: $(STAMP)
 
 check:
 	$(MAKE) test
+	$(MAKE) layout-check
 	$(MAKE) kit-rules
 	$(MAKE) strap-check
 	$(MAKE) signoff-primitives
