@@ -77,9 +77,11 @@ namespace eval signoff_config {
         slope_1x8_nx1_cc   {doc/out_of_reach/npn_1x8_nx2_cc.md doc/out_of_reach/npn_1x8_nx4_cc.md doc/out_of_reach/npn_1x24_nx1_cc.md}
     }
 
-    # Planted faults, each a patch of tests/faults/ and the item it must fail
+    # Planted faults, each a patch of tests/faults/ and the item it must fail,
+    # or the own check that must fail and the words it must print
     variable faults {
-        rppd_spacing_cut {patch tests/faults/rppd_spacing_cut.patch build make fails drc}
+        rppd_spacing_cut     {patch tests/faults/rppd_spacing_cut.patch build make fails drc}
+        ring_segment_deleted {patch tests/faults/ring_segment_deleted.patch build make command "make layout-check" says "open ring"}
     }
 }
 

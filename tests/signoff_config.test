@@ -226,6 +226,25 @@ test ring-only {a cell list of rings alone has no spec row} -body {
     regexp {\[\[spec\]\]} [signoff_config::text $calls]
 } -result 0
 
+test fault-entries {each fault is written with its patch, build and the check that must catch it} -body {
+    set calls {ring ring_b {device sg13_hv_nmos ring ptap W 4 L 4}}
+    set fault_text [signoff_config::text $calls]
+    set drc "\[\[fault\]\]\nname  = \"rppd_spacing_cut\"\npatch = \"tests/faults/rppd_spacing_cut.patch\"\nbuild = \"make\"\nfails = \"drc\"\n"
+    set ring "\[\[fault\]\]\nname    = \"ring_segment_deleted\"\npatch   = \"tests/faults/ring_segment_deleted.patch\"\nbuild   = \"make\"\ncommand = \"make layout-check\"\nsays    = \"open ring\"\n"
+    list [regexp -all {\[\[fault\]\]} $fault_text] \
+         [expr {[string first $drc $fault_text] >= 0}] [expr {[string first $ring $fault_text] >= 0}]
+} -result {2 1 1}
+
+test fault-patches {every fault's patch exists and says first that it is a deliberate test bug} -body {
+    set found {}
+    dict for {name fields} $signoff_config::faults {
+        set path [file join $root [dict get $fields patch]]
+        set head [expr {[file isfile $path] ? [string range [read_text $path] 0 200] : ""}]
+        lappend found $name [string match "*deliberate test bug*" $head]
+    }
+    set found
+} -result {rppd_spacing_cut 1 ring_segment_deleted 1}
+
 # ------------------------------------------------------------------------------
 # Check mode
 # ------------------------------------------------------------------------------
