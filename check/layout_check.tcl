@@ -34,9 +34,10 @@ namespace eval layout_check {
         abstract 1  primitive 1  fet 12  adjust 4  use 9
     }
 
-    # Kit models by their terminals after the substrate. A MOS finger is
-    # gate, source and drain, an npn13G2 base, emitter and collector, an
-    # rppd bar its body and both heads, a MIM top and bottom plate.
+    # Class of each kit model, which sets its terminals after the substrate:
+    # gate, source and drain of a MOS finger, base, emitter and collector of
+    # an npn13G2, body and both heads of an rppd bar, top and bottom plate
+    # of a MIM.
     variable models {
         sg13_lv_nmos mos  sg13_hv_nmos mos  sg13_lv_pmos mos  sg13_hv_pmos mos
         npn13g2 npn  rppd res  cap_cmim cap
@@ -47,7 +48,7 @@ namespace eval layout_check {
 source [file join $layout_check::root cells cell_list.tcl]
 
 # ------------------------------------------------------------------------------
-# Expected rings and matching
+# Expected rings and centroids
 # ------------------------------------------------------------------------------
 
 # Ring flavours that a cell must have, from its kind and dict. A MOS cell
@@ -399,10 +400,11 @@ proc layout_check::compare {key first second} {
     expr {$a < $b ? -1 : ($a > $b ? 1 : 0)}
 }
 
-# Ends without a dummy: both ends of every row, and of every column where
-# two or more matched devices fill more than one row, because such an
-# array must be surrounded by dummies
-proc layout_check::dummy_problems {cell model units} {
+# Dummies at both ends of every row, and of every column where two or more
+# matched devices fill more than one row, because such an array must be
+# surrounded by dummies. Each end must hold as many dummies as the dummies
+# key asks for.
+proc layout_check::dummy_problems {cell model units wanted} {
     set found {}
     set rows [lines_of $units y x]
     set names [lsort -unique [lmap unit $units {
@@ -414,9 +416,20 @@ proc layout_check::dummy_problems {cell model units} {
     }
     foreach {line key along low high groups} $lines {
         foreach {position members} $groups {
-            foreach end [list $low $high] unit [list [lindex $members 0] [lindex $members end]] {
-                if {![is_dummy $unit]} {
-                    lappend found "$cell: $line end without a dummy: the $end end of the $model $line at $key [um $position] um is [device_name $unit] at $along [um [dict get $unit $along]] um"
+            foreach end [list $low $high] order [list $members [lreverse $members]] {
+                set count 0
+                foreach unit $order {
+                    if {![is_dummy $unit]} {
+                        break
+                    }
+                    incr count
+                }
+                set unit [lindex $order $count]
+                set where "the $end end of the $model $line at $key [um $position] um"
+                if {$count == 0} {
+                    lappend found "$cell: $line end without a dummy: $where is [device_name $unit] at $along [um [dict get $unit $along]] um"
+                } elseif {$count < $wanted && $count < [llength $order]} {
+                    lappend found "$cell: $line end short of dummies: $where holds $count before [device_name $unit], the dummies key asks for $wanted"
                 }
             }
         }
@@ -623,10 +636,11 @@ proc layout_check::check_cell {kind name params build} {
         }
     }
 
+    set wanted [expr {[dict exists $params dummies] ? [dict get $params dummies] : 1}]
     set centred [common_centroid $kind $params]
     set offsets {}
     dict for {model units} [arrays $devices] {
-        lappend found {*}[dummy_problems $name $model $units]
+        lappend found {*}[dummy_problems $name $model $units $wanted]
         if {$centred} {
             lappend found {*}[centroid_problems $name $model $units]
             dict for {device offset} [dict get [centroids $units] offsets] {

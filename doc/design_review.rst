@@ -87,9 +87,11 @@ table.
      - The check reads the rings the cell must have (from the ring key, or
        written by the ask_demod layout script) and reports each one that is
        missing or open.
-     - A tcltest case drops one ring call in a copy and must fail with
-       "missing ring", and the clean copy must pass. Pending,
-       tagcells:part:layout_check.
+     - tests/layout_check.test, case ring-call-removed: a copy of the
+       library with the ring call taken out of the MOS cells
+       (tests/cases/layout/ring_call_removed.patch) must fail with "missing
+       ring", and case ring-call-kept, the same copy without the patch,
+       must pass.
    * - 4
      - Bench stimulus overstresses the rectifier
      - An ideal source driving ANT with vpk sin(wt) swings it to -3.3 V. The
@@ -728,8 +730,8 @@ all eight kinds, a second computation of every figure that the project
 computes itself, and a probe of the tests with small mutations and bad
 input. One reviewer then read the plan's changes and the next three work
 orders and ran small decks with a stand-in trigger. Findings 33 to 47 are
-theirs, and findings 48 and 49 came from the work that mended the first
-nine. Findings 42, 43 and 45 to 47 bear on the demodulator, which is not
+theirs, findings 48 and 49 came from the work that mended the first
+nine, and finding 50 from the work that built the layout check. Findings 42, 43 and 45 to 47 bear on the demodulator, which is not
 built yet, so their covers are rows of signoff/pending. They are given in
 the following table.
 
@@ -772,7 +774,9 @@ the following table.
        wide as the dummies key, a 5 x 5 site array for 1:8 (primitive
        datasheet, section 10).
      - tests/npn.test, cases grid-ring-* (no active unit on the array edge,
-       and the dummy count), and the LVS of npn_1x8_nx1_cc (25 devices).
+       and the dummy count), the LVS of npn_1x8_nx1_cc (25 devices), and
+       ``make layout-check``, whose case dummy-npn-ring in
+       tests/layout_check.test fails the array with one ring dummy removed.
    * - 35
      - The npn units see different wiring
      - A's risers stopped at the inner Metal3 bus and B's ran on to the
@@ -931,3 +935,17 @@ the following table.
      - None yet. delta-V_BE is a DC figure and no wire resistance is
        extracted for an npn13G2, so the rows cannot see it.
      - None; named here as a known weakness.
+   * - 50
+     - The layout check sees one array of each model in a cell
+     - The check takes every device of one model in a cell as one array,
+       with rows and columns of equal y and x, and every expected ring must
+       enclose every device. That holds for each primitive. In a block
+       with two MOS groups side by side on one row, a group that loses the
+       dummy at its inner end still shows dummies at both outer ends, and
+       the merged row passes.
+     - medium
+     - None in the primitives. The ring list that the ask_demod layout
+       script writes must name the devices of each ring group, and the
+       check must judge each group as an array of its own.
+     - None yet; named here for the layout of ask_demod (demod:* in
+       signoff/pending).

@@ -364,8 +364,8 @@ test row-order {units of a row are ordered along it, whatever their order in the
 test row-ends-both-orders {a real unit at either end of a row is reported} -body {
     set left [list [unit mos {GA DA S} B 0 0] [unit mos {B S S} B 500 0]]
     set right [list [unit mos {B S S} B 0 0] [unit mos {GA DA S} B 500 0]]
-    list [lmap line [layout_check::dummy_problems c m $left] {lindex $line 7}] \
-         [lmap line [layout_check::dummy_problems c m $right] {lindex $line 7}]
+    list [lmap line [layout_check::dummy_problems c m $left 1] {lindex $line 7}] \
+         [lmap line [layout_check::dummy_problems c m $right 1] {lindex $line 7}]
 } -result {left right}
 
 # ------------------------------------------------------------------------------
@@ -481,6 +481,18 @@ test dummy-mos-right {a MOS row without its right dummy} -body {
     lassign [planted dummy_mos pair_hvp_w2_l0p4_f2_id "" {drop_device {end_device y 0 x high}}] status output
     list $status [problem_lines $output]
 } -result {1 {{pair_hvp_w2_l0p4_f2_id: row end without a dummy: the right end of the sg13_hv_pmos row at y 0.000 um is GB/DB/S at x 3.500 um}}}
+
+test dummy-short {a MOS row with one of its two right dummies left fails} -body {
+    lassign [planted dummy_short pair_hvn_w0p8_l0p5_f5_id "" {drop_device {end_device y 0 x high}}] status output
+    list $status [problem_lines $output]
+} -result {1 {{pair_hvn_w0p8_l0p5_f5_id: row end short of dummies: the right end of the sg13_hv_nmos row at y 0.000 um holds 1 before GB/DB/S, the dummies key asks for 2}}}
+
+test dummy-count {units of a row with two dummies at each end pass with dummies 2 and fail with 3} -body {
+    set units [list [unit mos {B S S} B 0 0] [unit mos {B S S} B 500 0] [unit mos {GA DA S} B 1000 0] \
+        [unit mos {B S S} B 1500 0] [unit mos {B S S} B 2000 0]]
+    list [layout_check::dummy_problems c m $units 2] \
+         [llength [layout_check::dummy_problems c m $units 3]]
+} -result {{} 2}
 
 test dummy-rppd-left {an rppd string without its left dummy} -body {
     lassign [planted dummy_rppd res_5k_w2_f4 "" {drop_device {end_device y 430 x low}}] status output

@@ -54,16 +54,17 @@ Two commands set up and check a fresh clone:
     make
     make check
 
-`make` builds every layout, netlist and GDS of the primitive library into build/ (build/mag, build/spice and build/gds, one file per cell of cells/primitives.tcl). It first writes the kit's npn13G2 PCell cells to build/kit/npn13G2.gds with cells/kit_npn.py, and after Magic has written the GDS, cells/extblock.py adds the EXTBlock over every rppd body that Magic leaves out. It then fails, and removes the views it made, unless every cell has a .mag, a .spice and a GDS that is not empty (cells/check_views.tcl). `make check` runs the tcltest suites, check/kit_rules.py on every built GDS (the project's own measure of LU.a, LU.b and the wide-line spaces), check/straps.tcl (the current density of every via strap), `signoff run signoff/primitives.toml` and then sizing/offset_check.tcl, which compares each pair's simulated offset sigma and each mirror's simulated ratio sigma in the run's report with its Pelgrom hand value. The layout check joins it once it is written. The demodulator's sign-off run (`signoff run signoff/demod.toml`) joins `make check` when signoff/demod.toml exists. A failing step stops the target with a non-zero exit.
+`make` builds every layout, netlist and GDS of the primitive library into build/ (build/mag, build/spice and build/gds, one file per cell of cells/primitives.tcl). It first writes the kit's npn13G2 PCell cells to build/kit/npn13G2.gds with cells/kit_npn.py, and after Magic has written the GDS, cells/extblock.py adds the EXTBlock over every rppd body that Magic leaves out. It then fails, and removes the views it made, unless every cell has a .mag, a .spice and a GDS that is not empty (cells/check_views.tcl). `make check` runs the tcltest suites, the layout check (check/layout_check.tcl, on Magic's flat extraction of every cell), check/kit_rules.py on every built GDS (the project's own measure of LU.a, LU.b and the wide-line spaces), check/straps.tcl (the current density of every via strap), `signoff run signoff/primitives.toml` and then sizing/offset_check.tcl, which compares each pair's simulated offset sigma and each mirror's simulated ratio sigma in the run's report with its Pelgrom hand value. The demodulator's sign-off run (`signoff run signoff/demod.toml`) joins `make check` when signoff/demod.toml exists. A failing step stops the target with a non-zero exit.
 
-Four more targets are given in the following table.
+Five more targets are given in the following table.
 
-| target             | action                                                                               |
-| ------------------ | ------------------------------------------------------------------------------------ |
-| `make test`        | builds the library, then runs tests/all.tcl, which ends with "N passed, N failed"    |
-| `make strap-check` | builds the library, then checks every via strap's current density (check/straps.tcl) |
-| `make kit-rules`   | builds the library, then measures LU.a, LU.b and the wide-line spaces of every GDS   |
-| `make clean`       | removes build/                                                                       |
+| target              | action                                                                               |
+| ------------------- | ------------------------------------------------------------------------------------ |
+| `make test`         | builds the library, then runs tests/all.tcl, which ends with "N passed, N failed"    |
+| `make layout-check` | builds the library, then checks the rings, end dummies and centroids of every cell   |
+| `make strap-check`  | builds the library, then checks every via strap's current density (check/straps.tcl) |
+| `make kit-rules`    | builds the library, then measures LU.a, LU.b and the wide-line spaces of every GDS   |
+| `make clean`        | removes build/                                                                       |
 
 Everything under build/ is made from source and is never committed.
 
