@@ -221,8 +221,6 @@ proc layout_check::ext_tokens {line} {
 # know, or a subcell use fails the file.
 proc layout_check::read_ext {path} {
     variable ext_records
-    variable models
-    variable terminals
     if {![file isfile $path]} {
         error "no extraction [file tail $path]"
     }
@@ -622,6 +620,9 @@ proc layout_check::check_cell {kind name params build} {
     }
     set taps [read_mag $mag]
     set devices [read_ext [file join $build ext $name.ext]]
+    if {$kind ni {ring strap} && [llength $devices] == 0} {
+        error "the extraction of $name holds no device, so its dummies and centroids can't be checked"
+    }
 
     set found {}
     set rings {}
@@ -649,10 +650,6 @@ proc layout_check::check_cell {kind name params build} {
             }
         }
     }
-    if {$centred && [llength $devices] == 0} {
-        lappend found "$name: centroid off centre: the cell holds no device"
-    }
-
     set dummies [llength [lmap device $devices {expr {[is_dummy $device] ? 1 : [continue]}}]]
     set summary [format "%-28s %5d %7d  %-12s %s" $name [llength $devices] $dummies \
         [expr {[llength $rings] ? [join $rings {, }] : "-"}] \

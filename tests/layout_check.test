@@ -675,6 +675,15 @@ test unknown-model {a device of a model the check does not know fails} -body {
     list $status [problem_lines $output]
 } -match glob -result {1 {{pair_hvn_w2_l1_f4_cc: can't check: *: model 'nokit_nmos' is unknown to the check, which can't tell its dummies}}}
 
+proc drop_devices {text} {
+    join [lmap line [split $text \n] {expr {[string match "device *" $line] ? [continue] : $line}}] \n
+}
+
+test no-devices {an extraction of a pair with no device fails} -body {
+    lassign [planted no_devices pair_hvp_w2_l0p4_f2_id "" drop_devices] status output
+    list $status [problem_lines $output]
+} -result {1 {{pair_hvp_w2_l0p4_f2_id: can't check: the extraction of pair_hvp_w2_l0p4_f2_id holds no device, so its dummies and centroids can't be checked}}}
+
 test wrong-tech {an extraction of another kit fails} -body {
     set path [file join $scratch nokit.ext]
     write_text $path "tech nokit\nscale 1000 1 0.5\n"
