@@ -51,8 +51,10 @@ signoff-primitives: $(STAMP)
 offset-check:
 	$(TCLSH) sizing/offset_check.tcl
 
+# The output is kept in build/straps.txt for the datasheet
 strap-check: $(STAMP)
-	PYTHON_EXE=$(PYTHON) $(TCLSH) check/straps.tcl
+	PYTHON_EXE=$(PYTHON) $(TCLSH) check/straps.tcl > build/straps.txt 2>&1; \
+	status=$$?; cat build/straps.txt; exit $$status
 
 # LU.a, LU.b and the wide-line spaces measured on every built GDS; the
 # table is kept in build/kit_rules.txt for the datasheet
@@ -69,3 +71,25 @@ check:
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Datasheet
+# ------------------------------------------------------------------------------
+
+.PHONY: pictures datasheet
+
+PICTURES := pair_hvn_w2_l1_f4_cc mirror_hvp_w1_l1_f2x8_cc stack_hvn_w1_l0p45_s4_f2 \
+            ring_hvntap_8x5 npn_1x8_nx1_cc res_5k_w2_f4 cap_2x2p_cc strap_m1m3_1ma
+
+pictures: $(STAMP)
+	mkdir -p doc/pictures
+	$(PYTHON) doc/pictures.py doc/pictures $(PICTURES:%=build/gds/%.gds)
+
+# The figures must name the commit that they were made at, so the run is
+# refused while a tracked file other than the datasheet differs from it.
+datasheet: $(STAMP)
+	git diff --quiet HEAD -- . ':(exclude)doc/primitives.md' ':(exclude)doc/pictures' || { echo "datasheet: commit every change but the datasheet first"; exit 1; }
+	$(MAKE) kit-rules > /dev/null
+	$(MAKE) strap-check > /dev/null
+	$(MAKE) signoff-primitives
+	$(PYTHON) doc/datasheet.py --commit $$(git rev-parse --short HEAD)
