@@ -160,7 +160,7 @@ table.
      - tests/tagcells.test, cases ntap-on-sg13_lv_nmos and
        ntap-on-sg13_hv_nmos, and the DRC of
        ``signoff run signoff/primitives.toml``, clean on all 11 cells at
-       commit ca25894 (primitive datasheet, section 7). In the project.
+       commit ca25894 (primitive datasheet, section 3). In the project.
    * - 10
      - rppd spacing fault is clean in DRC
      - The kit deck has no rppd-to-rppd space rule, and Magic's GDS merges
@@ -174,7 +174,7 @@ table.
        clean string passes: faults item rppd_spacing_cut of
        ``signoff run signoff/primitives.toml`` at commit 26b7762, caught by
        drc at res_10k_w2_f8/Gat.b (18 places), with all three strings
-       clean (primitive datasheet, section 11). In the project.
+       clean (primitive datasheet, section 9). In the project.
    * - 11
      - MIM area counted as bare capacitor
      - Each unit needs its own Metal5 plate with enclosure and wide-metal
@@ -189,7 +189,7 @@ table.
        the 30 pF and 6 pF arrays to their shares of the 36,000 um2
        (30,000 um2 and 6,000 um2). The units share one Metal5 plate, so
        the pitch is the unit side plus 0.6 um, and the two arrays take
-       31,261 um2 (primitive datasheet, sections 12 and 15). The
+       31,261 um2 (primitive datasheet, sections 10 and 16). The
        floorplan's bounding box against the area row waits for the
        demodulator's layout, tagcells:part:benches.
    * - 12
@@ -338,7 +338,7 @@ the following table.
        stricter.
      - tests/kit_rules.test, case lub_strip_25 (26.000 um, which the
        script fails and the deck passes), with the deck's verdict on every
-       case recorded in that file (primitive datasheet, section 14).
+       case recorded in that file (primitive datasheet, section 12).
    * - 18
      - Highest V_IH lies off the corners
      - A trial trigger (M1 and M2 at 2/0.45, M3 at 0.4/1, M4 and M5 at
@@ -459,7 +459,7 @@ DC.
      - 0.001
    * - extracted at commit 0a4a36b
      - 29.5
-   * - random offset sigma at commit ca25894 (primitive datasheet, section 6)
+   * - random offset sigma at commit ca25894 (primitive datasheet, section 4)
      - 4.04
 
 5.3 Findings
@@ -574,7 +574,7 @@ quoted 29.5 mV. The hand estimate from the wiring capacitances alone is about
 to ground, not kept in the project, gave -58.1 mV, so the review's figure may have been the shift of each gate rather
 than the full difference. This has not been settled. The limit of 0.40 mV is
 held against the full difference, which the redraw meets under either reading.
-The figures of every cell are given in the primitive datasheet, section 7.
+The figures of every cell are given in the primitive datasheet, section 4.
 
 6. Later findings
 =================
@@ -629,7 +629,7 @@ measure gave findings 29 to 32. They are given in the following table.
        within 2 %, with NF and TNF read from the kit's model, and
        tagcells:cell:npn_pair stays in signoff/pending.
      - The spec check of ``signoff run signoff/primitives.toml`` at commit
-       26b7762 (primitive datasheet, section 10), and
+       26b7762 (primitive datasheet, section 8), and
        tests/signoff_config.test, case out-of-reach-rows.
    * - 26
      - rppd bar off the generator's grid
@@ -649,7 +649,7 @@ measure gave findings 29 to 32. They are given in the following table.
      - low
      - None yet. Every unit's emitter runs the same way to the nearer ring
        line, mirrored right of the array's centre (primitive datasheet,
-       section 10). A bench on an extraction
+       section 8). A bench on an extraction
        with wire resistance would need the project's own extracted netlist.
      - None; named here as a known weakness.
    * - 28
@@ -717,7 +717,7 @@ measure gave findings 29 to 32. They are given in the following table.
        with its extracted figures, and the cross-quad in a dummy ring now
        mends it.
      - Rows ratio_2x2p_cc, cwire_2x2p_cc and couple_2x2p_cc of ``signoff
-       run signoff/primitives.toml`` (primitive datasheet, section 12).
+       run signoff/primitives.toml`` (primitive datasheet, section 10).
 
 7. Fourth round
 ===============
@@ -770,7 +770,7 @@ the following table.
      - medium
      - A common-centroid npn array sits inside a ring of dummy units as
        wide as the dummies key, a 5 x 5 site array for 1:8 (primitive
-       datasheet, section 10).
+       datasheet, section 8).
      - tests/npn.test, cases grid-ring-* (no active unit on the array edge,
        and the dummy count), and the LVS of npn_1x8_nx1_cc (25 devices).
    * - 35
@@ -793,7 +793,7 @@ the following table.
      - medium
      - Two-device arrays are a cross-quad in two core rows, the upper row
        the lower one turned 180 degrees, inside a full ring of dummy units
-       on BOT (primitive datasheet, section 12). In cap_2x2p_cc both top
+       on BOT (primitive datasheet, section 10). In cap_2x2p_cc both top
        plates now hold 13.48 fF to BOT and couple 10.66 fF to each other
        (``signoff run signoff/primitives.toml`` at commit 074179c).
      - Rows cwire_2x2p_cc (at most 1.05) and couple_2x2p_cc (at most
@@ -810,7 +810,7 @@ the following table.
        so W and L are at least 2.68 um, and W at least 4.12 um for two
        devices, whose Metal5 crossings must keep M5.e. A smaller side is
        refused naming W or L. The arrays at the bounds passed DRC, LVS and
-       extraction in a run outside CI (primitive datasheet, section 12).
+       extraction in a run outside CI (primitive datasheet, section 10).
      - tests/cap.test, cases bound-* (one grid step inside and past each
        bound for W and L, one and two devices) and draw-bounds*.
    * - 38

@@ -19,11 +19,11 @@ The primitives are listed in the table below. Each must be signed off at three o
 | cap_cmim array       | cap_array  | TOP BOT per device    | built                               |
 | via strap            | strap      | A B                   | built                               |
 
-The npn13G2 devices are the kit's KLayout PCell, which `make` writes to GDS with KLayout's Python module and Magic reads after `gds readonly true`. The PCell passes the kit's DRC deck, so the kit's device cell in sg13g2_pr.gds is not used, and nothing from the kit is committed. Two delta-V_BE rows of the 1:8 pair, held against the ideal V_T ln 8, are out of reach with the kit's model. They gate like every other row and stand in signoff/pending with their best figures, beside rows that hold delta-V_BE against NF(T) V_T ln 8 with the emission coefficient read from the kit's model file, so the npn13G2 pair stays open (primitive datasheet, section 10).
+The npn13G2 devices are the kit's KLayout PCell, which `make` writes to GDS with KLayout's Python module and Magic reads after `gds readonly true`. The PCell passes the kit's DRC deck, so the kit's device cell in sg13g2_pr.gds is not used, and nothing from the kit is committed. Two delta-V_BE rows of the 1:8 pair, held against the ideal V_T ln 8, are out of reach with the kit's model. They gate like every other row and stand in signoff/pending with their best figures, beside rows that hold delta-V_BE against NF(T) V_T ln 8 with the emission coefficient read from the kit's model file, so the npn13G2 pair stays open (primitive datasheet, section 8).
 
 MOS dummies sit at both row ends, each shorted on the net of the end strip beside it, so that no dummy joins two nets of a cell. An NMOS dict must carry a ptap tie (ring ptap, or ring none, which draws ptap rows above and below the row), because the kit's latch-up rule LU.b flags N+ active with no ptap within 20 um. The library also refuses any MOS row whose farthest diffusion lies more than 20 um from its tie (LU.b, and LU.a for P+ in the N-well), naming W. A dict that breaks a rule leaves no file behind and raises an error naming the key. Every count of a dict has a largest value (primitive datasheet, section 2), a cell name can be built once in a Magic session, and the library draws nothing unless Magic has loaded the kit's technology.
 
-The cap_cmim arrays share one Metal5 bottom plate and bring their top plates out on TopMetal1 through TopVia1 only (MIM.h). Two matched devices are drawn as a cross-quad inside a ring of dummy units, while a single device keeps dummies at its row ends only. The via straps are sized from their current and the kit's current density limits, which the SG13G2 Process Specification gives for 105 C and the library derates to 125 C (primitive datasheet, section 13). Both are the primitives that the demodulator's filter capacitors and supply wiring are built from.
+The cap_cmim arrays share one Metal5 bottom plate and bring their top plates out on TopMetal1 through TopVia1 only (MIM.h). Two matched devices are drawn as a cross-quad inside a ring of dummy units, while a single device keeps dummies at its row ends only. The via straps are sized from their current and the kit's current density limits, which the SG13G2 Process Specification gives for 105 C and the library derates to 125 C (primitive datasheet, section 11). Both are the primitives that the demodulator's filter capacitors and supply wiring are built from.
 
 ## 2. Tools
 
@@ -56,14 +56,16 @@ Two commands set up and check a fresh clone:
 
 `make` builds every layout, netlist and GDS of the primitive library into build/ (build/mag, build/spice and build/gds, one file per cell of cells/primitives.tcl). It first writes the kit's npn13G2 PCell cells to build/kit/npn13G2.gds with cells/kit_npn.py, and after Magic has written the GDS, cells/extblock.py adds the EXTBlock over every rppd body that Magic leaves out. It then fails, and removes the views it made, unless every cell has a .mag, a .spice and a GDS that is not empty (cells/check_views.tcl). `make check` runs the tcltest suites, check/kit_rules.py on every built GDS (the project's own measure of LU.a, LU.b and the wide-line spaces), check/straps.tcl (the current density of every via strap), `signoff run signoff/primitives.toml` and then sizing/offset_check.tcl, which compares each pair's simulated offset sigma and each mirror's simulated ratio sigma in the run's report with its Pelgrom hand value. The layout check joins it once it is written. The demodulator's sign-off run (`signoff run signoff/demod.toml`) joins `make check` when signoff/demod.toml exists. A failing step stops the target with a non-zero exit.
 
-Four more targets are given in the following table.
+More targets are given in the following table. `make pictures` and `make datasheet` are not part of `make check`.
 
-| target             | action                                                                               |
-| ------------------ | ------------------------------------------------------------------------------------ |
-| `make test`        | builds the library, then runs tests/all.tcl, which ends with "N passed, N failed"    |
-| `make strap-check` | builds the library, then checks every via strap's current density (check/straps.tcl) |
-| `make kit-rules`   | builds the library, then measures LU.a, LU.b and the wide-line spaces of every GDS   |
-| `make clean`       | removes build/                                                                       |
+| target             | action                                                                                                           |
+| ------------------ | ---------------------------------------------------------------------------------------------------------------- |
+| `make test`        | builds the library, then runs tests/all.tcl, which ends with "N passed, N failed"                                |
+| `make strap-check` | builds the library, then checks every via strap's current density (check/straps.tcl)                             |
+| `make kit-rules`   | builds the library, then measures LU.a, LU.b and the wide-line spaces of every GDS                               |
+| `make pictures`    | builds the library, then draws the datasheet's pictures into doc/pictures with doc/pictures.py                   |
+| `make datasheet`   | runs kit-rules, strap-check and the primitives' sign-off, then writes the datasheet's figures (doc/datasheet.py) |
+| `make clean`       | removes build/                                                                                                   |
 
 Everything under build/ is made from source and is never committed.
 
