@@ -493,6 +493,10 @@ def generate(options):
     rules = read_kit_rules(options.kit_rules, list(kinds))
     straps = read_straps(options.straps) if "strap" in kinds.values() else {}
     corners = corner_order(report)
+    for name in items_of(report, "spec"):
+        row = config["rows"].get(name)
+        if name != "corners" and (row is None or row.get("cell") not in kinds):
+            raise DatasheetError(f"spec item {name} belongs to no cell of {options.cells}")
 
     text = read_text(options.doc, "datasheet")
     lines = text.split("\n")

@@ -239,6 +239,10 @@ test bad-commit {a commit name that is not hexadecimal fails} -body {
     lindex [generate $folder HEAD] 0
 } -result 1
 
+test row-of-no-cell {a spec row of a cell that is not listed fails} -body {
+    refused row_of_no_cell {config.toml {"cell   = \"stack_b\"" "cell   = \"stack_x\""}}
+} -result {1 1}
+
 test unknown-kind {a cell of a kind without a section fails} -body {
     refused unknown_kind {cells.tcl {"tagcells::cell stack" "tagcells::cell nokit"}}
 } -result {1 1}

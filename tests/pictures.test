@@ -66,13 +66,19 @@ proc pictures_in {folder} {
 test make-cases {the generator writes every case} -body {
     lassign [run_python $maker $cases] status output
     list $status [llength [glob -nocomplain -directory $cases *.gds]]
-} -result {0 5}
+} -result {0 6}
 
 test draw-wide {a 10 x 4 um cell is drawn 600 x 260 px} -body {
     set folder [output_folder wide]
     lassign [run_python $script $folder [file join $cases wide.gds]] status output
     list $status [pictures_in $folder] [png_size [file join $folder wide.png]]
 } -result {0 wide.png {600 260}}
+
+test draw-upright {a 10 x 12 um cell is drawn 600 x 712 px} -body {
+    set folder [output_folder upright]
+    lassign [run_python $script $folder [file join $cases upright.gds]] status output
+    list $status [png_size [file join $folder upright.png]]
+} -result {0 {600 712}}
 
 test draw-built {a built pair is drawn 600 px wide and under 80 kB} -body {
     set gds [file join $root build gds pair_hvn_w2_l1_f4_cc.gds]

@@ -29,6 +29,9 @@ def main(folder):
     # 10 x 4 um gives 600 x 260 px with a 0.3 um margin
     write(folder, "wide", [(METAL1, (0, 0, 10, 4))])
 
+    # 10 x 12 um gives 600 x 712 px, with the margin taken from the height
+    write(folder, "upright", [(METAL1, (0, 0, 10, 12))])
+
     # 4 x 10 um would be 1383 px high
     write(folder, "tall", [(METAL1, (0, 0, 4, 10))])
 
