@@ -11,7 +11,7 @@ The call writes build/mag/NAME.mag and build/spice/NAME.spice and returns the ce
 
 A name can be built once in a Magic session. A second call with a name already built, of any kind and in any case, or with the name of a cell that Magic already holds (such as the kit's npn13G2_nx1), is refused naming the key name, because it would overwrite the first cell's views. The library draws nothing unless Magic has loaded the kit's technology ihp-sg13g2, which a wrong PDK_ROOT or PDK replaces with Magic's minimum technology and its empty cells. `make` fails when a step fails, removes the views of that build, and checks with cells/check_views.tcl that every listed cell has a .mag, a .spice and a GDS that is not empty.
 
-The library holds the eight primitives given in the following table. Each is signed off at three or more parameter sets of cells/primitives.tcl, and its section gives its keys, ports, drawing rules, picture and sets.
+The library holds the eight primitives given in the following table. Each is built and run through sign-off at three or more parameter sets of cells/primitives.tcl, and its section gives its keys, ports, drawing rules, picture and sets.
 
 | primitive            | kind       | ports                     | section | picture                  |
 | -------------------- | ---------- | ------------------------- | ------- | ------------------------ |
@@ -134,7 +134,7 @@ The ports are listed below in subcircuit order. Every port is labelled on metal 
 
 ### 4.2 Picture
 
-The picture shows pair_hvn_w2_l1_f4_cc, a common-centroid hv NMOS pair of four 2 um fingers per device in its ptap ring. The dummy gates at both row ends carry no contact head. Device A's gates are contacted to the GA bus above the row and B's to the GB bus below it, and the Metal3 buses DA and DB lie outside these, each with an S bus beyond it.
+The picture shows pair_hvn_w2_l1_f4_cc, a common-centroid hv NMOS pair of four 2 um fingers per device in its ptap ring. The dummy gates at both row ends are tied on short Metal1 lines to the ring above and below the row. Device A's gates are contacted to the GA bus above the row and B's to the GB bus below it. The drain risers end at the Metal3 buses DA above and DB below the row, and the S risers run between the two S buses outside them.
 
 ![pair_hvn_w2_l1_f4_cc](pictures/pair_hvn_w2_l1_f4_cc.png)
 
