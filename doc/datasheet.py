@@ -44,7 +44,7 @@ class DatasheetError(Exception):
     pass
 
 
-def number(text, where):
+def to_number(text, where):
     try:
         value = float(text)
     except (TypeError, ValueError):
@@ -81,11 +81,11 @@ def table(header, rows):
     widths = [len(cell) for cell in header]
     for row in rows:
         widths = [max(width, len(cell)) for width, cell in zip(widths, row)]
-    lines = ["| " + " | ".join(cell.ljust(width) for cell, width in zip(header, widths)) + " |",
-             "| " + " | ".join("-" * width for width in widths) + " |"]
-    for row in rows:
-        lines.append("| " + " | ".join(cell.ljust(width) for cell, width in zip(row, widths)) + " |")
-    return lines
+
+    def line(cells):
+        return "| " + " | ".join(cell.ljust(width) for cell, width in zip(cells, widths)) + " |"
+
+    return [line(header), line(["-" * width for width in widths])] + [line(row) for row in rows]
 
 
 # ------------------------------------------------------------------------------
@@ -95,18 +95,18 @@ def table(header, rows):
 def read_cells(path):
     kinds = {}
     pattern = re.compile(r"^\s*tagcells::cell\s+(\S+)\s+(\S+)\s+\{.*\}\s*$")
-    for number_, line in enumerate(read_text(path, "cell list").splitlines(), 1):
+    for line_number, line in enumerate(read_text(path, "cell list").splitlines(), 1):
         stripped = line.strip()
         if not stripped or stripped.startswith("#"):
             continue
         match = pattern.match(line)
         if not match:
-            raise DatasheetError(f"{path}:{number_}: can't parse '{stripped}'")
+            raise DatasheetError(f"{path}:{line_number}: can't parse '{stripped}'")
         kind, name = match.groups()
         if kind not in dict(KINDS):
-            raise DatasheetError(f"{path}:{number_}: kind {kind} has no datasheet section")
+            raise DatasheetError(f"{path}:{line_number}: kind {kind} has no datasheet section")
         if name in kinds:
-            raise DatasheetError(f"{path}:{number_}: {name} is listed twice")
+            raise DatasheetError(f"{path}:{line_number}: {name} is listed twice")
         kinds[name] = kind
     if not kinds:
         raise DatasheetError(f"{path}: no cell")
@@ -167,7 +167,7 @@ def read_values(path):
         row, where, value, unit, netlist = fields
         if netlist not in ("layout", "schematic"):
             raise DatasheetError(f"{path}:{line_number}: netlist '{netlist}'")
-        value = number(value, f"{path}:{line_number}")
+        value = to_number(value, f"{path}:{line_number}")
         if netlist == "layout":
             values.setdefault(row, {})[where] = (value, unit)
     if not values:
@@ -181,7 +181,7 @@ def read_log(path):
     for line_number, line in enumerate(read_text(path, "bench log").splitlines(), 1):
         match = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", line)
         if match:
-            figures[match.group(1)] = number(match.group(2), f"{path}:{line_number}")
+            figures[match.group(1)] = to_number(match.group(2), f"{path}:{line_number}")
     if not figures:
         raise DatasheetError(f"{path}: no figure")
     return figures
@@ -218,7 +218,7 @@ def read_kit_rules(path, cells):
 def read_straps(path):
     text = read_text(path, "strap check output")
     straps = {}
-    current = None
+    block = None
     closed = False
     for line in text.splitlines():
         stripped = line.strip()
@@ -232,18 +232,17 @@ def read_straps(path):
                            stripped)
         if head:
             name = os.path.basename(head.group(1))
-            current = {"current": number(head.group(2), path), "bottom": head.group(3),
-                       "top": head.group(4), "layers": [], "verdict": None}
-            straps[name] = current
+            block = {"current": to_number(head.group(2), path), "bottom": head.group(3),
+                     "top": head.group(4), "layers": [], "verdict": None}
+            straps[name] = block
         elif stripped.startswith("strap_current: derating"):
             continue
-        elif layer and current is not None:
-            current["layers"].append((layer.group(1), layer.group(2),
-                                      number(layer.group(3), path), number(layer.group(4), path),
-                                      number(layer.group(5), path)))
-        elif verdict and current is not None:
-            current["verdict"] = (verdict.group(1), number(verdict.group(2), path),
-                                  verdict.group(3))
+        elif layer and block is not None:
+            figures = [to_number(layer.group(index), path) for index in (3, 4, 5)]
+            block["layers"].append((layer.group(1), layer.group(2), *figures))
+        elif verdict and block is not None:
+            block["verdict"] = (verdict.group(1), to_number(verdict.group(2), path),
+                                verdict.group(3))
         elif stripped.startswith("straps:"):
             closed = True
         else:
@@ -312,7 +311,7 @@ def spec_rows(report, config, values, cells):
         match = ITEM_PATTERN.match(item["text"])
         if not match:
             raise DatasheetError(f"spec item {name}: can't parse '{item['text']}'")
-        value = number(match.group("value"), f"spec item {name}")
+        value = to_number(match.group("value"), f"spec item {name}")
         where = match.group("where")
         found = values.get(name, {}).get(where)
         if found is None:
@@ -388,9 +387,12 @@ def cell_rows(report, rules, cells):
         area = report["figures"].get(f"{cell}.area_um2")
         if area is None:
             raise DatasheetError(f"the report has no area of {cell}")
-        line = [cell, show(number(area, f"area of {cell}"))]
+        line = [cell, show(to_number(area, f"area of {cell}"))]
         capacitance = wiring.get(f"{cell}.wiring_fF")
-        line.append(show(number(capacitance["value"], f"wiring of {cell}")) if capacitance else "")
+        if capacitance:
+            line.append(show(to_number(capacitance["value"], f"wiring of {cell}")))
+        else:
+            line.append("")
         for check, _ in CELL_CHECKS:
             item = checks[check].get(cell)
             if item is None:
@@ -414,8 +416,9 @@ def strap_rows(straps, cells):
             if not layers:
                 continue
             prefix = "TopVia1 " if via == "TopVia1" else ""
-            # vias needed: the current over the derated limit of one via
-            least = max(math.ceil(strap["current"] * count / limit - 1e-9) for count, limit in layers)
+            # Vias needed, the current over the derated limit of one via, rounded up
+            least = max(math.ceil(strap["current"] * count / limit - 1e-9)
+                        for count, limit in layers)
             cuts.append(prefix + show(max(count for count, _ in layers)))
             needed.append(prefix + str(least))
         verdict, ratio, layer = strap["verdict"]
@@ -429,8 +432,8 @@ def strap_rows(straps, cells):
 # Section
 # ------------------------------------------------------------------------------
 
-def run_lines(report, commit, number_):
-    lines = [f"### {number_}.1 Run", "",
+def run_lines(report, commit, heading):
+    lines = [f"### {heading}.1 Run", "",
              f"This section is generated by doc/datasheet.py from `make datasheet` at commit "
              f"{commit}, which runs {RUN_COMMANDS} on the cells of cells/primitives.tcl. "
              f"The sign-off run ended SIGNOFF {report['verdict']}, with the checks given in "
@@ -452,9 +455,9 @@ def run_lines(report, commit, number_):
     return lines
 
 
-def kind_lines(kind, title, index, number_, cells, sources):
+def kind_lines(kind, title, index, heading, cells, sources):
     report, config, values, rules, straps, run, corners = sources
-    lines = ["", f"### {number_}.{index} {title}", "",
+    lines = ["", f"### {heading}.{index} {title}", "",
              "The cells are given in the following table, with their area and wiring "
              "capacitance from the sign-off run and their latch-up distance and "
              "wide-line spaces from `make kit-rules`.", ""]
@@ -509,15 +512,15 @@ def generate(options):
     headings = [match for match in headings if match]
     if not headings:
         raise DatasheetError(f"{options.doc}: no numbered section above the start marker")
-    number_ = headings[-1].group(1)
+    heading = headings[-1].group(1)
 
     sources = (report, config, values, rules, straps, options.run, corners)
-    section = run_lines(report, commit, number_)
+    section = run_lines(report, commit, heading)
     index = 2
     for kind, title in KINDS:
         cells = [cell for cell, cell_kind in kinds.items() if cell_kind == kind]
         if cells:
-            section += kind_lines(kind, title, index, number_, cells, sources)
+            section += kind_lines(kind, title, index, heading, cells, sources)
             index += 1
 
     result = "\n".join(lines[:start + 1] + [""] + section + [""] + lines[end:])
@@ -529,7 +532,7 @@ def generate(options):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Write the figure tables of the primitive datasheet")
+    parser = argparse.ArgumentParser(description="Write the primitive datasheet's figure tables")
     parser.add_argument("--commit", required=True, help="commit that the run was made at")
     parser.add_argument("--run", default="build/signoff/primitives", help="sign-off run folder")
     parser.add_argument("--config", default="signoff/primitives.toml")
