@@ -402,7 +402,7 @@ The ring sets are listed below, and their figures are given in section 16.5.
 
 ### 7.4 Verification
 
-The three rings have no device, and signoff's LVS refuses an analog cell whose schematic holds no device, so each ring's LVS item stays open as a 'tool:' row of signoff/pending. tests/ring_extract.test stands in for it. The test extracts each ring in Magic and requires no device and one node carrying the port label. It cannot see a ring with one side removed, which is still one node, so ring closure is left to the layout check, which is not built yet (tagcells:part:layout_check).
+The three rings have no device, and signoff's LVS refuses an analog cell whose schematic holds no device, so each ring's LVS item stays open as a 'tool:' row of signoff/pending. tests/ring_extract.test stands in for it. The test extracts each ring in Magic and requires no device and one node carrying the port label. It cannot see a ring with one side removed, which is still one node, so ring closure is decided by the layout check (section 13).
 
 ## 8. npn13G2 pair
 
@@ -748,7 +748,23 @@ The figures of every cell in the run of section 16 are given in its cell table t
 
 ## 13. Layout check
 
-`make layout-check` checks the rings, the dummies and the centroids of every cell of cells/primitives.tcl, and its results for each cell are given in this section.
+R/C extraction cannot see a missing guard ring or dummy, so the library's own layout check looks at the geometry. check/extract.tcl loads every cell of cells/primitives.tcl in Magic, flattens it and writes its extraction to build/ext, so that the npn13G2, rppd and MIM units inside subcells are seen at their positions. check/layout_check.tcl (tclsh) then reads each cell's .mag and that extraction. `make layout-check` runs both, and `make check` calls it right after the tcltest suites.
+
+The rings that a cell must have come from its ring key. The npn13G2 pair has no ring key but must show its outer ptap loop, because that loop ties the edge units of its substrate grid. Ring closure is decided on the merged tap shapes of the cell itself: the ring must enclose every device of the cell, so a ring with one side removed, which is still one net, fails. The check reports one line for each of the following, and exits non-zero when it reports anything.
+
+| report | meaning |
+| --- | --- |
+| missing ring | the cell draws no tap shape of the expected ring's type |
+| open ring | the ring's tap shapes leave a device, or their own middle, outside |
+| row end without a dummy | a MOS row, rppd string, MIM row or npn row or column ends with a device unit |
+| row end short of dummies | an end holds fewer dummies than the dummies key asks for |
+| centroid off centre | a common-centroid device (pattern common_centroid, or a two-device MIM array) lies more than 5 nm from the array centre |
+
+The array centre is the middle of the box spanned by the reference corners of all units, devices and dummies alike. A missing or unreadable .mag or extraction, an unknown model, a non-flat extraction, a cell with devices expected but none extracted, and a listed cell that was not built each fail the check as well. The emitters of the npn13G2 units are left out of the device names, because Magic's flat extraction gives every emitter contact a node of its own.
+
+On the clean tree (`make layout-check`, commit 9e9eb49) all 32 cells pass: every expected ring is closed, every row end holds its dummies, and every common-centroid device of the nine such cells lies 0.0 nm from its array centre. The ring fault of section 15 leaves one side of every ring undrawn, and the check then reports "open ring" on each of the 16 cells whose ring the library draws. tests/layout_check.test runs the check on copies with one ring side removed, the ring call removed, an end dummy removed, a centroid moved by 5 nm (passes) and 10 nm (fails) and garbled or missing inputs.
+
+The check takes every device of one model in a cell as one array, and each expected ring must enclose every device. That holds for every primitive. For ask_demod the ring list will have to name the devices of each ring group (design review, finding 50).
 
 ## 14. Crossing corners
 
