@@ -13,7 +13,7 @@ PYTHON  := $(or $(PYTHON_EXE),python3)
 LIBRARY := $(wildcard lib/tagcells/*.tcl) lib/tagcells/current_limits.txt
 STAMP   := build/primitives.stamp
 
-.PHONY: all test check clean signoff-primitives offset-check strap-check kit-rules
+.PHONY: all test check clean signoff-primitives offset-check strap-check kit-rules crossings
 
 # ------------------------------------------------------------------------------
 # Views
@@ -59,6 +59,11 @@ strap-check: $(STAMP)
 kit-rules: $(STAMP)
 	$(PYTHON) check/kit_rules.py build/gds/*.gds > build/kit_rules.txt 2>&1; \
 	status=$$?; cat build/kit_rules.txt; exit $$status
+
+# The shortest bench of every simulated primitive at the crossing corners,
+# about 15 minutes on two cores; not part of check
+crossings: $(STAMP)
+	$(TCLSH) cells/crossings.tcl
 
 check:
 	$(MAKE) test
