@@ -61,7 +61,7 @@ kit-rules: $(STAMP)
 	status=$$?; cat build/kit_rules.txt; exit $$status
 
 # The shortest bench of every simulated primitive at the crossing corners,
-# about 15 minutes on two cores; not part of check
+# about 9 minutes with two ngspice runs at once; not part of check
 crossings: $(STAMP)
 	$(TCLSH) cells/crossings.tcl
 

@@ -4,9 +4,11 @@
 # ==============================================================================
 #
 # Usage: tclsh cells/crossings.tcl ?-write-only? ?-config FILE? ?-cells FILE?
-#        ?-folder DIR? ?-doc FILE?
+#        ?-pending FILE? ?-folder DIR? ?-doc FILE?
 # Without -write-only it writes the crossing configuration, runs signoff sim
-# once for each crossing and then writes the document from those runs.
+# once for each crossing and then writes the document from those runs. It
+# exits 1 when a row misses at a crossing and the pending list has no row
+# for it.
 
 package require csv
 
@@ -166,6 +168,35 @@ proc crossings::entries {tables kind} {
             error "\[\[$kind\]\] $key is given twice"
         }
         dict set result $key $fields
+    }
+    return $result
+}
+
+# Name of a configuration: its own name key, or else its file's
+proc crossings::config_name {path tables} {
+    set name [file rootname [file tail $path]]
+    foreach {table fields} $tables {
+        if {$table eq "" && [dict exists $fields name]} {
+            set name [dict get $fields name]
+        }
+    }
+    return $name
+}
+
+# Keys of the pending list, each with its reason
+proc crossings::read_pending {path} {
+    set result [dict create]
+    set number 0
+    foreach line [split [read_text $path] \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {![regexp {^(\S+)\s+(\S.*)$} $line -> key reason]} {
+            error "$path:$number: a row needs a key and a reason: '$line'"
+        }
+        dict set result $key $reason
     }
     return $result
 }
@@ -489,13 +520,34 @@ proc crossings::limit_text {fields} {
     return "at most $max"
 }
 
+# Five significant digits, without an exponent from 1e5 up
+proc crossings::number_text {value} {
+    if {abs($value) >= 1e5} {
+        return [format %.0f $value]
+    }
+    return [format %.5g $value]
+}
+
 proc crossings::cell_text {status value} {
     switch -- $status {
-        met            { return [format %.5g $value] }
-        missed         { return "[format %.5g $value] miss" }
+        met            { return [number_text $value] }
+        missed         { return "[number_text $value] miss" }
         "not measured" { return "not measured" }
     }
     error "unknown status '$status'"
+}
+
+# Rows that miss or are not measured at one crossing or more
+proc crossings::failing {results} {
+    set result {}
+    dict for {row corners} $results {
+        dict for {corner pair} $corners {
+            if {[lindex $pair 0] ne "met" && $row ni $result} {
+                lappend result $row
+            }
+        }
+    }
+    return $result
 }
 
 proc crossings::unit_text {fields} {
@@ -506,9 +558,10 @@ proc crossings::table_line {cells} {
     return "| [join $cells { | }] |\n"
 }
 
-proc crossings::doc_text {rows results benches commit commands folder} {
+proc crossings::doc_text {rows results benches commit commands listed} {
     variable corners
     set names [dict keys $corners]
+    set failing [failing $results]
     set ruler [table_line [lrepeat [expr {[llength $names] + 3}] ---]]
 
     set out "# Primitives at the crossing corners\n\n"
@@ -534,7 +587,8 @@ proc crossings::doc_text {rows results benches commit commands folder} {
     append out "## 2. Figures\n\n"
     append out "The following table gives each set's figure from its shortest bench at every crossing, "
     append out "against the limit of its row in signoff/primitives.toml. "
-    append out "A figure marked miss breaks that limit, and a bench that gave no value is marked not measured.\n\n"
+    append out "A figure marked miss breaks that limit, and a bench that gave no value is marked not measured. "
+    append out "A row marked pending stands in signoff/pending with its reason.\n\n"
     append out [table_line [list row limit unit {*}$names]]
     append out $ruler
     set others {}
@@ -545,7 +599,8 @@ proc crossings::doc_text {rows results benches commit commands folder} {
                 continue
             }
             set fields [dict get $rows $row]
-            set cells [list $row [limit_text $fields] [unit_text $fields]]
+            set label [expr {$row in $failing && $row in $listed ? "$row (pending)" : $row}]
+            set cells [list $label [limit_text $fields] [unit_text $fields]]
             foreach corner $names {
                 lappend cells [cell_text {*}[dict get $results $row $corner]]
             }
@@ -566,7 +621,8 @@ proc crossings::doc_text {rows results benches commit commands folder} {
         foreach corner $names {
             lassign [dict get $results $row $corner] status value
             if {$status ne "met"} {
-                lappend missed [list $row [limit_text $fields] [unit_text $fields] $corner [cell_text $status $value]]
+                set label [expr {$row in $listed ? "$row (pending)" : $row}]
+                lappend missed [list $label [limit_text $fields] [unit_text $fields] $corner [cell_text $status $value]]
             }
         }
     }
@@ -600,6 +656,7 @@ proc crossings::main {argv} {
     set included signoff/primitives.toml
     set cells [file join $root cells primitives.tcl]
     set folder build/crossings
+    set pending signoff/pending
     set doc [file join $root doc crossings.md]
     while {[llength $argv]} {
         set argv [lassign $argv option]
@@ -607,6 +664,7 @@ proc crossings::main {argv} {
             -write-only { set write_only 1 }
             -config     { set argv [lassign $argv included] }
             -cells      { set argv [lassign $argv cells] }
+            -pending    { set argv [lassign $argv pending] }
             -folder     { set argv [lassign $argv folder] }
             -doc        { set argv [lassign $argv doc] }
             default     { error "unknown option '$option'" }
@@ -624,13 +682,31 @@ proc crossings::main {argv} {
     }
     lassign [read_runs $folder] commit commands
     set results [results $folder $rows]
-    write_text $doc [doc_text $rows $results $benches $commit $commands $folder]
+    set name [config_name $included $tables]
+    set listed {}
+    dict for {key reason} [read_pending $pending] {
+        if {[regexp "^[string map {. \\.} $name]:spec:(\\S+)$" $key -> row]} {
+            lappend listed $row
+        }
+    }
+    write_text $doc [doc_text $rows $results $benches $commit $commands $listed]
     puts "crossings: wrote $doc"
+
+    set unlisted [lmap row [failing $results] {
+        if {$row in $listed} continue
+        set row
+    }]
+    if {[llength $unlisted]} {
+        puts stderr "crossings: missed at a crossing and not pending: [join $unlisted {, }]"
+        return 1
+    }
+    return 0
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {crossings::main $argv} message]} {
-        puts stderr "crossings: $message"
+    if {[catch {crossings::main $argv} result]} {
+        puts stderr "crossings: $result"
         exit 1
     }
+    exit $result
 }

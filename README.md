@@ -56,16 +56,19 @@ Two commands set up and check a fresh clone:
 
 `make` builds every layout, netlist and GDS of the primitive library into build/ (build/mag, build/spice and build/gds, one file per cell of cells/primitives.tcl). It first writes the kit's npn13G2 PCell cells to build/kit/npn13G2.gds with cells/kit_npn.py, and after Magic has written the GDS, cells/extblock.py adds the EXTBlock over every rppd body that Magic leaves out. It then fails, and removes the views it made, unless every cell has a .mag, a .spice and a GDS that is not empty (cells/check_views.tcl). `make check` runs the tcltest suites, check/kit_rules.py on every built GDS (the project's own measure of LU.a, LU.b and the wide-line spaces), check/straps.tcl (the current density of every via strap), `signoff run signoff/primitives.toml` and then sizing/offset_check.tcl, which compares each pair's simulated offset sigma and each mirror's simulated ratio sigma in the run's report with its Pelgrom hand value. The layout check joins it once it is written. The demodulator's sign-off run (`signoff run signoff/demod.toml`) joins `make check` when signoff/demod.toml exists. A failing step stops the target with a non-zero exit.
 
-Four more targets are given in the following table.
+Five more targets are given in the following table.
 
 | target             | action                                                                               |
 | ------------------ | ------------------------------------------------------------------------------------ |
 | `make test`        | builds the library, then runs tests/all.tcl, which ends with "N passed, N failed"    |
 | `make strap-check` | builds the library, then checks every via strap's current density (check/straps.tcl) |
 | `make kit-rules`   | builds the library, then measures LU.a, LU.b and the wide-line spaces of every GDS   |
+| `make crossings`   | builds the library, then runs the shortest benches at the crossing corners (below)   |
 | `make clean`       | removes build/                                                                       |
 
 Everything under build/ is made from source and is never committed.
+
+`make crossings` is run by hand and is not part of `make check`. It writes build/crossings/crossings.toml, which includes signoff/primitives.toml and adds the seven crossing corners (Primitives at the crossing corners, section 1), and runs `signoff sim` on the shortest bench of every simulated primitive once for each crossing, with the mismatch rows at their 40 samples. It then writes doc/crossings.md from the runs and fails when a row misses at a crossing without a row in signoff/pending. The tree must be committed first, so that the document names the commit of its runs.
 
 ## 4. Sign-off
 
