@@ -14,7 +14,7 @@ LIBRARY   := $(wildcard lib/tagcells/*.tcl) lib/tagcells/current_limits.txt
 STAMP     := build/primitives.stamp
 EXT_STAMP := build/ext.stamp
 
-.PHONY: all test check clean signoff-primitives offset-check strap-check kit-rules layout-check
+.PHONY: all test check clean signoff-primitives offset-check strap-check kit-rules layout-check crossings
 
 # ------------------------------------------------------------------------------
 # Views
@@ -73,6 +73,11 @@ strap-check: $(STAMP)
 kit-rules: $(STAMP)
 	$(PYTHON) check/kit_rules.py build/gds/*.gds > build/kit_rules.txt 2>&1; \
 	status=$$?; cat build/kit_rules.txt; exit $$status
+
+# The shortest bench of every simulated primitive at the crossing corners,
+# about 9 minutes with two ngspice runs at once; not part of check
+crossings: $(STAMP)
+	$(TCLSH) cells/crossings.tcl
 
 check:
 	$(MAKE) test
