@@ -354,7 +354,10 @@ the following table.
        not.
      - The crossing run of the ripple bench, and V_IH at that crossing in
        the sizing report. Pending, tagcells:part:crossings and
-       tagcells:part:hand_sizing.
+       tagcells:part:hand_sizing. The primitives' shortest benches have
+       run at all seven crossings, ss and sf at -40 C and 3.6 V among them
+       (``make crossings`` at commit 83a8b49, primitive datasheet, section
+       14).
    * - 19
      - M3 fault caught by a void run
      - The hysteresis bench drives the trigger input, an inner net. Under a

@@ -768,11 +768,20 @@ The check takes every device of one model in a cell as one array, and each expec
 
 ## 14. Crossing corners
 
-The runs of the pair offset bench at the crossing corners, each with its command and commit, are recorded in the crossing-corner report (doc/crossings.md).
+Before the primitives' corners count as closed, the shortest bench of every simulated parameter set (pair offset, mirror ratio, stack on-resistance, delta-V_BE, rppd resistance and MIM capacitance) is run once at the seven crossing corners of the plan, with the mismatch rows at their 40 samples. The crossings set slow devices cold at 3.0 V and 3.6 V (ss and sf, -40 C, RES, CAP and HBT wcs), fast devices hot at 3.0 V (ff, 85 C, bcs), and passives against transistors (ff with wcs at 3.6 V and -40 C, ss with bcs at 3.0 V and 85 C, each with the HBT at the extreme opposite to the MOS corner). `make crossings` (cells/crossings.tcl) runs them with `signoff sim` outside CI and writes the crossing-corner report, doc/crossings.md, which gives every figure with the command and commit of its run (83a8b49).
+
+Every row is met at every crossing except the two out-of-reach delta-V_BE rows of npn_1x8_nx1_cc, which read 3.34 % to 3.37 % and 7.30 % to 7.31 % there, as at the signed-off corners, and stand in signoff/pending. No cell needed mending and no crossing was added as a corner of signoff/primitives.toml. The least margin is that of ratio_lvn_w1_l0p13_f2x4_cc, 9.37 % against 9.94 % at ff with RES and CAP wcs. The offset and ratio benches bias every node from its own source, so their figures do not move between 3.0 V and 3.6 V, and the rppd and MIM figures follow only the RES or CAP case and the temperature.
 
 ## 15. Sign-off state
 
-The sign-off run of the primitives ends SIGNOFF OPEN as long as every item that fails stands in signoff/pending, one row each with its reason, and section 16.1 gives the verdict and the checks of the named run. The two out-of-reach delta-V_BE rows of npn_1x8_nx1_cc (section 8.5) keep the npn_pair kind open as tagcells:cell:npn_pair. The LVS items of the three rings and the LVS and extraction items of the three straps are 'tool:' rows, because signoff refuses a cell without a device and one whose ports are shorted, and tests/ring_extract.test stands in for them (sections 7.4 and 11.3). Ring closure is left to the layout check of section 13, which is not built yet (tagcells:part:layout_check), and none of the primitives has been run at the crossing corners yet (tagcells:part:crossings).
+The sign-off run of the primitives ends SIGNOFF OPEN as long as every item that fails stands in signoff/pending, one row each with its reason, and section 16.1 gives the verdict and the checks of the named run. The two out-of-reach delta-V_BE rows of npn_1x8_nx1_cc (section 8.5) keep the npn_pair kind open as tagcells:cell:npn_pair. The LVS items of the three rings and the LVS and extraction items of the three straps are 'tool:' rows, because signoff refuses a cell without a device and one whose ports are shorted, and tests/ring_extract.test stands in for them (sections 7.4 and 11.3).
+
+Two planted faults are [[fault]] entries of signoff/primitives.toml, each a patch in tests/faults/ whose first lines say that it is a deliberate test bug. They are given in the following table.
+
+| fault | patch | caught by |
+| --- | --- | --- |
+| rppd_spacing_cut | the poly gap between two rppd segments cut below Gat.b | drc, res_10k_w2_f8 |
+| ring_segment_deleted | one side of every guard ring left undrawn | `make layout-check`, which prints "open ring" (section 13) |
 
 ## 16. Figures of the signed-off sets
 
