@@ -631,8 +631,11 @@ measure gave findings 29 to 32. They are given in the following table.
        rows at first. Since commit f277971 they gate with those records
        and stand in signoff/pending with their best figures, beside rows
        that hold delta-V_BE within 1 % of NF(T) V_T ln 8 and its slope
-       within 2 %, with NF and TNF read from the kit's model, and
-       tagcells:cell:npn_pair stays in signoff/pending.
+       within 2 %, with NF and TNF read from the kit's model. The row
+       tagcells:cell:npn_pair, which named the same two rows, was taken
+       out of signoff/pending once the cell was built and run at the
+       crossings, because those two rows keep the pair open by
+       themselves.
      - The spec check of ``signoff run signoff/primitives.toml`` at commit
        26b7762 (primitive datasheet, section 8), and
        tests/signoff_config.test, case out-of-reach-rows.

@@ -14,12 +14,12 @@ The primitives are listed in the table below. Each must be signed off at three o
 | guard ring           | ring       | SUB or WELL           | built                               |
 | mirror               | mirror     | DIN DOUT S B          | built                               |
 | stacked switch       | stack      | D X1..Xn-1 G1..Gn S B | built                               |
-| npn13G2 pair         | npn_pair   | CA CB BA BB E         | built, open: tagcells:cell:npn_pair |
+| npn13G2 pair         | npn_pair   | CA CB BA BB E         | built, two rows out of reach        |
 | rppd resistor string | res_string | A B and taps          | built                               |
 | cap_cmim array       | cap_array  | TOP BOT per device    | built                               |
 | via strap            | strap      | A B                   | built                               |
 
-The npn13G2 devices are the kit's KLayout PCell, which `make` writes to GDS with KLayout's Python module and Magic reads after `gds readonly true`. The PCell passes the kit's DRC deck, so the kit's device cell in sg13g2_pr.gds is not used, and nothing from the kit is committed. Two delta-V_BE rows of the 1:8 pair, held against the ideal V_T ln 8, are out of reach with the kit's model. They gate like every other row and stand in signoff/pending with their best figures, beside rows that hold delta-V_BE against NF(T) V_T ln 8 with the emission coefficient read from the kit's model file, so the npn13G2 pair stays open (primitive datasheet, section 8).
+The npn13G2 devices are the kit's KLayout PCell, which `make` writes to GDS with KLayout's Python module and Magic reads after `gds readonly true`. The PCell passes the kit's DRC deck, so the kit's device cell in sg13g2_pr.gds is not used, and nothing from the kit is committed. Two delta-V_BE rows of the 1:8 pair, held against the ideal V_T ln 8, are out of reach with the kit's model. They gate like every other row and stand in signoff/pending with their best figures, beside rows that hold delta-V_BE against NF(T) V_T ln 8 with the emission coefficient read from the kit's model file, so the npn13G2 pair is not signed off while they stand (primitive datasheet, section 8).
 
 MOS dummies sit at both row ends, each shorted on the net of the end strip beside it, so that no dummy joins two nets of a cell. An NMOS dict must carry a ptap tie (ring ptap, or ring none, which draws ptap rows above and below the row), because the kit's latch-up rule LU.b flags N+ active with no ptap within 20 um. The library also refuses any MOS row whose farthest diffusion lies more than 20 um from its tie (LU.b, and LU.a for P+ in the N-well), naming W. A dict that breaks a rule leaves no file behind and raises an error naming the key. Every count of a dict has a largest value (primitive datasheet, section 2), a cell name can be built once in a Magic session, and the library draws nothing unless Magic has loaded the kit's technology.
 

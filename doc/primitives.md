@@ -515,7 +515,7 @@ The figures of `signoff run signoff/primitives.toml` at commit f277971 are given
 
 The slope errors against (k/q) ln 8 are 7.31 %, 7.30 % and 7.31 % at tt, ss_slow and ff_fast, and against the model-aware slope 1.00 %, 0.99 % and 1.00 %. The figures equal those before the dummy ring to the last printed digit, because the extracted netlist carries no wire resistance to an npn13G2 and the bench is DC.
 
-The model-aware rows are met at every corner. The ideal rows at -40 C and 27 C are met as well, while the 85 C row misses by 0.37 % and the slope row by 4.3 %. Both come from the kit's model rather than the layout, since the same coefficient steepens the slope by 6.2 % and the rest lies within 0.66 % of the model-aware value. Three attempts that changed the emitter current density (Nx 2 and Nx 4 per unit) and the ratio (1:24 in a 5 x 5 array) moved neither figure by more than 0.05 %, and each is recorded in doc/out_of_reach. dvbe_85_1x8_nx1_cc and slope_1x8_nx1_cc are therefore gating rows with those records (out_of_reach), and they stand in signoff/pending with their best figures, so the npn_pair kind stays open as tagcells:cell:npn_pair.
+The model-aware rows are met at every corner. The ideal rows at -40 C and 27 C are met as well, while the 85 C row misses by 0.37 % and the slope row by 4.3 %. Both come from the kit's model rather than the layout, since the same coefficient steepens the slope by 6.2 % and the rest lies within 0.66 % of the model-aware value. Three attempts that changed the emitter current density (Nx 2 and Nx 4 per unit) and the ratio (1:24 in a 5 x 5 array) moved neither figure by more than 0.05 %, and each is recorded in doc/out_of_reach. dvbe_85_1x8_nx1_cc and slope_1x8_nx1_cc are therefore gating rows with those records (out_of_reach), and they stand in signoff/pending with their best figures, so the npn13G2 pair is not signed off while they stand.
 
 The 1:1 pairs read 0.0000 mV at every corner and temperature. Magic extracts no wire resistance to an npn13G2, so this row sees only the device sizes and not the emitter wiring.
 
@@ -774,7 +774,7 @@ Every row is met at every crossing except the two out-of-reach delta-V_BE rows o
 
 ## 15. Sign-off state
 
-The sign-off run of the primitives ends SIGNOFF OPEN as long as every item that fails stands in signoff/pending, one row each with its reason, and section 16.1 gives the verdict and the checks of the named run. The two out-of-reach delta-V_BE rows of npn_1x8_nx1_cc (section 8.5) keep the npn_pair kind open as tagcells:cell:npn_pair. The LVS items of the three rings and the LVS and extraction items of the three straps are 'tool:' rows, because signoff refuses a cell without a device and one whose ports are shorted, and tests/ring_extract.test stands in for them (sections 7.4 and 11.3).
+The sign-off run of the primitives ends SIGNOFF OPEN as long as every item that fails stands in signoff/pending, one row each with its reason, and section 16.1 gives the verdict and the checks of the named run. The two out-of-reach delta-V_BE rows of npn_1x8_nx1_cc (section 8.5) keep the npn13G2 pair from being signed off. They are its only open items, so the pair has no tagcells:cell row of its own. The LVS items of the three rings and the LVS and extraction items of the three straps are 'tool:' rows, because signoff refuses a cell without a device and one whose ports are shorted, and tests/ring_extract.test stands in for them (sections 7.4 and 11.3).
 
 Two planted faults are [[fault]] entries of signoff/primitives.toml, each a patch in tests/faults/ whose first lines say that it is a deliberate test bug. They are given in the following table.
 
