@@ -71,7 +71,7 @@ More targets are given in the following table. `make crossings`, `make pictures`
 
 Everything under build/ is made from source and is never committed.
 
-`make crossings` is run by hand and is not part of `make check`. It writes build/crossings/crossings.toml, which includes signoff/primitives.toml and adds the seven crossing corners (Primitives at the crossing corners, section 1), and runs `signoff sim` on the shortest bench of every simulated primitive once for each crossing, with the mismatch rows at their 40 samples. It then writes doc/crossings.md from the runs and fails when a row misses at a crossing without a row in signoff/pending. The tree must be committed first, so that the document names the commit of its runs.
+`make crossings` runs outside CI and is not part of `make check`. It writes build/crossings/crossings.toml, which includes signoff/primitives.toml and adds the seven crossing corners (Primitives at the crossing corners, section 1), and runs `signoff sim` on the shortest bench of every simulated primitive once for each crossing, with the mismatch rows at their 40 samples. It then writes doc/crossings.md from the runs and fails when a row misses at a crossing without a row in signoff/pending. The tree must be committed first, so that the document names the commit of its runs.
 
 ## 4. Sign-off
 
