@@ -99,9 +99,12 @@ clean:
 PICTURES := pair_hvn_w2_l1_f4_cc mirror_hvp_w1_l1_f2x8_cc stack_hvn_w1_l0p45_s4_f2 \
             ring_hvntap_8x5 npn_1x8_nx1_cc res_5k_w2_f4 cap_2x2p_cc strap_m1m3_1ma
 
-pictures: $(STAMP)
+# The layout check writes the name and box of every unit into build/units,
+# which the pictures are labelled from
+pictures: $(EXT_STAMP)
+	$(TCLSH) check/layout_check.tcl -units build/units $(PICTURES)
 	mkdir -p doc/pictures
-	$(PYTHON) doc/pictures.py doc/pictures $(PICTURES:%=build/gds/%.gds)
+	$(PYTHON) doc/pictures.py --units build/units doc/pictures $(PICTURES:%=build/gds/%.gds)
 
 # The figures must name the commit that they were made at, so the run is
 # refused while a tracked file other than the datasheet differs from it.

@@ -3,9 +3,10 @@
 # layout_check.tcl   Guard rings, end dummies and centroids of built cells
 # ==============================================================================
 #
-# Usage: tclsh check/layout_check.tcl ?-cells FILE? ?-build DIR? ?CELL ...?
-# after `make` and check/extract.tcl. TAGCELLS_CELLS names another cell
-# list, as for cells/build.tcl.
+# Usage: tclsh check/layout_check.tcl ?-cells FILE? ?-build DIR? ?-units DIR?
+# ?CELL ...? after `make` and check/extract.tcl. TAGCELLS_CELLS names another
+# cell list, as for cells/build.tcl. -units also writes DIR/CELL.txt with the
+# name and box of every unit, for the datasheet pictures.
 
 namespace eval layout_check {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -107,9 +108,10 @@ proc layout_check::integers {tokens} {
     return 1
 }
 
-# Tap rectangles of the cell itself in nm, by flavour. Subcells are not
-# read, so a ring must be drawn in the cell. Every line must be one that
-# Magic writes, or the file is refused.
+# Tap rectangles of the cell itself in nm, by flavour, and the box of every
+# subcell use that is not arrayed. Subcells are not read, so a ring must be
+# drawn in the cell. Every line must be one that Magic writes, or the file
+# is refused.
 proc layout_check::read_mag {path} {
     variable lambda_nm
     variable tap_layers
@@ -120,6 +122,8 @@ proc layout_check::read_mag {path} {
     set section ""
     set tech ""
     set raw {}
+    set uses {}
+    set use ""
     set number 0
     foreach line [split [read_text $path] \n] {
         incr number
@@ -167,10 +171,31 @@ proc layout_check::read_mag {path} {
                     }
                 }
             }
-            use       { set ok [expr {$count >= 2 && $count <= 3}] }
-            transform { set ok [expr {$count == 7 && [integers [lrange $tokens 1 6]]}] }
-            box       { set ok [expr {$count == 5 && [integers [lrange $tokens 1 4]]}] }
-            array     { set ok [expr {$count == 7 && [integers [lrange $tokens 1 6]]}] }
+            use {
+                set ok [expr {$count >= 2 && $count <= 3}]
+                set use [dict create array 0 transform {1 0 0 0 1 0}]
+            }
+            transform {
+                set ok [expr {$count == 7 && [integers [lrange $tokens 1 6]]}]
+                if {$ok && $use ne ""} {
+                    dict set use transform [lrange $tokens 1 6]
+                }
+            }
+            box {
+                set ok [expr {$count == 5 && [integers [lrange $tokens 1 4]]}]
+                if {$ok && $use ne ""} {
+                    if {![dict get $use array]} {
+                        lappend uses [use_box [dict get $use transform] [lrange $tokens 1 4] $unit]
+                    }
+                    set use ""
+                }
+            }
+            array {
+                set ok [expr {$count == 7 && [integers [lrange $tokens 1 6]]}]
+                if {$ok && $use ne ""} {
+                    dict set use array 1
+                }
+            }
             rlabel    { set ok [expr {$count >= 8 && [integers [lrange $tokens 2 5]]}] }
             flabel    { set ok [expr {$count >= 14 && [integers [lrange $tokens 3 6]]}] }
             port      { set ok [expr {$count >= 3 && [integers [lrange $tokens 1 1]]}] }
@@ -199,7 +224,21 @@ proc layout_check::read_mag {path} {
             }
         }
     }
-    return $taps
+    return [dict create taps $taps uses $uses]
+}
+
+# Box of a subcell use in the cell's coordinates, nm
+proc layout_check::use_box {transform box unit} {
+    lassign $transform a b c d e f
+    set xs {}
+    set ys {}
+    foreach {x y} [list [lindex $box 0] [lindex $box 1] [lindex $box 2] [lindex $box 3] \
+            [lindex $box 0] [lindex $box 3] [lindex $box 2] [lindex $box 1]] {
+        lappend xs [expr {($a * $x + $b * $y + $c) * $unit}]
+        lappend ys [expr {($d * $x + $e * $y + $f) * $unit}]
+    }
+    return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
+        [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
 }
 
 # ------------------------------------------------------------------------------
@@ -216,9 +255,9 @@ proc layout_check::ext_tokens {line} {
 }
 
 # Devices of a flat extraction, each a dict of model, class (mos, npn, res,
-# cap), x and y of its reference corner in nm, its size parameters and its
-# terminal nodes. A record that can't be read, a model the check does not
-# know, or a subcell use fails the file.
+# cap), x and y of its reference corner in nm, its size parameters, its box
+# in nm where the sizes give it and its terminal nodes. A record that can't
+# be read, a model the check does not know, or a subcell use fails the file.
 proc layout_check::read_ext {path} {
     variable ext_records
     if {![file isfile $path]} {
@@ -313,7 +352,37 @@ proc layout_check::ext_device {tokens scale where} {
     }
     return [dict create model $model class $class \
         x [expr {$x * $scale}] y [expr {$y * $scale}] \
-        sizes [lsort $sizes] substrate $substrate nodes $nodes]
+        sizes [lsort $sizes] box [size_box $class $x $y $sizes $scale] \
+        substrate $substrate nodes $nodes]
+}
+
+# Magic's device line holds only a one-unit box at the reference corner,
+# which is the lower left corner of the gate, bar body or MIM plate. Their
+# box is taken from the sizes, with rows running along x as the library
+# draws them: L of a gate along x, W of a bar or plate along x. The
+# npn13G2's w1 and l1 give its emitter, not the base region that holds the
+# corner, so its box is left empty.
+proc layout_check::size_box {class x y sizes scale} {
+    set values [dict create]
+    foreach parameter $sizes {
+        lassign [split $parameter =] key value
+        if {[string is double -strict $value]} {
+            dict set values $key $value
+        }
+    }
+    switch -- $class {
+        mos     { set along {l w} }
+        res     { set along {w l} }
+        cap     { set along {w l} }
+        default { return {} }
+    }
+    lassign $along width height
+    if {![dict exists $values $width] || ![dict exists $values $height]} {
+        return {}
+    }
+    return [list [expr {$x * $scale}] [expr {$y * $scale}] \
+        [expr {($x + [dict get $values $width]) * $scale}] \
+        [expr {($y + [dict get $values $height]) * $scale}]]
 }
 
 # ------------------------------------------------------------------------------
@@ -609,19 +678,93 @@ proc layout_check::ring_problems {cell flavour rects devices} {
 }
 
 # ------------------------------------------------------------------------------
+# Unit file
+# ------------------------------------------------------------------------------
+
+# Box of every unit in nm, in the order of the devices. A unit without a box
+# from its sizes takes the box of the one subcell use that holds its corner
+# and no other unit's.
+proc layout_check::unit_boxes {devices uses} {
+    set boxes {}
+    set index 0
+    foreach device $devices {
+        set box [dict get $device box]
+        if {$box eq ""} {
+            set x [dict get $device x]
+            set y [dict get $device y]
+            set holding [lmap use $uses {expr {[holds $use $x $y] ? $use : [continue]}}]
+            if {[llength $holding] != 1} {
+                error "[llength $holding] subcell uses hold the [dict get $device model] unit at ([um $x], [um $y]) um, so its box can't be told"
+            }
+            set box [lindex $holding 0]
+            set other 0
+            foreach neighbour $devices {
+                if {$other != $index && [holds $box [dict get $neighbour x] [dict get $neighbour y]]} {
+                    error "the subcell use at ([join [lmap value $box {um $value}] {, }]) um holds more than one unit"
+                }
+                incr other
+            }
+        }
+        lassign $box x1 y1 x2 y2
+        if {$x2 <= $x1 || $y2 <= $y1} {
+            error "the [dict get $device model] unit at ([um $x1], [um $y1]) um has an empty box"
+        }
+        lappend boxes $box
+        incr index
+    }
+    return $boxes
+}
+
+proc layout_check::holds {box x y} {
+    lassign $box x1 y1 x2 y2
+    expr {$x >= $x1 && $x <= $x2 && $y >= $y1 && $y <= $y2}
+}
+
+# One line per unit, its device name or dummy and its box in um, ordered
+# by rows from the bottom and along each row
+proc layout_check::unit_lines {devices uses} {
+    set rows {}
+    foreach device $devices box [unit_boxes $devices $uses] {
+        set name [expr {[is_dummy $device] ? "dummy" : [device_name $device]}]
+        lappend rows [list $name {*}[lmap value $box {um $value}]]
+    }
+    set rows [lsort -real -index 2 [lsort -real -index 1 $rows]]
+    return [lmap row $rows {format "%-16s %10s %10s %10s %10s" {*}$row}]
+}
+
+# Written under a temporary name and renamed, so that a failed run leaves
+# no partial file for the pictures
+proc layout_check::write_units {folder name lines} {
+    set path [file join $folder $name.txt]
+    set channel [open $path.part w]
+    puts $channel "# Units of $name in um, written by check/layout_check.tcl -units"
+    puts $channel "cell $name [llength $lines]"
+    foreach line $lines {
+        puts $channel $line
+    }
+    close $channel
+    file rename -force $path.part $path
+}
+
+# ------------------------------------------------------------------------------
 # One cell
 # ------------------------------------------------------------------------------
 
-# Problems and a summary line of one built cell
-proc layout_check::check_cell {kind name params build} {
+# Problems and a summary line of one built cell, and its unit file when a
+# folder is given
+proc layout_check::check_cell {kind name params build {units ""}} {
     set mag [file join $build mag $name.mag]
     if {![file isfile $mag]} {
         error "$name is listed but not built ($mag is missing)"
     }
-    set taps [read_mag $mag]
+    set layout [read_mag $mag]
+    set taps [dict get $layout taps]
     set devices [read_ext [file join $build ext $name.ext]]
     if {$kind ni {ring strap} && [llength $devices] == 0} {
         error "the extraction of $name holds no device, so its dummies and centroids can't be checked"
+    }
+    if {$units ne ""} {
+        write_units $units $name [unit_lines $devices [dict get $layout uses]]
     }
 
     set found {}
@@ -663,17 +806,18 @@ proc layout_check::check_cell {kind name params build} {
 
 proc layout_check::main {argv} {
     variable root
-    set usage "usage: tclsh check/layout_check.tcl ?-cells FILE? ?-build DIR? ?CELL ...?"
+    set usage "usage: tclsh check/layout_check.tcl ?-cells FILE? ?-build DIR? ?-units DIR? ?CELL ...?"
     set cells [file join $root cells primitives.tcl]
     if {[info exists ::env(TAGCELLS_CELLS)] && $::env(TAGCELLS_CELLS) ne ""} {
         set cells $::env(TAGCELLS_CELLS)
     }
     set build build
+    set units ""
     set wanted {}
     while {[llength $argv]} {
         set argv [lassign $argv option]
         switch -glob -- $option {
-            -cells - -build {
+            -cells - -build - -units {
                 if {[llength $argv] == 0} {
                     error $usage
                 }
@@ -699,6 +843,10 @@ proc layout_check::main {argv} {
         }
     }
 
+    if {$units ne ""} {
+        file mkdir $units
+    }
+
     puts [format "%-28s %5s %7s  %-12s %s" cell units dummies rings "centroid offsets (nm)"]
     set problems 0
     set errors 0
@@ -708,7 +856,10 @@ proc layout_check::main {argv} {
             continue
         }
         incr checked
-        if {[catch {check_cell $kind $name $params $build} result]} {
+        if {$units ne ""} {
+            file delete [file join $units $name.txt]
+        }
+        if {[catch {check_cell $kind $name $params $build $units} result]} {
             puts "$name: can't check: $result"
             incr errors
             continue

@@ -239,8 +239,8 @@ proc shift_device {name dx dy text} {
 
 # A one-cell copy of the clean build, with the .mag and .ext passed through
 # the given commands (or left out for "missing"). Returns the check's status
-# and output on it.
-proc planted {case name {mag_edit ""} {ext_edit ""} {params ""}} {
+# and output on it, run with the given options.
+proc planted {case name {mag_edit ""} {ext_edit ""} {params ""} {options {}}} {
     set folder [file join $::scratch $case]
     file delete -force $folder
     set mag [read_text [file join $::clean mag $name.mag]]
@@ -256,7 +256,7 @@ proc planted {case name {mag_edit ""} {ext_edit ""} {params ""}} {
         write_text [file join $folder build ext $name.ext] $ext
     }
     write_text [file join $folder cells.tcl] [cell_line $name $params]
-    run_check -cells [file join $folder cells.tcl] -build [file join $folder build]
+    run_check -cells [file join $folder cells.tcl] -build [file join $folder build] {*}$options
 }
 
 proc missing {text} {
@@ -718,6 +718,178 @@ test one-cell {a named cell is checked alone} -body {
     lassign [run_check -cells $primitives -build $clean ring_ptap_4x4] status output
     list $status [lindex [split $output \n] end]
 } -result {0 {layout_check: 1 cells, 0 problems, 0 cells that can't be checked}}
+
+# ------------------------------------------------------------------------------
+# Unit files
+# ------------------------------------------------------------------------------
+
+# Unit lines of a cell's file as lists, the comment left out
+proc unit_file {folder name} {
+    set lines {}
+    foreach line [split [string trim [read_text [file join $folder $name.txt]]] \n] {
+        if {[string index $line 0] ne "#"} {
+            lappend lines [regexp -all -inline {\S+} $line]
+        }
+    }
+    return $lines
+}
+
+proc units_of {case name} {
+    set folder [file join $::scratch $case]
+    file delete -force $folder
+    lassign [run_check -cells $::primitives -build $::clean -units $folder $name] status output
+    if {$status != 0} {
+        error "the check failed: $output"
+    }
+    unit_file $folder $name
+}
+
+test size-boxes {unit boxes from the sizes: L of a gate and W of a bar or plate along x} -body {
+    list [layout_check::size_box mos 10 20 {l=200 w=400} 5.0] \
+         [layout_check::size_box res 0 86 {w=400 l=1876} 5.0] \
+         [layout_check::size_box cap -10 0 {l=30 w=20} 5.0] \
+         [layout_check::size_box npn 0 0 {w1=180 l1=14} 5.0] \
+         [layout_check::size_box mos 0 0 {w=400} 5.0]
+} -result {{50.0 100.0 1050.0 2100.0} {0.0 430.0 2000.0 9810.0} {-50.0 0.0 50.0 150.0} {} {}}
+
+# Hand count: pair_hvp_w2_l0p4_f2_id is D A A B B D, the gates 0.4 um wide
+# and 2 um high on a pitch of strip 0.38 um plus L 0.4 um, the first gate
+# one strip from the cell origin
+test units-pair {the unit file of the interdigitated pair holds its six gates} -body {
+    set hand [list [list cell pair_hvp_w2_l0p4_f2_id 6]]
+    foreach {name k} {dummy 0 GA/DA/S 1 GA/DA/S 2 GB/DB/S 3 GB/DB/S 4 dummy 5} {
+        set x [expr {0.38 + 0.78 * $k}]
+        lappend hand [list $name [format %.3f $x] 0.000 [format %.3f [expr {$x + 0.4}]] 2.000]
+    }
+    expr {[units_of units_pair pair_hvp_w2_l0p4_f2_id] eq $hand ? "equal" : "differs"}
+} -result equal
+
+# Hand count: res_5k_w2_f4 is a dummy, the four segments A-T1 to T3-B and a
+# dummy, bars 2 um wide on a pitch of W plus the 0.48 um bar gap, each 9.38 um
+# long, all on the same bottom edge
+test units-res {the unit file of the rppd string holds its six bars} -body {
+    set lines [units_of units_res res_5k_w2_f4]
+    set bottom [lindex $lines 1 2]
+    set hand [list [list cell res_5k_w2_f4 6]]
+    foreach {name k} {dummy 0 A/T1 1 T1/T2 2 T2/T3 3 B/T3 4 dummy 5} {
+        set x [expr {2.48 * $k}]
+        lappend hand [list $name [format %.3f $x] $bottom [format %.3f [expr {$x + 2.0}]] \
+            [format %.3f [expr {$bottom + 9.38}]]]
+    }
+    list [expr {$lines eq $hand ? "equal" : "differs"}] [expr {$bottom > 0 && $bottom < 1}]
+} -result {equal 1}
+
+# Hand count: npn_1x1_nx1_id is D A B D at a pitch of 5.8 um, each unit the
+# box of its own npn13G2 subcell
+test units-npn {the unit file of the 1:1 npn pair holds four unit subcells} -body {
+    set lines [units_of units_npn npn_1x1_nx1_id]
+    set names [lmap line [lrange $lines 1 end] {lindex $line 0}]
+    set pitches {}
+    set sizes {}
+    foreach line [lrange $lines 1 end] {
+        lassign $line name x1 y1 x2 y2
+        lappend pitches [format %.3f [expr {$x1 + 2.9}]]
+        lappend sizes [format "%.3f %.3f" [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+    }
+    list [lindex $lines 0] $names [lsort -unique $sizes] \
+        [expr {[lmap value $pitches {format %.3f [expr {$value - [lindex $pitches 0]}]}] eq {0.000 5.800 11.600 17.400}}]
+} -result {{cell npn_1x1_nx1_id 4} {dummy BA/CA BB/CB dummy} {{6.560 6.970}} 1}
+
+# Second calculation of the MOS orientation: every unit box of a MOS cell
+# is a gate rectangle of its .mag, and every gate rectangle is a unit
+test units-gates {the unit boxes of every MOS cell are its gate rectangles} -body {
+    set folder [file join $scratch units_gates]
+    file delete -force $folder
+    lassign [run_check -cells $primitives -build $clean -units $folder] status output
+    set differ {}
+    foreach {kind name params} [cell_list::read $primitives] {
+        if {$kind ni {pair mirror stack}} {
+            continue
+        }
+        set gates {}
+        set section ""
+        foreach line [split [read_text [file join $clean mag $name.mag]] \n] {
+            regexp {^<< (\S+) >>$} $line -> section
+            if {$section in {nmos pmos hvnmos hvpmos} && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
+                lappend gates [lmap value [list $x1 $y1 $x2 $y2] {format %.3f [expr {$value * 0.005}]}]
+            }
+        }
+        set boxes [lmap line [lrange [unit_file $folder $name] 1 end] {lrange $line 1 4}]
+        if {[lsort $gates] ne [lsort $boxes] || [llength $gates] == 0} {
+            lappend differ $name
+        }
+    }
+    list $status $differ
+} -result {0 {}}
+
+test units-output {the check's output is the same with -units, and every cell has a file} -body {
+    set folder [file join $scratch units_output]
+    file delete -force $folder
+    set plain [run_check -cells $primitives -build $clean]
+    set with [run_check -cells $primitives -build $clean -units $folder]
+    list [expr {$plain eq $with}] \
+        [llength [glob -nocomplain -directory $folder *.txt]] \
+        [llength [glob -nocomplain -directory $folder *.part]] \
+        [unit_file $folder ring_ptap_4x4]
+} -result [list 1 [expr {[llength [cell_list::read $primitives]] / 3}] 0 {{cell ring_ptap_4x4 0}}]
+
+test units-stale {a cell that can't be checked leaves no unit file, an old one is removed} -body {
+    set folder [file join $scratch units_stale_files]
+    file delete -force $folder
+    write_text [file join $folder pair_hvn_w2_l1_f4_cc.txt] "cell pair_hvn_w2_l1_f4_cc 0\n"
+    lassign [planted units_stale pair_hvn_w2_l1_f4_cc "" missing "" [list -units $folder]] status output
+    list $status [problem_lines $output] [glob -nocomplain -directory $folder *]
+} -result {1 {{pair_hvn_w2_l1_f4_cc: can't check: no extraction pair_hvn_w2_l1_f4_cc.ext}} {}}
+
+proc drop_use {id text} {
+    regsub "\nuse npn13G2_nx1 +$id\n\[^\n\]*\n\[^\n\]*\n\[^\n\]*" $text "" text
+    return $text
+}
+
+proc widen_use {id text} {
+    regsub "(\nuse npn13G2_nx1 +$id\n\[^\n\]*\n\[^\n\]*\n)box -656 -652 656 742" $text {\1box -656 -652 1816 742} text
+    return $text
+}
+
+test units-no-use {an npn13G2 unit held by no subcell use fails with -units only} -body {
+    set folder [file join $scratch units_no_use_files]
+    lassign [planted units_no_use npn_1x1_nx1_id {drop_use QA}] plain_status plain_output
+    lassign [planted units_no_use npn_1x1_nx1_id {drop_use QA} "" "" [list -units $folder]] status output
+    list $plain_status $status [problem_lines $output] [glob -nocomplain -directory $folder *]
+} -match glob -result {0 1 {{npn_1x1_nx1_id: can't check: 0 subcell uses hold the npn13g2 unit at (*) um, so its box can't be told}} {}}
+
+proc array_use {id text} {
+    regsub "(\nuse npn13G2_nx1 +$id\n)" $text "\\1array 0 1 1160 0 0 0\n" text
+    return $text
+}
+
+# An arrayed use spans several units, so it gives no unit a box
+test units-array {an npn13G2 unit in an arrayed use fails} -body {
+    set folder [file join $scratch units_array_files]
+    lassign [planted units_array npn_1x1_nx1_id {array_use QA} "" "" [list -units $folder]] status output
+    list $status [problem_lines $output]
+} -match glob -result {1 {{npn_1x1_nx1_id: can't check: 0 subcell uses hold the npn13g2 unit at (*) um, so its box can't be told}}}
+
+test units-two-uses {an npn13G2 unit held by two subcell uses fails} -body {
+    set folder [file join $scratch units_two_files]
+    lassign [planted units_two npn_1x1_nx1_id {widen_use QD1} "" "" [list -units $folder]] status output
+    list $status [problem_lines $output]
+} -match glob -result {1 {{npn_1x1_nx1_id: can't check: 2 subcell uses hold the npn13g2 unit at (*) um, so its box can't be told}}}
+
+proc widen_drop {text} {
+    widen_use QD1 [drop_use QA $text]
+}
+
+test units-two-units {a subcell use that holds two npn13G2 units fails} -body {
+    set folder [file join $scratch units_shared_files]
+    lassign [planted units_shared npn_1x1_nx1_id widen_drop "" "" [list -units $folder]] status output
+    list $status [problem_lines $output]
+} -match glob -result {1 {{npn_1x1_nx1_id: can't check: the subcell use at (*) um holds more than one unit}}}
+
+test units-no-value {-units without a folder fails} -body {
+    lassign [run_check -cells $primitives -build $clean -units] status output
+    list $status $output
+} -match glob -result {1 {layout_check: usage: *-units DIR*}}
 
 # ------------------------------------------------------------------------------
 # Wrap-up

@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# make_cases.py   GDS cases for the picture script
+# make_cases.py   GDS, unit and layer cases for the picture script
 # ==============================================================================
 
 import os
 import sys
 
 import klayout.db as db
+import klayout.lay as lay
 
 METAL1     = (8, 0)
 PRBOUNDARY = (189, 4)
@@ -21,6 +22,24 @@ def write(folder, name, shapes, tops=1):
             index = layout.layer(*layer)
             cell.shapes(index).insert(db.DBox(x1, y1, x2, y2))
     layout.write(os.path.join(folder, name + ".gds"))
+
+
+def write_units(folder, name, lines):
+    with open(os.path.join(folder, name + ".txt"), "w") as stream:
+        stream.write(f"cell {name} {len(lines)}\n")
+        for line in lines:
+            stream.write(line + "\n")
+
+
+# Metal1 alone, in one colour
+def write_layers(folder, name, colour):
+    view = lay.LayoutView()
+    node = lay.LayerPropertiesNode()
+    node.source = "8/0"
+    node.fill_color = colour
+    node.frame_color = colour
+    view.insert_layer(view.end_layers(), node)
+    view.save_layer_props(os.path.join(folder, name + ".lyp"))
 
 
 def main(folder):
@@ -40,6 +59,15 @@ def main(folder):
 
     with open(os.path.join(folder, "garbled.gds"), "w") as stream:
         stream.write("not a GDS stream\n")
+
+    # Unit files as check/layout_check.tcl -units writes them
+    write_units(folder, "wide", ["GA/DA/S 1.0 1.0 3.0 3.0", "dummy 6.0 1.0 8.0 3.0"])
+    for name in ("upright", "tall", "hidden_only"):
+        write_units(folder, name, [])
+
+    # The label colour is #ff40ff and must keep an RGB distance of 100
+    write_layers(folder, "near_label", 0xff409c)
+    write_layers(folder, "far_label", 0xff409a)
 
 
 if __name__ == "__main__":

@@ -65,7 +65,7 @@ More targets are given in the following table. `make crossings`, `make pictures`
 | `make strap-check`  | builds the library, then checks every via strap's current density (check/straps.tcl)                             |
 | `make kit-rules`    | builds the library, then measures LU.a, LU.b and the wide-line spaces of every GDS                               |
 | `make crossings`    | builds the library, then runs the shortest benches at the crossing corners (below)                               |
-| `make pictures`     | builds the library, then draws the datasheet's pictures into doc/pictures with doc/pictures.py                   |
+| `make pictures`     | builds the library, writes its unit boxes with the layout check, then draws doc/pictures with doc/pictures.py    |
 | `make datasheet`    | runs kit-rules, strap-check and the primitives' sign-off, then writes the datasheet's figures (doc/datasheet.py) |
 | `make clean`        | removes build/                                                                                                   |
 
