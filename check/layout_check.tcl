@@ -759,7 +759,13 @@ proc layout_check::check_cell {kind name params build {units ""}} {
     }
     set layout [read_mag $mag]
     set taps [dict get $layout taps]
-    set devices [read_ext [file join $build ext $name.ext]]
+    set ext [file join $build ext $name.ext]
+    set devices [read_ext $ext]
+
+    # An extraction older than its cell describes an earlier drawing
+    if {[file mtime $ext] < [file mtime $mag]} {
+        error "the extraction $name.ext is older than $name.mag, so it may describe an earlier drawing"
+    }
     if {$kind ni {ring strap} && [llength $devices] == 0} {
         error "the extraction of $name holds no device, so its dummies and centroids can't be checked"
     }

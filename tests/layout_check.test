@@ -660,6 +660,23 @@ test missing-ext {a missing .ext fails} -body {
     list $status [problem_lines $output]
 } -result {1 {{pair_hvn_w2_l1_f4_cc: can't check: no extraction pair_hvn_w2_l1_f4_cc.ext}}}
 
+test stale-ext {an extraction older than its .mag fails, one as old passes} -body {
+    set results {}
+    foreach {case age} {stale_ext 10 same_age_ext 0} {
+        set folder [file join $::scratch $case]
+        file delete -force $folder
+        write_text [file join $folder build mag ring_ptap_4x4.mag] [read_text [file join $clean mag ring_ptap_4x4.mag]]
+        write_text [file join $folder build ext ring_ptap_4x4.ext] [read_text [file join $clean ext ring_ptap_4x4.ext]]
+        write_text [file join $folder cells.tcl] [cell_line ring_ptap_4x4 ""]
+        set now [clock seconds]
+        file mtime [file join $folder build mag ring_ptap_4x4.mag] $now
+        file mtime [file join $folder build ext ring_ptap_4x4.ext] [expr {$now - $age}]
+        lassign [run_check -cells [file join $folder cells.tcl] -build [file join $folder build]] status output
+        lappend results $status [problem_lines $output]
+    }
+    set results
+} -result {1 {{ring_ptap_4x4: can't check: the extraction ring_ptap_4x4.ext is older than ring_ptap_4x4.mag, so it may describe an earlier drawing}} 0 {}}
+
 test garbled-ext {a device record with a terminal field missing fails} -body {
     lassign [planted garbled_ext pair_hvn_w2_l1_f4_cc "" garble_device] status output
     list $status [problem_lines $output]

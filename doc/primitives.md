@@ -760,7 +760,7 @@ The rings that a cell must have come from its ring key. The npn13G2 pair has no 
 | row end short of dummies | an end holds fewer dummies than the dummies key asks for |
 | centroid off centre | a common-centroid device (pattern common_centroid, or a two-device MIM array) lies more than 5 nm from the array centre |
 
-The array centre is the middle of the box spanned by the reference corners of all units, devices and dummies alike. A missing or unreadable .mag or extraction, an unknown model, a non-flat extraction, a cell with devices expected but none extracted, and a listed cell that was not built each fail the check as well. The emitters of the npn13G2 units are left out of the device names, because Magic's flat extraction gives every emitter contact a node of its own.
+The array centre is the middle of the box spanned by the reference corners of all units, devices and dummies alike. A missing or unreadable .mag or extraction, an extraction older than its .mag, an unknown model, a non-flat extraction, a cell with devices expected but none extracted, and a listed cell that was not built each fail the check as well. With `-units DIR` the check also writes each cell's units, with their device or dummy and their box, to DIR/CELL.txt, from which doc/pictures.py labels the pictures. The emitters of the npn13G2 units are left out of the device names, because Magic's flat extraction gives every emitter contact a node of its own.
 
 On the clean tree (`make layout-check`, commit 9e9eb49) all 32 cells pass: every expected ring is closed, every row end holds its dummies, and every common-centroid device of the nine such cells lies 0.0 nm from its array centre. The ring fault of section 15 leaves one side of every ring undrawn, and the check then reports "open ring" on each of the 16 cells whose ring the library draws. tests/layout_check.test runs the check on copies with one ring side removed, the ring call removed, an end dummy removed, a centroid moved by 5 nm (passes) and 10 nm (fails) and garbled or missing inputs.
 
