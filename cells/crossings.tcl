@@ -13,6 +13,7 @@
 package require csv
 
 source [file join [file dirname [file normalize [info script]]] cell_list.tcl]
+source [file join [file dirname [file normalize [info script]]] config_file.tcl]
 
 namespace eval crossings {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -46,16 +47,6 @@ namespace eval crossings {
     variable verdicts {met missed {not measured}}
 }
 
-proc crossings::read_text {path} {
-    if {![file readable $path]} {
-        error "missing: $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc crossings::write_text {path text} {
     file mkdir [file dirname $path]
     set channel [open $path w]
@@ -64,113 +55,8 @@ proc crossings::write_text {path text} {
 }
 
 # ------------------------------------------------------------------------------
-# Configuration reader
+# Configuration and pending list
 # ------------------------------------------------------------------------------
-
-# One value of a key: a string, a number, true or false, or an array of
-# strings and numbers; an inline table is kept as written
-proc crossings::value {text where} {
-    set text [string trim $text]
-    if {[regexp {^"((?:[^"\\]|\\.)*)"$} $text -> inner]} {
-        return [subst -nocommands -novariables $inner]
-    }
-    if {[string is double -strict $text] || $text in {true false}} {
-        return $text
-    }
-    if {[regexp {^\{.*\}$} $text]} {
-        return $text
-    }
-    if {[regexp {^\[(.*)\]$} $text -> inner]} {
-        set items {}
-        set inner [string trim [regsub {,\s*$} [string trim $inner] ""]]
-        while {$inner ne ""} {
-            if {![regexp {^("(?:[^"\\]|\\.)*"|[-+0-9.eE]+)\s*(?:,\s*(.*))?$} $inner -> item rest]} {
-                error "$where: cannot read array '$text'"
-            }
-            lappend items [value $item $where]
-            set inner [string trim $rest]
-        }
-        return $items
-    }
-    error "$where: cannot read value '$text'"
-}
-
-# Tables of one configuration file and of those it includes, as a list of
-# table name and key dict, in the order read
-proc crossings::read_config {path} {
-    variable root
-    set tables {}
-    set current {}
-    set table ""
-    set pending ""
-    set number 0
-    foreach line [split [read_text $path] \n] {
-        incr number
-        set where "$path:$number"
-        if {$pending ne ""} {
-            append pending " " [string trim [regsub {\s+#[^"]*$} $line ""]]
-            if {[string index [string trim $pending] end] ne "\]"} {
-                continue
-            }
-            set line $pending
-            set pending ""
-        }
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {[regexp {^\[\[\s*([A-Za-z_]+)\s*\]\]$} $line -> name]
-                || [regexp {^\[\s*([A-Za-z_.]+)\s*\]$} $line -> name]} {
-            lappend tables $table $current
-            set table $name
-            set current {}
-            continue
-        }
-        if {![regexp {^([A-Za-z_]+)\s*=\s*(.*?)\s*(#[^"]*)?$} $line -> key text]} {
-            error "$where: cannot read line '$line'"
-        }
-        if {$text eq "\[" || ([string index $text 0] eq "\[" && [string index $text end] ne "\]")} {
-            set pending "$key = $text"
-            continue
-        }
-        if {[dict exists $current $key]} {
-            error "$where: $key given twice"
-        }
-        dict set current $key [value $text $where]
-    }
-    if {$pending ne ""} {
-        error "$path: array not closed at the end"
-    }
-    lappend tables $table $current
-
-    set result {}
-    foreach {name fields} $tables {
-        if {$name eq "" && [dict exists $fields include]} {
-            lappend result {*}[read_config [file join $root [dict get $fields include]]]
-        }
-        lappend result $name $fields
-    }
-    return $result
-}
-
-# Entries of one table kind, keyed by name, each name once
-proc crossings::entries {tables kind} {
-    set result [dict create]
-    foreach {name fields} $tables {
-        if {$name ne $kind} {
-            continue
-        }
-        if {![dict exists $fields name]} {
-            error "a \[\[$kind\]\] entry has no name"
-        }
-        set key [dict get $fields name]
-        if {[dict exists $result $key]} {
-            error "\[\[$kind\]\] $key is given twice"
-        }
-        dict set result $key $fields
-    }
-    return $result
-}
 
 # Name of a configuration: its own name key, or else its file's
 proc crossings::config_name {path tables} {
@@ -187,7 +73,7 @@ proc crossings::config_name {path tables} {
 proc crossings::read_pending {path} {
     set result [dict create]
     set number 0
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [config_file::read_text $path] \n] {
         incr number
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} {
@@ -209,7 +95,7 @@ proc crossings::read_pending {path} {
 proc crossings::benches {tables calls} {
     variable scripts
     set found [dict create]
-    dict for {name fields} [entries $tables bench] {
+    dict for {name fields} [config_file::entries $tables bench] {
         if {![dict exists $fields command]
                 || ![regexp {^tclsh cells/benches/(\S+) (\S+)$} [dict get $fields command] -> script cell]} {
             continue
@@ -245,7 +131,7 @@ proc crossings::benches {tables calls} {
 # Rows read from the benches, each with its bench, limits and samples
 proc crossings::rows {tables benches} {
     set result [dict create]
-    dict for {name fields} [entries $tables spec] {
+    dict for {name fields} [config_file::entries $tables spec] {
         if {![dict exists $fields figure]} {
             error "row $name has no figure"
         }
@@ -285,7 +171,7 @@ proc crossings::rule {title} {
 # holds must have the same values
 proc crossings::added {tables} {
     variable corners
-    set present [entries $tables corner]
+    set present [config_file::entries $tables corner]
     set result {}
     dict for {name values} $corners {
         if {![dict exists $present $name]} {
@@ -373,7 +259,7 @@ proc crossings::read_runs {folder} {
     set path [file join $folder runs.txt]
     set commit ""
     set commands [dict create]
-    foreach line [split [string trim [read_text $path]] \n] {
+    foreach line [split [string trim [config_file::read_text $path]] \n] {
         if {[regexp {^commit ([0-9a-f]{40})$} $line -> commit]} {
             continue
         }
@@ -400,7 +286,7 @@ proc crossings::read_runs {folder} {
 # Verdict of every row in one run's log, which must have ended
 proc crossings::read_verdicts {path} {
     variable verdicts
-    set text [read_text $path]
+    set text [config_file::read_text $path]
     if {![regexp -line {^Not a sign-off\.} $text]} {
         error "$path: the run did not end"
     }
@@ -423,7 +309,7 @@ proc crossings::read_verdicts {path} {
 # Value of every row in one run's values.csv, checked against the corner,
 # the netlist and the sample count of its row
 proc crossings::read_values {path corner rows} {
-    set lines [split [string trim [read_text $path]] \n]
+    set lines [split [string trim [config_file::read_text $path]] \n]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
         error "$path: unknown header '[lindex $lines 0]'"
     }
@@ -672,7 +558,7 @@ proc crossings::main {argv} {
     }
 
     cd $root
-    set tables [read_config $included]
+    set tables [config_file::load $included]
     set benches [benches $tables [cell_list::read $cells]]
     set rows [rows $tables $benches]
     if {!$write_only} {

@@ -570,7 +570,8 @@ proc layout_check::centroid_problems {cell model units} {
 # rectangle edge, the cut cells that no rectangle covers are flooded from
 # outside, and a point is enclosed when its cell is neither covered nor
 # reached. A gap of any width lets the flood in.
-proc layout_check::enclosed {rects points} {
+# Left and right edges, and bottom and top edges, of every rectangle
+proc layout_check::edges {rects} {
     set xs {}
     set ys {}
     foreach rect $rects {
@@ -578,6 +579,11 @@ proc layout_check::enclosed {rects points} {
         lappend xs $x1 $x2
         lappend ys $y1 $y2
     }
+    return [list $xs $ys]
+}
+
+proc layout_check::enclosed {rects points} {
+    lassign [edges $rects] xs ys
     set xs [lsort -real -unique $xs]
     set ys [lsort -real -unique $ys]
     set xs [concat [expr {[lindex $xs 0] - 1}] $xs [expr {[lindex $xs end] + 1}]]
@@ -649,13 +655,7 @@ proc layout_check::ring_problems {cell flavour rects devices} {
         return [list "$cell: missing ring: the cell draws no $flavour shape"]
     }
     if {[llength $devices] == 0} {
-        set xs {}
-        set ys {}
-        foreach rect $rects {
-            lassign $rect x1 y1 x2 y2
-            lappend xs $x1 $x2
-            lappend ys $y1 $y2
-        }
+        lassign [edges $rects] xs ys
         set x [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
         set y [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2.0}]
         if {[enclosed $rects [list [list $x $y]]]} {

@@ -8,6 +8,8 @@
 # fresh fit (or the table FILE given with -fresh) differs from the committed
 # table by more than the tolerances below.
 
+source [file join [file dirname [file normalize [info script]]] .. cells config_file.tcl]
+
 namespace eval kit_fit {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
@@ -110,48 +112,12 @@ proc kit_fit::header_case {text library prefix cases} {
 # Corners
 # ------------------------------------------------------------------------------
 
-# Returns name and dict of every [[corner]] table of one limits file. Only
-# the part of TOML that the locked files use is read, which is tables and
-# keys with a quoted string or a number.
+# Returns name and dict of every [[corner]] table of one limits file
 proc kit_fit::read_corners {path} {
     if {![file readable $path]} {
         error "limits file missing: $path"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
-    set corners {}
-    set inside 0
-    set current {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim [regsub {\s+#.*$} $line ""]]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {[regexp {^\[\[\s*([A-Za-z_]+)\s*\]\]$} $line -> table] || [regexp {^\[\s*([A-Za-z_.]+)\s*\]$} $line -> table]} {
-            if {$inside} {
-                lappend corners $current
-            }
-            set inside [expr {$table eq "corner"}]
-            set current {}
-            continue
-        }
-        if {!$inside} {
-            continue
-        }
-        if {[regexp {^([A-Za-z_]+)\s*=\s*"([^"]*)"$} $line -> key value]
-                || [regexp {^([A-Za-z_]+)\s*=\s*([-+0-9.eE]+)$} $line -> key value]} {
-            dict set current $key $value
-        } else {
-            error "$path:$number: cannot read corner line '$line'"
-        }
-    }
-    if {$inside} {
-        lappend corners $current
-    }
+    set corners [dict values [config_file::entries [config_file::load $path] corner]]
 
     set result {}
     foreach corner $corners {

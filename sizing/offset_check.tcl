@@ -10,6 +10,7 @@
 package require json
 
 source [file join [file dirname [info script]] pelgrom.tcl]
+source [file join [file dirname [info script]] .. cells config_file.tcl]
 
 namespace eval offset_check {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -94,47 +95,32 @@ proc offset_check::check_fresh {report_path built_path} {
 # Configuration
 # ------------------------------------------------------------------------------
 
-# Samples of every [[spec]] row of the sign-off configuration that has them.
-# Only the name and samples keys are read, and both must be plain values.
+# Samples of every [[spec]] row of the sign-off configuration, empty for a
+# row without them
 proc offset_check::configured {path} {
     if {![file readable $path]} {
         error "configuration missing: $path"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
     set rows [dict create]
-    set inside 0
-    set number 0
-    foreach line [concat [split $text \n] {{[end]}}] {
-        incr number
-        set line [string trim $line]
-        if {[string index $line 0] eq "\["} {
-            if {$inside} {
-                if {![dict exists $entry name]} {
-                    error "\[\[spec\]\] entry without a name before line $number of $path"
-                }
-                set name [dict get $entry name]
-                if {[dict exists $rows $name]} {
-                    error "row $name is configured twice in $path"
-                }
-                dict set rows $name [expr {[dict exists $entry samples] ? [dict get $entry samples] : ""}]
+    foreach {table fields} [config_file::load $path] {
+        if {$table ne "spec"} {
+            continue
+        }
+        if {![dict exists $fields name]} {
+            error "\[\[spec\]\] entry without a name in $path"
+        }
+        set name [dict get $fields name]
+        if {[dict exists $rows $name]} {
+            error "row $name is configured twice in $path"
+        }
+        set samples ""
+        if {[dict exists $fields samples]} {
+            set samples [dict get $fields samples]
+            if {![regexp {^[1-9][0-9]*$} $samples]} {
+                error "$path: samples of row $name is not a whole number: '$samples'"
             }
-            set inside [expr {$line eq {[[spec]]}}]
-            set entry [dict create]
-            continue
         }
-        if {!$inside || ![regexp {^(name|samples)\s*=\s*(.*?)\s*(#.*)?$} $line -> key value]} {
-            continue
-        }
-        if {$key eq "name" && [regexp {^"([^"\\]+)"$} $value -> name]} {
-            dict set entry name $name
-        } elseif {$key eq "samples" && [regexp {^[1-9][0-9]*$} $value]} {
-            dict set entry samples $value
-        } else {
-            error "line $number of $path: $key is not a plain value: '$value'"
-        }
+        dict set rows $name $samples
     }
     return $rows
 }

@@ -130,7 +130,7 @@ proc other_misses {folder} {
 # Corner list
 # ------------------------------------------------------------------------------
 
-set tables [crossings::read_config [file join $cases config.toml]]
+set tables [config_file::load [file join $cases config.toml]]
 set text [crossings::config_text tests/cases/crossings/config.toml $tables]
 
 # Corners of the written configuration as name and ordered values
@@ -169,7 +169,7 @@ test corners-conflict {a crossing's name configured with other values fails} -bo
     write_text [file join $work conflict limits.toml] $changed
     write_text [file join $work conflict config.toml] \
         "include = \"[file join $work conflict limits.toml]\"\n"
-    list [catch {crossings::added [crossings::read_config [file join $work conflict config.toml]]} message] $message
+    list [catch {crossings::added [config_file::load [file join $work conflict config.toml]]} message] $message
 } -result {1 {corner ss_passive_bcs is configured with other values than the crossing's}}
 
 test benches-chosen {one shortest bench for each simulated cell, none for the symmetry bench or the ring} -body {
@@ -188,12 +188,12 @@ test rows-read {every row fed by a chosen bench, with its limits and out-of-reac
 
 test config-garbled {a configuration line that cannot be read fails} -body {
     write_text [file join $work garbled.toml] "\[\[spec\]\]\nname = \"a\"\nmax 5\n"
-    list [catch {crossings::read_config [file join $work garbled.toml]} message] \
+    list [catch {config_file::load [file join $work garbled.toml]} message] \
         [string match "*:3: cannot read line 'max 5'" $message]
 } -result {1 1}
 
 test config-missing {a missing configuration fails} -body {
-    catch {crossings::read_config [file join $work none.toml]}
+    catch {config_file::load [file join $work none.toml]}
 } -result 1
 
 # ------------------------------------------------------------------------------

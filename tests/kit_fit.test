@@ -177,7 +177,7 @@ test kit_fit-2.5 {a corner line that cannot be read is refused} -body {
     kit_fit::read_corners [makeFile "\[\[corner\]\]\nname = \"tt\"\nprocess = tt\nvdd = 3.3\ntemp = 27" kit_fit_corners.toml]
 } -cleanup {
     removeFile kit_fit_corners.toml
-} -returnCodes error -match glob -result {*:3: cannot read corner line 'process = tt'}
+} -returnCodes error -match glob -result {*:3: cannot read value 'tt'}
 
 test kit_fit-2.6 {a missing limits file is refused} -body {
     kit_fit::read_corners [file join $cases none.toml]

@@ -218,7 +218,7 @@ test offset_check-4.4 {configured row without samples fails} -body {
 
 test offset_check-4.5 {samples that are no count fail} -body {
     lassign [check pass.json cells.tcl models "" config_garbled.toml] status output
-    list $status [string match {offset_check: line 26 of *config_garbled.toml: samples is not a plain value: '"forty"'} [string trim $output]]
+    list $status [string match {offset_check: *config_garbled.toml: samples of row * is not a whole number: 'forty'} [string trim $output]]
 } -result {1 1}
 
 test offset_check-4.5a {a row configured twice fails} -body {
