@@ -14,21 +14,12 @@ package require csv
 
 source [file join [file dirname [file normalize [info script]]] cell_list.tcl]
 source [file join [file dirname [file normalize [info script]]] config_file.tcl]
+source [file join [file dirname [file normalize [info script]]] crossing_corners.tcl]
 
 namespace eval crossings {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
-    # Crossing corners. ff_passive_wcs takes the supply and temperature of
-    # ff_fast, and ss_passive_bcs those of ss_slow.
-    variable corners {
-        ss_cold_3v0    {process ss res wcs cap wcs hbt wcs vdd 3.0 temp -40}
-        ss_cold_3v6    {process ss res wcs cap wcs hbt wcs vdd 3.6 temp -40}
-        sf_cold_3v0    {process sf res wcs cap wcs hbt wcs vdd 3.0 temp -40}
-        sf_cold_3v6    {process sf res wcs cap wcs hbt wcs vdd 3.6 temp -40}
-        ff_hot_3v0     {process ff res bcs cap bcs hbt bcs vdd 3.0 temp  85}
-        ff_passive_wcs {process ff res wcs cap wcs hbt wcs vdd 3.6 temp -40}
-        ss_passive_bcs {process ss res bcs cap bcs hbt bcs vdd 3.0 temp  85}
-    }
+    variable corners $crossing_corners::corners
 
     # Shortest bench script of each kind that is simulated
     variable scripts {

@@ -9,6 +9,7 @@
 # table by more than the tolerances below.
 
 source [file join [file dirname [file normalize [info script]]] .. cells config_file.tcl]
+source [file join [file dirname [file normalize [info script]]] .. cells crossing_corners.tcl]
 
 namespace eval kit_fit {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -137,20 +138,26 @@ proc kit_fit::read_corners {path} {
     return $result
 }
 
-# Corners of every limits file, each name once. The resistor, capacitor and
-# HBT corners move no MOS parameter, so only process, vdd and temp enter the
-# fit. A name met twice must agree on those three.
+# Corners of every limits file, each name once, then the crossing corners.
+# The resistor, capacitor and HBT corners move no MOS parameter, so only
+# process, vdd and temp enter the fit. A name met twice must agree on those
+# three.
 proc kit_fit::corners {} {
     variable root
     variable limits_files
     set result [dict create]
+    set sources {}
     foreach name $limits_files {
-        foreach {corner values} [read_corners [file join $root $name]] {
+        lappend sources $name [read_corners [file join $root $name]]
+    }
+    lappend sources "the crossing corners" $crossing_corners::corners
+    foreach {name corners} $sources {
+        foreach {corner values} $corners {
             set key [dict create process [dict get $values process] \
                          vdd [expr {double([dict get $values vdd])}] \
                          temp [expr {double([dict get $values temp])}]]
             if {[dict exists $result $corner] && [dict get $result $corner] ne $key} {
-                error "corner $corner differs between the limits files"
+                error "corner $corner differs between $name and the files before it"
             }
             dict set result $corner $key
         }
@@ -413,7 +420,7 @@ proc kit_fit::format_table {rows} {
     append text "# equal the simulated on-resistance. vth_sat_v and kp_sat_ua_v2 come from the\n"
     append text "# steepest point of sqrt(I_D) against V_GS at |V_DS| = drive_v. Body effect is\n"
     append text "# not fitted.\n\n"
-    set format "%-13s %-8s %-7s %6s %5s %7s %4s %4s %7s %8s %9s %12s"
+    set format "%-13s %-14s %-7s %6s %5s %7s %4s %4s %7s %8s %9s %12s"
     append text [format $format {*}$columns] \n
     foreach row $rows {
         append text [format $format {*}$row] \n

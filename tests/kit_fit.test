@@ -169,9 +169,9 @@ test kit_fit-2.3 {a device of no kit is refused} -body {
     kit_fit::drive nokit_nmos 3.3
 } -returnCodes error -match glob -result {no kit fit for device 'nokit_nmos'*}
 
-test kit_fit-2.4 {six corners from the two limits files} -body {
+test kit_fit-2.4 {six corners from the two limits files, then the seven crossings} -body {
     dict keys [kit_fit::corners]
-} -result {tt ss_slow ff_fast sf_fast fs_slow ff_leak}
+} -result {tt ss_slow ff_fast sf_fast fs_slow ff_leak ss_cold_3v0 ss_cold_3v6 sf_cold_3v0 sf_cold_3v6 ff_hot_3v0 ff_passive_wcs ss_passive_bcs}
 
 test kit_fit-2.5 {a corner line that cannot be read is refused} -body {
     kit_fit::read_corners [makeFile "\[\[corner\]\]\nname = \"tt\"\nprocess = tt\nvdd = 3.3\ntemp = 27" kit_fit_corners.toml]
