@@ -14,7 +14,8 @@ LIBRARY   := $(wildcard lib/tagcells/*.tcl) lib/tagcells/current_limits.txt
 STAMP     := build/primitives.stamp
 EXT_STAMP := build/ext.stamp
 
-.PHONY: all test check clean signoff-primitives offset-check strap-check kit-rules layout-check crossings
+.PHONY: all test check clean signoff-primitives offset-check strap-check kit-rules layout-check crossings \
+        rectifier-study
 
 # ------------------------------------------------------------------------------
 # Views
@@ -78,6 +79,12 @@ kit-rules: $(STAMP)
 # about 9 minutes with two ngspice runs at once; not part of check
 crossings: $(STAMP)
 	$(TCLSH) cells/crossings.tcl
+
+# Rectifier candidates into the detector and the ripple filter, which
+# writes sizing/rectifier.txt and sizing/window.txt; about 4 minutes with
+# three ngspice runs at once, not part of check
+rectifier-study:
+	$(TCLSH) sizing/rectifier.tcl -jobs 3
 
 check:
 	$(MAKE) test
