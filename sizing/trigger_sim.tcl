@@ -11,10 +11,10 @@ namespace eval trigger_sim {
 
     # Triangle, one ramp each way. Near the V_IL fold the trigger switches
     # late by an amount that falls only with the square root of the slope:
-    # V_IL lies 130 mV low at 20 us a ramp at tt, and moves by 3.0 mV from
-    # 20 ms to 40 ms a ramp at ss_cold_3v6, so the ramp is 80 ms. The step
-    # limit is a count per ramp, the same at both slopes.
-    variable ramp_s        80e-3
+    # V_IL lies 130 mV low at 20 us a ramp at tt, and still moves by 2.4 mV
+    # from 80 ms to 160 ms a ramp at ss_cold_3v0, so the ramp is 320 ms. The
+    # step limit is a count per ramp, the same at both slopes.
+    variable ramp_s        320e-3
     variable steps_per_ramp 4000
     variable load_f        10e-15
 
