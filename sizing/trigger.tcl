@@ -162,7 +162,7 @@ proc trigger::ratio_ih {rows target} {
 # V_IL floor. With s = r' / (1 + r'), V_IL = s (VDD - |V_TH4|).
 proc trigger::ratio_il {rows r floor hysteresis} {
     set most Inf
-    set least 0.0
+    set least -Inf
     foreach row $rows {
         dict with row {}
         set headroom [expr {$vdd_v - $vth4_v}]

@@ -35,9 +35,9 @@ namespace eval trigger_sim {
     variable current_tolerance 0.01
 
     variable variants {drawn body_free}
-    variable columns {corner
-        vih_hand vih_sim vih_free vil_hand vil_sim vil_free
-        i_hand_ua i_sim_ua i_free_ua slope_vih_mv slope_vil_mv}
+    variable columns [list corner \
+        vih_hand vih_sim vih_free vil_hand vil_sim vil_free \
+        i_hand_ua i_sim_ua i_free_ua slope_vih_mv slope_vil_mv]
 }
 
 # ------------------------------------------------------------------------------
@@ -471,6 +471,8 @@ proc trigger_sim::commit {} {
 proc trigger_sim::main {argv} {
     variable root
     variable table_name
+    variable vth_tolerance
+    variable current_tolerance
     set arguments $argv
     set check 0
     set table [file join $root $table_name]
@@ -503,12 +505,13 @@ proc trigger_sim::main {argv} {
         file delete -force $work
     }
     set share [dict get $trigger::current_split trigger]
+    set run [dict create command [join [concat tclsh sizing/trigger_sim.tcl $arguments] " "] \
+                 commit [commit] cpu $cpu]
+    set text [format_table $rows $run]
 
     if {!$check} {
-        set run [dict create command [join [concat tclsh sizing/trigger_sim.tcl $arguments] " "] \
-                     commit [commit] cpu $cpu]
         set channel [open $table w]
-        puts -nonewline $channel [format_table $rows $run]
+        puts -nonewline $channel $text
         close $channel
         puts "trigger_sim: wrote $table in $cpu CPU seconds"
         set problems [problems $rows $share]
@@ -518,7 +521,7 @@ proc trigger_sim::main {argv} {
         return
     }
 
-    set problems [compare [read_table $table] $rows]
+    set problems [compare [read_table $table] [parse_table $text "fresh simulation"]]
     if {[llength $problems]} {
         error "$table differs from a fresh simulation beyond [expr {$vth_tolerance * 1e3}] mV or\
                [expr {$current_tolerance * 100}] %:\n  [join $problems "\n  "]"
