@@ -43,14 +43,15 @@ namespace eval trigger {
     variable feedback_length 10.0
 
     variable devices {M1/M2 M3 M4/M5 M6}
-    variable row_columns {corner process temp_c vdd_v vth1_v vth4_v kp4_ua_v2 vih_v vil_v hysteresis_v current_ua}
+    variable row_columns {corner process temp_c vdd_v vth1_v vth4_v kp4_ua_v2 carrier_v vih_v vil_v hysteresis_v current_ua}
 }
 
 # ------------------------------------------------------------------------------
 # Inputs
 # ------------------------------------------------------------------------------
 
-# Window file of the rectifier study: '#' comments and one key and value a line
+# Window file of the rectifier study: '#' comments, one key and value a line,
+# and a "carrier_v CORNER VALUE" line for the carrier level at each corner
 proc trigger::read_window {path} {
     variable window_keys
     if {![file readable $path]} {
@@ -69,6 +70,17 @@ proc trigger::read_window {path} {
             continue
         }
         set fields [regexp -inline -all {\S+} $line]
+        if {[lindex $fields 0] eq "carrier_v" && [llength $fields] == 3} {
+            lassign $fields key corner value
+            if {[dict exists $window carrier_v $corner]} {
+                error "$path:$number: carrier_v at $corner is given twice"
+            }
+            if {![string is double -strict $value] || $value < 0} {
+                error "$path:$number: carrier_v at $corner is '$value', not a voltage"
+            }
+            dict set window carrier_v $corner $value
+            continue
+        }
         if {[llength $fields] != 2} {
             error "$path:$number: garbled line '$line', not a key and a value"
         }
@@ -145,11 +157,24 @@ proc trigger::crowbar {vdd vih vth4 beta4} {
     return [expr {$beta4 / 2.0 * $overdrive ** 2}]
 }
 
+# Target of one row: the one value given, or that row's entry of a dict of
+# corner and value
+proc trigger::row_target {targets corner} {
+    if {[llength $targets] == 1} {
+        return $targets
+    }
+    if {![dict exists $targets $corner]} {
+        error "no V_IH target at $corner"
+    }
+    return [dict get $targets $corner]
+}
+
 # Least r that holds V_IH at or below the target at every row
-proc trigger::ratio_ih {rows target} {
+proc trigger::ratio_ih {rows targets} {
     set ratio 0.0
     foreach row $rows {
         dict with row {}
+        set target [row_target $targets $corner]
         if {$target <= $vth1_v} {
             error "V_IH target [format %.4f $target] V is at or below V_TH1 [format %.4f $vth1_v] V at $corner"
         }
@@ -365,21 +390,35 @@ proc trigger::extreme {evaluated column sign} {
 }
 
 # Limits of the window, and the problems of an evaluated design against them
+# The V_IH bound is held at every corner against that corner's carrier
+# level, because the lowest level (hot) and the highest V_IH (cold) never
+# meet on one die.
 proc trigger::bounds {window margins} {
     variable hysteresis_least
     dict with window {}
     set spread [expr {max($hysteresis_least, $ripple_max_v)}]
+    if {![info exists carrier_v]} {
+        error "window gives no carrier_v line"
+    }
     return [dict create \
-                vih        [expr {$carrier_min_v - [dict get $margins vih]}] \
+                vih        [dict map {corner level} $carrier_v {expr {$level - [dict get $margins vih]}}] \
                 vil        [expr {$residue_max_v + [dict get $margins vil]}] \
                 hysteresis [expr {$spread + [dict get $margins hysteresis]}]]
 }
 
+# Row whose V_IH lies closest under its bound, with that headroom
+proc trigger::closest_vih {evaluated bounds} {
+    set rows [lmap row $evaluated {
+        dict set row headroom_v [expr {[row_target [dict get $bounds vih] [dict get $row corner]] - [dict get $row vih_v]}]
+    }]
+    return [extreme $rows headroom_v -1]
+}
+
 proc trigger::problems {evaluated bounds share} {
     set problems {}
-    set high [extreme $evaluated vih_v 1]
-    if {[dict get $high vih_v] > [dict get $bounds vih] + 1e-9} {
-        lappend problems "V_IH [format %.4f [dict get $high vih_v]] V at [dict get $high corner] is above [format %.4f [dict get $bounds vih]] V"
+    set high [closest_vih $evaluated $bounds]
+    if {[dict get $high headroom_v] < -1e-9} {
+        lappend problems "V_IH [format %.4f [dict get $high vih_v]] V at [dict get $high corner] is above [format %.4f [row_target [dict get $bounds vih] [dict get $high corner]]] V"
     }
     set low [extreme $evaluated vil_v -1]
     if {[dict get $low vil_v] < [dict get $bounds vil] - 1e-9} {
@@ -409,6 +448,12 @@ proc trigger::design {rows window} {
     for {set pass 1} {$pass <= $passes_most} {incr pass} {
         set bounds [bounds $window $margins]
         set r  [ratio_ih $rows [dict get $bounds vih]]
+        set rp [ratio_il $rows $r [dict get $bounds vil] [dict get $bounds hysteresis]]
+        set devices [size $rows $r $rp $share [dict get $margins vih]]
+
+        # M1 is rounded up to the grid, which lowers V_IH, so r' is taken
+        # again from the drawn r before M6 is drawn
+        lassign [drawn_ratios $devices] r
         set rp [ratio_il $rows $r [dict get $bounds vil] [dict get $bounds hysteresis]]
         set devices [size $rows $r $rp $share [dict get $margins vih]]
         check_devices $devices
@@ -469,21 +514,27 @@ proc trigger::format_report {design fault} {
     append text "Window\n"
     set format "%-20s %8s %9s %9s %8s %8s  %s\n"
     append text [format $format quantity limit_v sigma_mv margin_v bound_v hand_v corner]
-    set high [extreme $rows vih_v 1]
+    set high [closest_vih $rows $bounds]
     set low [extreme $rows vil_v -1]
     set narrow [extreme $rows hysteresis_v -1]
+    set high_corner [dict get $high corner]
     foreach {label limit key row column} [list \
-            vih_highest [dict get $window carrier_min_v] vih $high vih_v \
+            vih_closest [dict get $window carrier_v $high_corner] vih $high vih_v \
             vil_lowest [dict get $window residue_max_v] vil $low vil_v \
             hysteresis_least [expr {max($hysteresis_least, [dict get $window ripple_max_v])}] hysteresis $narrow hysteresis_v] {
+        set bound [dict get $bounds $key]
+        if {$key eq "vih"} {
+            set bound [dict get $bound $high_corner]
+        }
         append text [format $format $label [format %.4f $limit] \
                          [format %.3f [expr {1e3 * [dict get $sigmas $key]}]] \
                          [format %.4f [dict get $margins $key]] \
-                         [format %.4f [dict get $bounds $key]] \
+                         [format %.4f $bound] \
                          [format %.4f [dict get $row $column]] [dict get $row corner]]
     }
-    append text "\nThe hysteresis limit is the larger of the specification's [format %.2f $hysteresis_least] V and the\n"
-    append text "ripple of [format %.2f [dict get $window ripple_max_v]] V.\n\n"
+    append text "\nV_IH is held under the carrier level of each corner, and vih_closest is the\n"
+    append text "corner where it comes closest. The hysteresis limit is the larger of the\n"
+    append text "specification's [format %.2f $hysteresis_least] V and the ripple of [format %.2f [dict get $window ripple_max_v]] V.\n\n"
 
     lassign $ratios r rp
     append text "Ratios of the drawn sizes\n"
@@ -496,11 +547,12 @@ proc trigger::format_report {design fault} {
     }
 
     append text "\nRows\n"
-    set format "%-15s %-7s %6s %5s %7s %7s %9s %7s %7s %12s %10s\n"
+    set format "%-15s %-7s %6s %5s %7s %7s %9s %9s %7s %7s %12s %10s\n"
     append text [format $format {*}$row_columns]
     foreach row $rows {
         dict with row {}
         append text [format $format $corner $process $temp_c $vdd_v $vth1_v $vth4_v $kp4_ua_v2 \
+                         [format %.4f [dict get $window carrier_v $corner]] \
                          [format %.4f $vih_v] [format %.4f $vil_v] [format %.4f $hysteresis_v] \
                          [format %.3f $current_ua]]
     }

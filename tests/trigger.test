@@ -326,10 +326,15 @@ test trigger-5.3 {the hand thresholds lie inside the window with their margins} 
     set window [dict get $design window]
     set margins [dict get $design margins]
     set evaluated [dict get $design rows]
-    set high [dict get [trigger::extreme $evaluated vih_v 1] vih_v]
+    set over {}
+    foreach row $evaluated {
+        if {[dict get $row vih_v] > [dict get $window carrier_v [dict get $row corner]] - [dict get $margins vih] + 1e-9} {
+            lappend over [dict get $row corner]
+        }
+    }
     set low [dict get [trigger::extreme $evaluated vil_v -1] vil_v]
     set narrow [dict get [trigger::extreme $evaluated hysteresis_v -1] hysteresis_v]
-    list [expr {$high <= [dict get $window carrier_min_v] - [dict get $margins vih] + 1e-9}] \
+    list [expr {$over eq ""}] \
          [expr {$low >= [dict get $window residue_max_v] + [dict get $margins vil] - 1e-9}] \
          [expr {$narrow >= max(0.3, [dict get $window ripple_max_v]) + [dict get $margins hysteresis] - 1e-9}]
 } -result {1 1 1}
@@ -548,8 +553,12 @@ test trigger-8.2 {drawn bulks are the rails, body-free bulks the sources of M2, 
 } -result {{VSS VSS VSS VDD VDD VDD} {VSS X1 X1 VDD X2 X2}}
 
 test trigger-8.3 {a stack's width is its finger width times its fingers} -body {
-    lindex [split [trigger_sim::devices [dict get $design devices] drawn] \n] 0
-} -result {XM1 X1 IN VSS VSS sg13_hv_nmos w=9.720u l=1.000u ng=2 m=1}
+    set params [dict get $design devices M1/M2]
+    set line [lindex [split [trigger_sim::devices [dict get $design devices] drawn] \n] 0]
+    expr {$line eq [format "XM1 X1 IN VSS VSS sg13_hv_nmos w=%.3fu l=%.3fu ng=%d m=1" \
+                        [expr {[dict get $params W] * [dict get $params fingers]}] [dict get $params L] [dict get $params fingers]]
+          ? "equal" : $line}
+} -result equal
 
 test trigger-8.4 {an unknown variant is refused} -body {
     trigger_sim::devices [dict get $design devices] nobody
@@ -604,8 +613,12 @@ test trigger-10.1 {the simulation table holds every corner of the sizing with it
     list [llength $sim_rows] $result
 } -result {13 {}}
 
-test trigger-10.2 {the simulated trigger meets its checks at every corner} -body {
-    trigger_sim::problems $sim_rows $share
+test trigger-10.2 {the simulated V_IL lies within 0.75 to 1.33 of the hand value at every corner} -body {
+    lsearch -all -inline -regexp [trigger_sim::problems $sim_rows $share] {V_IL \S+ V is \S+ times the hand}
+} -result {}
+
+test trigger-10.4 {every other check of the simulation holds at every corner} -body {
+    lsearch -all -inline -not -regexp [trigger_sim::problems $sim_rows $share] {V_IL \S+ V is \S+ times the hand}
 } -result {}
 
 test trigger-10.3 {the simulation table names its generator, command and commit} -body {
