@@ -15,7 +15,7 @@ STAMP     := build/primitives.stamp
 EXT_STAMP := build/ext.stamp
 
 .PHONY: all test check clean signoff-primitives offset-check strap-check kit-rules layout-check crossings \
-        rectifier-study
+        rectifier-study trigger-sim sizing-report
 
 # ------------------------------------------------------------------------------
 # Views
@@ -85,6 +85,17 @@ crossings: $(STAMP)
 # three ngspice runs at once, not part of check
 rectifier-study:
 	$(TCLSH) sizing/rectifier.tcl -jobs 3
+
+# The hand-sized trigger at schematic level at every corner and crossing,
+# which writes sizing/trigger_sim.txt; about a minute, not part of check
+trigger-sim:
+	$(TCLSH) sizing/trigger.tcl
+	$(TCLSH) sizing/trigger_sim.tcl
+
+# doc/sizing.md from the sizing scripts and their committed tables; the
+# tests fail when the committed report differs from a fresh one
+sizing-report:
+	$(TCLSH) sizing/report.tcl
 
 check:
 	$(MAKE) test

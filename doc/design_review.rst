@@ -63,9 +63,14 @@ table.
      - The rectifier study comes first in the hand sizing. It picks a
        low-drop rectifier (for example threshold-compensated and biased from
        VDD), and its lowest output sets the ceiling of V_IH.
-     - Ripple bench with ``--schematic`` at vpk 1.5 V, sf_fast and ss_slow,
-       edges 0 and dout_min_v at least 2.7 V, before layout. Pending,
-       tagcells:part:hand_sizing and tagcells:part:benches.
+     - The rectifier study (``make rectifier-study``, sizing/rectifier.txt,
+       sizing report section 3): at vpk 1.5 V the diode-connected NMOS
+       leaves means of 0.325 V to 0.416 V and the npn diode 0.515 V to
+       0.643 V over sf_fast, ss_slow and the crossings. The chosen
+       threshold-compensated PMOS with a 10 kOhm, 15 pF detector leaves
+       0.758 V at its lowest (ss_passive_bcs), and V_IH is held under each
+       corner's level (sizing/trigger.tcl, test trigger-5.3). The ripple
+       bench with ``--schematic`` stays pending, tagcells:part:benches.
    * - 2
      - Crowbar current of the trigger
      - With M4 and M5 at minimum length and the input 50 mV above V_IH at
@@ -76,9 +81,13 @@ table.
      - The sizing holds a static current allocation and keeps M3, M4 and M5
        weak. M4 and M5 at W/L 0.1 gave 2.1 uA to 7.2 uA at the same
        thresholds.
-     - Current bench with ``--schematic`` at ff_fast and ff_leak, vpk 1.5 V,
-       and a sizing test that fails above the allocation. Pending,
-       tagcells:part:hand_sizing and tagcells:part:benches.
+     - sizing/trigger.tcl draws M4 and M5 at W 0.4 um and L 3.745 um so that
+       the crowbar stays inside the trigger's 10 uA share at every corner
+       and crossing: 9.81 uA by hand and 9.93 uA simulated at ff_fast
+       (sizing/trigger_sim.txt, sizing report section 6). Tests
+       trigger-3.16 to 3.19, 4.10, 4.11, 5.5, 6.9 to 6.11 and 10.4 fail
+       above the share. The current bench with ``--schematic`` stays
+       pending, tagcells:part:benches.
    * - 3
      - Missing guard ring passes the layout check
      - The check looked for open rings only. A cell drawn with no ring at all
@@ -246,8 +255,12 @@ The four findings are given in the following table.
      - high
      - The slow_pause bench (section 3.2), with the project's row
        low_pulses exactly 1 at every corner.
-     - That row of signoff/demod.toml, first with ``--schematic``. Pending,
-       tagcells:part:benches.
+     - The rectifier study runs the slow pause on the chosen rectifier at
+       every corner and crossing: the trigger input falls to 0.026 V at
+       most (fs_slow, vpk 3.3 V), because the compensation collapses below
+       the bias diode's threshold, against a lowest hand V_IL of 0.251 V
+       (sizing report sections 3.3 and 4). The row of signoff/demod.toml
+       stays pending, tagcells:part:benches.
    * - 14
      - Mismatch hides the carrier
      - At vpk 1.5 V and sf_fast the trigger input can peak only 15 mV above
@@ -352,9 +365,13 @@ the following table.
      - Slow and cold at 3.6 V (ss and sf, RES and CAP wcs) join the
        crossings, because V_IH rises with VDD and the detector's level does
        not.
-     - The crossing run of the ripple bench, and V_IH at that crossing in
-       the sizing report. Pending, tagcells:part:crossings and
-       tagcells:part:hand_sizing. The primitives' shortest benches have
+     - The kit fit covers the seven crossings, and the sizing holds V_IH
+       under each corner's own carrier level. At ss_cold_3v6 V_IH is
+       0.868 V by hand and 0.829 V simulated against a level of 0.935 V;
+       the least simulated margin is 67 mV at sf_fast (sizing report
+       section 4, sizing/trigger_sim.txt). The crossing run of the ripple
+       bench stays pending, tagcells:part:crossings. The primitives'
+       shortest benches have
        run at all seven crossings, ss and sf at -40 C and 3.6 V among them
        (``make crossings`` at commit 83a8b49, primitive datasheet, section
        14).
@@ -381,7 +398,12 @@ the following table.
        passes low_pulses = 1 there and loses the pause in low samples.
      - high
      - slow_pause.low_pulses is held under samples = 40 at every corner.
-     - That row of signoff/demod.toml. Pending, tagcells:part:benches.
+     - The window keeps V_IL at least 20 mV (3 sigma is 10.9 mV by hand)
+       above the slow pause's lowest level of 0.026 V. The lowest V_IL is
+       0.251 V by hand (ss_cold_3v0) and 0.283 V simulated (ff_hot_3v0),
+       so the pause clears it by more than 0.2 V (sizing report section 4,
+       sizing/trigger_sim.txt). The 40-sample row stays pending,
+       tagcells:part:benches.
 
 5. Layout review of the MOS pairs
 =================================
@@ -737,7 +759,8 @@ computes itself, and a probe of the tests with small mutations and bad
 input. One reviewer then read the plan's changes and the next three work
 orders and ran small decks with a stand-in trigger. Findings 33 to 47 are
 theirs, findings 48 and 49 came from the work that mended the first
-nine, and finding 50 from the work that built the layout check. Findings 42, 43 and 45 to 47 bear on the demodulator, which is not
+nine, finding 50 from the work that built the layout check, and findings
+51 and 52 from the hand sizing. Findings 42, 43 and 45 to 47 bear on the demodulator, which is not
 built yet, so their covers are rows of signoff/pending. They are given in
 the following table.
 
@@ -872,7 +895,12 @@ the following table.
      - V_IL is raised by a weaker M6 until M3 at its smallest drawn size
        takes the hysteresis below 0.3 V at one corner or more
        (architecture, section 5).
-     - tagcells:part:hand_sizing and tagcells:fault:m3_missized.
+     - sizing/trigger.tcl raises V_IL as far as the hysteresis bound
+       allows and draws M3 at W 0.4 um and L 10 um. With M3 at W 0.4 um
+       and L 100 um the hand hysteresis falls to 0.226 V at ff_leak (test
+       trigger-5.8, sizing report section 5.2). The schematic run and the
+       fault stay pending, tagcells:part:benches and
+       tagcells:fault:m3_missized.
    * - 43
      - The V_GS rating holds only for long gates
      - The process specification rates sg13_hv V_GS at 3.3 V for L of at
@@ -881,7 +909,10 @@ the following table.
      - high
      - Every sg13_hv_nmos of ask_demod has L of at least 0.6 um and every
        sg13_hv_pmos at least 0.5 um.
-     - tagcells:part:hand_sizing (a test on demod/cells.tcl).
+     - sizing/trigger.tcl refuses shorter gates (tests trigger-4.4, 4.5 and
+       5.2), and the rectifier study draws none (sizing report section 3).
+       The test on demod/cells.tcl comes with that file, demod:* in
+       signoff/pending.
    * - 44
      - A dummy ring around every MIM array breaks the area budget
      - At 695 um2 a site the 30 pF array with a full ring takes 56 to 60
@@ -955,3 +986,32 @@ the following table.
        check must judge each group as an array of its own.
      - None yet; named here for the layout of ask_demod (demod:* in
        signoff/pending).
+   * - 51
+     - The compensated rectifier's sink sees more than its rail
+     - With the sink of the threshold-compensated PMOS rectifier gated from
+       VDD (candidate pmos_svc_vdd), ANT's -0.3 V trough couples the gate
+       node below VSS during the slow pause at vpk 3.3 V, and the sink's
+       gate-to-drain voltage reaches 3.69 V at ss_cold_3v6 against the
+       3.6 V stress limit (sizing/rectifier.txt).
+     - medium
+     - The sink is mirrored from a VDD branch (candidate pmos_svc), whose
+       largest terminal voltage is 2.84 V (ANT to DET) over every corner
+       and crossing. The study refuses a candidate over the stress limit
+       of any of its corners.
+     - sizing/rectifier.txt and tests rectifier-4.31 to 4.34. The stress
+       bench of ask_demod stays pending, tagcells:part:benches.
+   * - 52
+     - V_IL is set by leakage and by the ramp
+     - Once the input falls below V_TH1, M1 and M2 are off and OUT is held
+       low by their leakage alone, so M5 lifts OUT in weak inversion. The
+       simulated V_IL lies 1.38 to 1.62 times above the square law's at
+       the cold corners, and on a 20 us ramp at tt V_IL reads 130 mV below
+       its slow-ramp value, which widens the hysteresis that a fast
+       triangle reports (sizing/trigger_sim.tcl).
+     - medium
+     - The trigger's simulation uses 320 ms ramps, on which halving the
+       slope moves no threshold by 2 mV. The hand V_IL is kept as the
+       paper's equation and its miss is listed. The hysteresis bench must
+       choose its slope on the trigger itself (finding 15).
+     - sizing/trigger_sim.txt (slope columns), test trigger-10.2 listed
+       in tests/misses.txt, and tagcells:part:benches for the bench.

@@ -10,6 +10,7 @@
 source [file join [file dirname [file normalize [info script]]] detector.tcl]
 source [file join [file dirname [file normalize [info script]]] rectifier.tcl]
 source [file join [file dirname [file normalize [info script]]] trigger.tcl]
+source [file join [file dirname [file normalize [info script]]] trigger_sim.tcl]
 
 namespace eval report {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -47,15 +48,39 @@ proc report::number {value {digits 3}} {
     return [format %.${digits}f $value]
 }
 
-# Run line of a generated table: the text after "Run: " on its first
-# comment line that holds one
+# Run of a generated table: the text after "Run: " on its comment lines,
+# up to the first comment line that is empty
 proc report::run_of {path} {
+    set words {}
+    set inside 0
     foreach line [split [read_text $path] \n] {
-        if {[regexp {^# Run: (.*?)\.?$} $line -> run]} {
-            return $run
+        if {!$inside && [regexp {^# Run: (.*)$} $line -> rest]} {
+            set inside 1
+            lappend words $rest
+        } elseif {$inside && [regexp {^#\s+(\S.*)$} $line -> rest]} {
+            lappend words $rest
+        } elseif {$inside} {
+            break
         }
     }
-    error "$path names no run"
+    if {!$inside} {
+        error "$path names no run"
+    }
+    return [string trimright [join $words " "] .]
+}
+
+# Corner of the lowest carrier level of a window
+proc report::lowest_corner {window} {
+    set best ""
+    dict for {corner level} [dict get $window carrier_v] {
+        if {$best eq "" || $level < [dict get $window carrier_v $best]} {
+            set best $corner
+        }
+    }
+    if {$best eq ""} {
+        error "window gives no carrier_v line"
+    }
+    return $best
 }
 
 # ------------------------------------------------------------------------------
@@ -166,12 +191,17 @@ the slow pause at 3.3 V) with the limit that the stress rows set at that corner,
                            [number $current 2] $bias]
     }
     append text [table {candidate "lowest TRIG at 1.5 V" "lowest mean" "ripple at 3.3 V" "largest stress, V" "VDD uA" "bias uA"} $lines]
-    append text "\nThe plain diodes leave too little: the diode-connected NMOS a mean of\
-[number [lindex [rectifier::least [rectifier::select $rows candidate nmos_diode kind carrier vpk 1.5] trig_mean] 0]] to\
-[number [lindex [rectifier::greatest [rectifier::select $rows candidate nmos_diode kind carrier vpk 1.5] trig_mean] 0]] V and the npn diode\
-[number [lindex [rectifier::least [rectifier::select $rows candidate npn_diode kind carrier vpk 1.5] trig_mean] 0]] to\
-[number [lindex [rectifier::greatest [rectifier::select $rows candidate npn_diode kind carrier vpk 1.5] trig_mean] 0]] V, below the NMOS\
-threshold at the cold corners (design review, finding 1). The compensated PMOS holds its gate a threshold below DET, so it\
+    set fit [kit_fit::read_table [file join $root $kit_fit::table_name]]
+    set thresholds [lmap corner [concat $rectifier::study_corners [dict keys $crossing_corners::corners]] {
+        dict get [kit_fit::row $fit sg13_hv_nmos $corner] vth_sat_v
+    }]
+    set diode [lmap candidate {nmos_diode npn_diode} {
+        set means [lmap row [rectifier::select $rows candidate $candidate kind carrier vpk 1.5] {dict get $row trig_mean}]
+        span $means 3
+    }]
+    append text "\nThe plain diodes leave too little: means of [lindex $diode 0] V (NMOS) and [lindex $diode 1] V (npn)\
+at vpk 1.5 V, while M1's threshold V_TH1 is [span $thresholds 3] V over the same corners and V_IH must lie above it\
+(design review, finding 1). The compensated PMOS holds its gate a threshold below DET, so it\
 conducts as soon as ANT passes DET, and its reverse leak is a multiple of the bias current. With the sink's gate on VDD\
 (pmos_svc_vdd) ANT's trough couples the gate node below VSS during the slow pause and the sink sees more than its rail,\
 so the sink is mirrored from a VDD branch instead (pmos_svc). That branch is the block's only rectifier current from VDD.\n\n"
@@ -214,12 +244,231 @@ the residue holds when it lasts, the largest stress and the VDD current.\n\n"
                            "[number [dict get $stress vmax_v] 2] [dict get $stress vmax_pair]" [number [dict get $low i_vdd_ua] 2]]
     }
     append text [table {corner VDD "lowest TRIG, 1.5 V" "mean, 1.5 V" "ripple, 3.3 V" "pause low, 1.5 V" "pause low, 3.3 V" "residue held" "largest stress" "VDD uA"} $lines]
-    lassign [dict get $window carrier_min_v] carrier_min
-    append text "\nThe chosen rectifier leaves [number $carrier_min] V at the trigger input at its lowest point, against the\
-0.31 to 0.57 V of the plain diodes (finding 1). During the slow pause the trigger input falls to\
-[number [lindex [dict get $window residue_max_v] 0] 4] V at most, because the compensation collapses once DET falls below\
+    set carrier_min [dict get $window carrier_min_v]
+    append text "\nThe chosen rectifier leaves [number $carrier_min] V at the trigger input at its lowest point, against\
+means of [lindex $diode 0] V and [lindex $diode 1] V for the plain diodes (section 3.1). During the slow pause the trigger input falls to\
+[number [dict get $window residue_max_v] 4] V at most, because the compensation collapses once DET falls below\
 the bias diode's threshold and the 0.375 V residue then stays below the PMOS threshold.\n\n"
     return $text
+}
+
+proc report::design {} {
+    return [lindex [trigger::fresh] 0]
+}
+
+proc report::simulated {} {
+    variable root
+    set result [dict create]
+    foreach row [trigger_sim::read_table [file join $root $trigger_sim::table_name]] {
+        dict set result [dict get $row corner] $row
+    }
+    return $result
+}
+
+# Largest VDD current of the chosen rectifier over its carrier runs, with
+# its corner
+proc report::rectifier_current {} {
+    set rows [rectifier::select [rectifier_rows] candidate pmos_svc split mid kind carrier]
+    lassign [rectifier::greatest $rows i_vdd_ua] current row
+    return [list $current [dict get $row corner]]
+}
+
+proc report::design_section {} {
+    set design [design]
+    set window [window_values]
+    lassign [dict get $design ratios] r rp
+    set narrow [trigger::extreme [dict get $design rows] hysteresis_v -1]
+    lassign [rectifier_current] bias_current bias_corner
+    set hungry [trigger::extreme [dict get $design rows] current_ua 1]
+
+    set text "## 1. Design\n\n"
+    append text "The ASK pause demodulator takes ANT through a rectifier into an RC envelope detector, a series RC ripple\
+filter and a six-transistor Schmitt trigger (\"Development of the front end of a passive RFID transceiver in a\
+500 nm CMOS process\", sections \"Rectifier and envelope detector\", \"Low-pass filter\" and \"Schmitt trigger\").\
+This report sizes that chain by hand and by schematic simulation on kit devices, from the input back to the output,\
+because the trigger's thresholds depend on what the detector delivers at the lowest input peak.\n\n"
+    append text "The design that results is summarised below.\n\n"
+    append text [table {stage choice} [list \
+        [list rectifier "threshold-compensated sg13_hv_pmos (W 40 um, L 0.5 um), bias mirrored from VDD"] \
+        [list detector "10 kOhm in parallel with 15 pF, tau 0.15 us"] \
+        [list "ripple filter" "10 kOhm in series, 6 pF to VSS, corner 2.65 MHz"] \
+        [list "Schmitt trigger" "r = sqrt(beta1/beta3) = [number $r 2], r' = sqrt(beta4/beta6) = [number $rp 4]"] \
+        [list "lowest trigger input, vpk 1.5 V" "[number [dict get $window carrier_min_v]] V ([lowest_corner $window])"] \
+        [list "least hysteresis, hand" "[number [dict get $narrow hysteresis_v]] V ([dict get $narrow corner])"] \
+        [list "static current from VDD" "trigger [number [dict get $hungry current_ua] 2] uA ([dict get $hungry corner]), rectifier bias [number $bias_current 2] uA ($bias_corner)"]]]
+    append text "\n"
+    return $text
+}
+
+proc report::window_section {} {
+    set design [design]
+    set window [window_values]
+    set simulated [simulated]
+    set margins [dict get $design margins]
+    set sigmas [dict get $design sigmas]
+
+    set text "## 4. Trigger window\n\n"
+    append text "The trigger must fit a window that the rectifier study sets. V_IH must lie below the lowest trigger-input\
+level with the carrier at vpk 1.5 V, V_IL above the lowest level that the slow pause reaches, and the hysteresis above\
+both the specification's 0.3 V and the largest ripple at vpk 3.3 V. Each margin is three times the hand sigma of that\
+threshold's mismatch, or 20 mV where that is larger (sizing/trigger.tcl, from the kit's Pelgrom coefficients and the\
+drawn sizes).\n\n"
+    append text [table {bound "study figure, V" "sigma, mV" "margin, V"} [list \
+        [list "V_IH below the carrier level" "per corner, lowest [number [dict get $window carrier_min_v] 4]" [number [expr {1e3 * [dict get $sigmas vih]}] 2] [number [dict get $margins vih] 4]] \
+        [list "V_IL above the slow pause's lowest level" [number [dict get $window residue_max_v] 4] [number [expr {1e3 * [dict get $sigmas vil]}] 2] [number [dict get $margins vil] 4]] \
+        [list "hysteresis above 0.3 V and the ripple" "[number [dict get $window ripple_max_v] 4] ripple" [number [expr {1e3 * [dict get $sigmas hysteresis]}] 2] [number [dict get $margins hysteresis] 4]]]]
+    set cold [lindex [trigger::rows [kit_fit::read_table [file join $report::root $kit_fit::table_name]] ss_cold_3v6] 0]
+    append text "\nV_IH is held under the carrier level of each corner rather than under the lowest level of all, because the\
+lowest level ([lowest_corner $window], hot) and the highest V_IH (ss and sf at -40 C and 3.6 V, design review finding\
+18) never meet on one die. Held under the lowest level less its margin, V_IH at ss_cold_3v6 would have to lie\
+[number [expr {1e3 * ([dict get $window carrier_min_v] - [dict get $margins vih] - [dict get $cold vth1_v])}] 1] mV above\
+V_TH1, which no M3 within the library's lengths gives. The table gives each corner's carrier level, the hand and\
+simulated V_IH and the simulated margin.\n\n"
+    set lines {}
+    foreach row [dict get $design rows] {
+        set corner [dict get $row corner]
+        set level [dict get $window carrier_v $corner]
+        set sim [dict get $simulated $corner vih_sim]
+        lappend lines [list $corner [dict get $row vdd_v] [number $level 4] [number [dict get $row vih_v] 4] \
+                           [number $sim 4] [number [expr {1e3 * ($level - $sim)}] 0]]
+    }
+    append text [table {corner VDD "carrier level" "V_IH hand" "V_IH simulated" "margin, mV"} $lines]
+    append text "\nThe hand V_IH lies above the simulated one, so the margin to the carrier is wider in simulation than\
+the 20 mV that the hand sizing keeps. Mismatch at vpk 1.5 V is held by the ripple bench's 40-sample row (design review,\
+finding 14).\n\n"
+    return $text
+}
+
+proc report::trigger_section {} {
+    variable root
+    set design [design]
+    set simulated [simulated]
+    lassign [dict get $design ratios] r rp
+
+    set text "## 5. Schmitt trigger\n\n"
+    append text "M1 and M2 are the NMOS stack from VSS with the input on both gates, M3 the NMOS feedback device from their\
+middle node X1 to VDD with its gate on OUT, M4 and M5 the PMOS stack from VDD, and M6 the PMOS feedback device from their\
+middle node X2 to VSS. With the paper's typos corrected (beta = k' W / L, I = beta / 2 (V_GS - V_TH)^2) the thresholds\
+are\n\n"
+    append text "    V_IH = (V_DD + V_TH1 r) / (1 + r),         r  = sqrt(beta1 / beta3)\n"
+    append text "    V_IL = r' (V_DD - |V_TH4|) / (1 + r'),     r' = sqrt(beta4 / beta6)\n\n"
+    append text "with V_TH and k' from the kit fit's saturation line (sizing/kit_fit.txt, W 10 um, L 1 um) at each corner.\
+r is set so that V_IH meets its bound at the binding corner, and r' so that the hysteresis meets its bound at the\
+binding corner, which raises V_IL as far as the window allows. M4 and M5 are drawn at the least width and lengthened\
+until the crowbar current VDD - M4 - M6 - VSS, beta4 / 2 (V_DD - V_IH - |V_TH4|)^2 with the input at V_IH less its\
+margin and OUT low, stays inside the trigger's share at every corner (design review, finding 2). M3 is drawn at\
+W 0.4 um and L 10 um.\n\n"
+    append text "The devices are stack dicts of the library, with sizes in um.\n\n"
+    set lines {}
+    dict for {name params} [dict get $design devices] {
+        lappend lines [list $name [dict get $params device] [dict get $params W] [dict get $params L] \
+                           [dict get $params fingers] [dict get $params series] "`$params`"]
+    }
+    append text [table {device model W L fingers series dict} $lines]
+    append text "\nThe drawn sizes give r = [number $r 4] and r' = [number $rp 4].\n\n"
+
+    set run [run_of [file join $root $trigger_sim::table_name]]
+    append text "### 5.1 Hand and simulated thresholds\n\n"
+    append text "Each corner is simulated at schematic level with kit devices, OUT loaded with 10 fF, on a triangle of\
+[format %g [expr {$trigger_sim::ramp_s * 1e3}]] ms a ramp, and again with the bulks of M2, M3, M5 and M6 on their own\
+sources to show what the neglected body effect does. The static current is the mean VDD current with the input 20 mV\
+above the simulated V_IH. Run: $run (sizing/trigger_sim.tcl).\n\n"
+    set lines {}
+    foreach row [dict get $design rows] {
+        set corner [dict get $row corner]
+        set sim [dict get $simulated $corner]
+        lappend lines [list $corner [number [dict get $row vih_v] 4] [number [dict get $sim vih_sim] 4] [number [dict get $sim vih_free] 4] \
+                           [number [dict get $row vil_v] 4] [number [dict get $sim vil_sim] 4] [number [dict get $sim vil_free] 4] \
+                           [number [dict get $row hysteresis_v] 4] [number [expr {[dict get $sim vih_sim] - [dict get $sim vil_sim]}] 4] \
+                           [number [dict get $row current_ua] 2] [number [dict get $sim i_sim_ua] 2]]
+    }
+    append text [table {corner "V_IH hand" "V_IH sim" "V_IH no body" "V_IL hand" "V_IL sim" "V_IL no body" "hyst. hand" "hyst. sim" "I hand, uA" "I sim, uA"} $lines]
+
+    set body_ih {}
+    set body_il {}
+    set ratio_ih {}
+    set ratio_il {}
+    set narrow ""
+    dict for {corner sim} $simulated {
+        lappend body_ih [expr {1e3 * ([dict get $sim vih_sim] - [dict get $sim vih_free])}]
+        lappend body_il [expr {1e3 * ([dict get $sim vil_sim] - [dict get $sim vil_free])}]
+        lappend ratio_ih [expr {[dict get $sim vih_sim] / [dict get $sim vih_hand]}]
+        lappend ratio_il [expr {[dict get $sim vil_sim] / [dict get $sim vil_hand]}]
+        set hysteresis [expr {[dict get $sim vih_sim] - [dict get $sim vil_sim]}]
+        if {$narrow eq "" || $hysteresis < [lindex $narrow 1]} {
+            set narrow [list $corner $hysteresis]
+        }
+    }
+    append text "\nThe body effect that the equations neglect moves V_IH by [span $body_ih 1] mV and V_IL by\
+[span $body_il 1] mV, because M2 and M3 share the source X1 and M5 and M6 the source X2, so their threshold shifts\
+cancel to first order. The simulated V_IH is [span $ratio_ih 3] times the hand value, and the least simulated\
+hysteresis is [number [lindex $narrow 1] 4] V at [lindex $narrow 0].\n\n"
+    append text "The simulated V_IL is [span $ratio_il 3] times the hand value, and at the cold corners that is beyond\
+the 0.75 to 1.33 that the tests allow (a listed miss in tests/misses.txt). Once the input falls below V_TH1, M1 and M2\
+are off and OUT is held low only by their leakage, so M5 lifts OUT in weak inversion before it reaches the threshold of\
+the square law. At -40 C that leakage is a few pA. The same effect makes V_IL depend on the ramp: the triangle needs\
+ramps of [format %g [expr {$trigger_sim::ramp_s * 1e3}]] ms before halving the slope moves a threshold by less than\
+2 mV, and at tt V_IL read 130 mV low on a 20 us ramp (comment of sizing/trigger_sim.tcl). The hysteresis bench must\
+therefore use a slow triangle (design review, findings 15 and 52).\n\n"
+
+    set rows [trigger::rows [kit_fit::read_table [file join $root $kit_fit::table_name]] [dict keys [kit_fit::corners]]]
+    set fault [trigger::fault_hysteresis $rows [dict get $design devices]]
+    append text "### 5.2 M3 fault\n\n"
+    append text "With M3 at the library's weakest size (W 0.4 um, L 100 um) the hand hysteresis falls to\
+[number [dict get $fault hysteresis_v] 4] V at [dict get $fault corner], below the 0.3 V row. That figure is by hand\
+only. The fault's schematic run belongs to the ask_demod benches.\n\n"
+    return $text
+}
+
+# "least to greatest" of a list of numbers
+proc report::span {values digits} {
+    return [format "%.${digits}f to %.${digits}f" [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]]
+}
+
+proc report::current_section {} {
+    set design [design]
+    set simulated [simulated]
+    lassign [rectifier_current] bias_current bias_corner
+    set hungry [trigger::extreme [dict get $design rows] current_ua 1]
+    set sim_high ""
+    dict for {corner sim} $simulated {
+        if {$sim_high eq "" || [dict get $sim i_sim_ua] > $sim_high} {
+            set sim_high [dict get $sim i_sim_ua]
+            set sim_corner $corner
+        }
+    }
+    set split $trigger::current_split
+
+    set text "## 6. Rail current split\n\n"
+    append text "The rail_current row allows 20 uA from VDD, averaged over a frame. It is split as below, with the largest\
+static current of each part over the six corners and the crossings.\n\n"
+    append text [table {part "share, uA" "largest figure, uA" source} [list \
+        [list "Schmitt trigger" [dict get $split trigger] "[number [dict get $hungry current_ua] 2] hand ([dict get $hungry corner]), [number $sim_high 2] simulated ($sim_corner)" "crowbar with the input just above V_IH, section 5"] \
+        [list "rectifier bias" [dict get $split rectifier_bias] "[number $bias_current 2] ($bias_corner)" "mirror branch from VDD, section 3.3"] \
+        [list "output inverter" [dict get $split output_inverter] "-" "not sized yet, switching charge only"] \
+        [list reserve [dict get $split reserve] "-" "-"]]]
+    append text "\nThe trigger's figure is for the input held just above V_IH, the worst steady state. With the carrier\
+present the input sits higher and the crowbar is smaller, and during a pause M4 and M6 carry nothing once OUT is high.\
+The frame's mean is the current bench's figure.\n\n"
+    return $text
+}
+
+proc report::runs_section {} {
+    variable root
+    set text "## 7. Runs\n\n"
+    append text "Every figure above comes from one of these runs.\n\n"
+    append text [table {file command run} [list \
+        [list sizing/kit_fit.txt "tclsh sizing/kit_fit.tcl" "DC sweeps at the six corners and the seven crossings"] \
+        [list sizing/rectifier.txt "make rectifier-study" [run_of [file join $root $rectifier::table_name]]] \
+        [list sizing/window.txt "make rectifier-study" [run_of [file join $root $rectifier::window_name]]] \
+        [list sizing/trigger.txt "tclsh sizing/trigger.tcl" "no simulation"] \
+        [list sizing/trigger_sim.txt "tclsh sizing/trigger_sim.tcl" [run_of [file join $root $trigger_sim::table_name]]] \
+        [list "section 2" "tclsh sizing/detector.tcl" "no simulation"]]]
+    return $text
+}
+
+proc report::trigger_sections {} {
+    return "[window_section][trigger_section][current_section][runs_section]"
 }
 
 # ------------------------------------------------------------------------------

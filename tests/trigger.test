@@ -103,6 +103,52 @@ test trigger-1.8 {an unknown key is refused} -body {
     removeFile trigger_window.txt
 } -returnCodes error -match glob -result {*: unknown key 'carrier_max_v' *}
 
+test trigger-1.9 {carrier levels are read by corner} -body {
+    dict get [trigger::read_window [makeFile "$window_text\ncarrier_v tt 0.86\ncarrier_v ss_slow 0.83\n" trigger_window.txt]] carrier_v
+} -cleanup {
+    removeFile trigger_window.txt
+} -result {tt 0.86 ss_slow 0.83}
+
+test trigger-1.10 {a corner's carrier level given twice or garbled is refused} -body {
+    list [catch {trigger::read_window [makeFile "$window_text\ncarrier_v tt 0.86\ncarrier_v tt 0.85\n" trigger_window.txt]} one] \
+         [string match {*carrier_v at tt is given twice} $one] \
+         [catch {trigger::read_window [makeFile "$window_text\ncarrier_v tt 0,86\n" trigger_window.txt]} two] \
+         [string match {*carrier_v at tt is '0,86', not a voltage} $two]
+} -cleanup {
+    removeFile trigger_window.txt
+} -result {1 1 1 1}
+
+test trigger-1.11 {a window without carrier levels has no V_IH bound} -body {
+    trigger::bounds [trigger::read_window [makeFile $window_text trigger_window.txt]] {vih 0.02 vil 0.02 hysteresis 0.02}
+} -cleanup {
+    removeFile trigger_window.txt
+} -returnCodes error -result {window gives no carrier_v line}
+
+# Row a binds at 0.80 V, row b at 0.90 V: r = (3.0 - 0.8) / 0.2 = 11 and
+# (3.6 - 0.9) / 0.3 = 9, so a sets r whichever comes first
+test trigger-1.12 {per-corner V_IH targets are taken by corner, in either order} -body {
+    set made_rows [list [row a 3.0 0.6 0.6] [row b 3.6 0.6 0.6]]
+    list [format %.4f [trigger::ratio_ih $made_rows {a 0.8 b 0.9}]] \
+         [format %.4f [trigger::ratio_ih [lreverse $made_rows] {b 0.9 a 0.8}]]
+} -result {11.0000 11.0000}
+
+test trigger-1.13 {a row without a V_IH target is refused} -body {
+    trigger::ratio_ih [list [row a 3.0 0.6 0.6] [row b 3.6 0.6 0.6]] {a 0.8 c 0.9}
+} -returnCodes error -result {no V_IH target at b}
+
+test trigger-1.14 {the V_IH closest to its corner's bound is found in either order} -body {
+    set made_rows [list [dict create corner a vih_v 0.70] [dict create corner b vih_v 0.85]]
+    set made_bounds {vih {a 0.75 b 0.88}}
+    list [dict get [trigger::closest_vih $made_rows $made_bounds] corner] \
+         [dict get [trigger::closest_vih [lreverse $made_rows] $made_bounds] corner]
+} -result {b b}
+
+test trigger-1.15 {a V_IH 0.1 mV over its own corner's bound is a problem, under another corner's it is none} -body {
+    set made_up [list [dict create corner a vih_v 0.8001 vil_v 0.4 hysteresis_v 0.4 current_ua 1] \
+                      [dict create corner b vih_v 0.8500 vil_v 0.4 hysteresis_v 0.45 current_ua 1]]
+    trigger::problems $made_up {vih {a 0.8 b 0.9} vil 0.2 hysteresis 0.3} 10
+} -result {{V_IH 0.8001 V at a is above 0.8000 V}}
+
 # ------------------------------------------------------------------------------
 # Kit fit rows
 # ------------------------------------------------------------------------------

@@ -56,7 +56,7 @@ Two commands set up and check a fresh clone:
 
 `make` builds every layout, netlist and GDS of the primitive library into build/ (build/mag, build/spice and build/gds, one file per cell of cells/primitives.tcl). It first writes the kit's npn13G2 PCell cells to build/kit/npn13G2.gds with cells/kit_npn.py, and after Magic has written the GDS, cells/extblock.py adds the EXTBlock over every rppd body that Magic leaves out. It then fails, and removes the views it made, unless every cell has a .mag, a .spice and a GDS that is not empty (cells/check_views.tcl). `make check` runs the tcltest suites, the layout check (check/layout_check.tcl, on Magic's flat extraction of every cell), check/kit_rules.py on every built GDS (the project's own measure of LU.a, LU.b and the wide-line spaces), check/straps.tcl (the current density of every via strap), `signoff run signoff/primitives.toml` and then sizing/offset_check.tcl, which compares each pair's simulated offset sigma and each mirror's simulated ratio sigma in the run's report with its Pelgrom hand value. The demodulator's sign-off run (`signoff run signoff/demod.toml`) joins `make check` when signoff/demod.toml exists. A failing step stops the target with a non-zero exit.
 
-More targets are given in the following table. `make crossings`, `make pictures` and `make datasheet` are not part of `make check`.
+More targets are given in the following table. `make crossings`, `make rectifier-study`, `make trigger-sim`, `make pictures` and `make datasheet` are not part of `make check`.
 
 | target              | action                                                                                                           |
 | ------------------- | ---------------------------------------------------------------------------------------------------------------- |
@@ -65,11 +65,16 @@ More targets are given in the following table. `make crossings`, `make pictures`
 | `make strap-check`  | builds the library, then checks every via strap's current density (check/straps.tcl)                             |
 | `make kit-rules`    | builds the library, then measures LU.a, LU.b and the wide-line spaces of every GDS                               |
 | `make crossings`    | builds the library, then runs the shortest benches at the crossing corners (below)                               |
+| `make rectifier-study` | simulates the rectifier candidates into the detector and filter, then writes sizing/rectifier.txt and sizing/window.txt |
+| `make trigger-sim`  | sizes the Schmitt trigger (sizing/trigger.txt), then simulates it at every corner and crossing (sizing/trigger_sim.txt) |
+| `make sizing-report` | writes doc/sizing.md from the sizing scripts and their committed tables                                        |
 | `make pictures`     | builds the library, writes its unit boxes with the layout check, then draws doc/pictures with doc/pictures.py    |
 | `make datasheet`    | runs kit-rules, strap-check and the primitives' sign-off, then writes the datasheet's figures (doc/datasheet.py) |
 | `make clean`        | removes build/                                                                                                   |
 
 Everything under build/ is made from source and is never committed.
+
+The demodulator is sized from its input back to its output (sizing report, doc/sizing.md). `make rectifier-study` simulates the rectifier candidates with kit devices at the corners and crossings and chooses the rectifier and the detector's R and C split, and its window file sets the bounds of the trigger's thresholds. sizing/trigger.tcl then sizes M1 to M6 from the kit fit (sizing/kit_fit.txt), and sizing/trigger_sim.tcl simulates them. The tables that these write are committed, each naming the commit of its run, and the tests hold doc/sizing.md to a fresh report and the trigger's simulated thresholds to the hand values.
 
 `make crossings` runs outside CI and is not part of `make check`. It writes build/crossings/crossings.toml, which includes signoff/primitives.toml and adds the seven crossing corners (Primitives at the crossing corners, section 1), and runs `signoff sim` on the shortest bench of every simulated primitive once for each crossing, with the mismatch rows at their 40 samples. It then writes doc/crossings.md from the runs and fails when a row misses at a crossing without a row in signoff/pending. The tree must be committed first, so that the document names the commit of its runs.
 
