@@ -12,6 +12,7 @@
 source [file join [file dirname [file normalize [info script]]] kit_fit.tcl]
 source [file join [file dirname [file normalize [info script]]] rppd.tcl]
 source [file join [file dirname [file normalize [info script]]] mim.tcl]
+source [file join [file dirname [file normalize [info script]]] table_file.tcl]
 
 namespace eval rectifier {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -576,31 +577,27 @@ proc rectifier::select {results args} {
     return $rows
 }
 
-# Least value of key over rows, with the row that holds it
-proc rectifier::least {rows key} {
+# Least (sign -1) or greatest (sign 1) value of key over rows, with the row
+# that holds it
+proc rectifier::extreme {rows key sign} {
     if {[llength $rows] == 0} {
-        error "no row to take the least $key of"
+        error "no row to take the [expr {$sign > 0 ? "greatest" : "least"}] $key of"
     }
     set best [lindex $rows 0]
     foreach row [lrange $rows 1 end] {
-        if {[dict get $row $key] < [dict get $best $key]} {
+        if {$sign * [dict get $row $key] > $sign * [dict get $best $key]} {
             set best $row
         }
     }
     return [list [dict get $best $key] $best]
 }
 
+proc rectifier::least {rows key} {
+    return [extreme $rows $key -1]
+}
+
 proc rectifier::greatest {rows key} {
-    if {[llength $rows] == 0} {
-        error "no row to take the greatest $key of"
-    }
-    set best [lindex $rows 0]
-    foreach row [lrange $rows 1 end] {
-        if {[dict get $row $key] > [dict get $best $key]} {
-            set best $row
-        }
-    }
-    return [list [dict get $best $key] $best]
+    return [extreme $rows $key 1]
 }
 
 # Largest voltage that the stress rows allow between two terminals of a
@@ -784,49 +781,9 @@ proc rectifier::read_table {path} {
     if {![file readable $path]} {
         error "rectifier table missing: $path"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set rows {}
-    set header 0
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {[string trim $line] eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        set fields [regexp -inline -all {\S+} $line]
-        if {!$header} {
-            if {$fields ne [list {*}$columns]} {
-                error "$path:$number: header is not '[join $columns]'"
-            }
-            set header 1
-            continue
-        }
-        if {[llength $fields] != [llength $columns]} {
-            error "$path:$number: garbled line '$line'"
-        }
-        set row [dict create]
-        foreach column $columns value $fields {
-            if {$column in {candidate split corner kind vmax_pair}} {
-                dict set row $column $value
-            } elseif {$value eq "-" && $column ni {vpk vmax_v}} {
-                continue
-            } elseif {![string is double -strict $value]} {
-                error "$path:$number: $column is '$value', not a number"
-            } else {
-                dict set row $column $value
-            }
-        }
-        lappend rows $row
-    }
-    if {!$header} {
-        error "$path holds no table"
-    }
-    if {[llength $rows] == 0} {
-        error "$path holds no row"
-    }
-    return $rows
+    return [table_file::rows [config_file::read_text $path] $path $columns \
+                {candidate split corner kind vmax_pair} \
+                {trig_mean trig_min trig_max det_max pause_min fall_us i_vdd_ua i_bias_ua}]
 }
 
 # Command that made the figures. A table read back from an earlier run

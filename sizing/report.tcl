@@ -22,13 +22,7 @@ namespace eval report {
 # ------------------------------------------------------------------------------
 
 proc report::read_text {path} {
-    if {![file readable $path]} {
-        error "missing: $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [config_file::read_text $path]
 }
 
 # Markdown table of a header list and row lists

@@ -4,6 +4,7 @@
 # ==============================================================================
 
 source [file join [file dirname [file normalize [info script]]] trigger.tcl]
+source [file join [file dirname [file normalize [info script]]] table_file.tcl]
 
 namespace eval trigger_sim {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -349,53 +350,18 @@ proc trigger_sim::read_table {path} {
     if {![file readable $path]} {
         error "simulation table missing: $path"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return [parse_table $text $path]
+    return [parse_table [config_file::read_text $path] $path]
 }
 
 proc trigger_sim::parse_table {text path} {
     variable columns
-    set header ""
-    set rows {}
+    set rows [table_file::rows $text $path $columns corner]
     set seen {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        set fields [regexp -inline -all {\S+} $line]
-        if {$header eq ""} {
-            if {$fields ne $columns} {
-                error "$path:$number: header is not '$columns'"
-            }
-            set header $fields
-            continue
-        }
-        if {[llength $fields] != [llength $columns]} {
-            error "$path:$number: garbled line '$line'"
-        }
-        set row [dict create]
-        foreach column $columns value $fields {
-            if {$column ne "corner" && ![string is double -strict $value]} {
-                error "$path:$number: $column is '$value', not a number"
-            }
-            dict set row $column $value
-        }
+    foreach row $rows {
         if {[dict get $row corner] in $seen} {
-            error "$path:$number: [dict get $row corner] is listed twice"
+            error "$path: [dict get $row corner] is listed twice"
         }
         lappend seen [dict get $row corner]
-        lappend rows $row
-    }
-    if {$header eq ""} {
-        error "$path holds no table"
-    }
-    if {[llength $rows] == 0} {
-        error "$path holds no row"
     }
     return $rows
 }

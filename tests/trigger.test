@@ -554,7 +554,7 @@ test trigger-7.10 {a simulation table without rows is refused} -body {
 
 test trigger-7.11 {a corner listed twice is refused} -body {
     trigger_sim::parse_table "$sim_text[lindex [split $sim_text \n] 2]\n" made_up
-} -returnCodes error -result {made_up:4: tt is listed twice}
+} -returnCodes error -result {made_up: tt is listed twice}
 
 test trigger-7.12 {a simulated threshold 0.6 mV off fails the table check, 0.4 mV passes} -body {
     set old [list [sim_row]]
