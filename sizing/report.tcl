@@ -165,7 +165,7 @@ Run: $run (`make rectifier-study`).\n\n"
     append text [table {candidate circuit} $list]
     append text "\nThe next table gives each candidate with the paper's 5 kOhm and 30 pF at sf_fast, ss_slow and the seven\
 crossings: the lowest TRIG level at vpk 1.5 V with its corner, the lowest mean, the largest peak-to-peak ripple at\
-vpk 3.3 V, the largest voltage across two terminals of a rectifier device over every run (carrier at both peaks and\
+vpk 1.5 V and at 3.3 V, the largest voltage across two terminals of a rectifier device over every run (carrier at both peaks and\
 the slow pause at 3.3 V) with the limit that the stress rows set at that corner, and the largest VDD and bias currents.\n\n"
     set lines {}
     foreach candidate [dict keys $rectifier::candidates] {
@@ -173,6 +173,8 @@ the slow pause at 3.3 V) with the limit that the stress rows set at that corner,
         set high [rectifier::select $rows candidate $candidate split paper kind carrier vpk 3.3]
         lassign [rectifier::least $low trig_min] level level_row
         lassign [rectifier::least $low trig_mean] mean
+        set ripples [lmap row $low {dict set row ripple [expr {[dict get $row trig_max] - [dict get $row trig_min]}]}]
+        lassign [rectifier::greatest $ripples ripple] ripple_low
         set ripples [lmap row $high {dict set row ripple [expr {[dict get $row trig_max] - [dict get $row trig_min]}]}]
         lassign [rectifier::greatest $ripples ripple] ripple
         set all [rectifier::select $rows candidate $candidate split paper]
@@ -180,11 +182,11 @@ the slow pause at 3.3 V) with the limit that the stress rows set at that corner,
         lassign [rectifier::greatest $over excess] excess stress_row
         lassign [rectifier::greatest $low i_vdd_ua] current
         set bias [expr {[dict exists [lindex $high 0] i_bias_ua] ? [number [lindex [rectifier::greatest $high i_bias_ua] 0] 2] : "-"}]
-        lappend lines [list $candidate "[number $level] ([dict get $level_row corner])" [number $mean] [number $ripple] \
+        lappend lines [list $candidate "[number $level] ([dict get $level_row corner])" [number $mean] [number $ripple_low] [number $ripple] \
                            "[number [dict get $stress_row vmax_v]] [dict get $stress_row vmax_pair] ([dict get $stress_row corner], limit [rectifier::stress_limit [dict get $stress_row corner]])" \
                            [number $current 2] $bias]
     }
-    append text [table {candidate "lowest TRIG at 1.5 V" "lowest mean" "ripple at 3.3 V" "largest stress, V" "VDD uA" "bias uA"} $lines]
+    append text [table {candidate "lowest TRIG at 1.5 V" "lowest mean" "ripple at 1.5 V" "ripple at 3.3 V" "largest stress, V" "VDD uA" "bias uA"} $lines]
     set fit [kit_fit::read_table [file join $root $kit_fit::table_name]]
     set thresholds [lmap corner [concat $rectifier::study_corners [dict keys $crossing_corners::corners]] {
         dict get [kit_fit::row $fit sg13_hv_nmos $corner] vth_sat_v
