@@ -53,7 +53,7 @@ Loaded by the filter, the detector and filter form a two-section ladder. Its slo
 
 ## 3. Rectifier study
 
-Each candidate drives the detector and filter from ANT, a bench source of vpk sin(2 pi fc t) clamped at -0.3 V. Every device is a kit device (sg13_hv_nmos, sg13_hv_pmos, npn13G2, rppd segments and cap_cmim units of 1 pF), at the corner's MOS, resistor, capacitor and HBT libraries. The level at the trigger input (TRIG) is read over 2 us after 10 us of carrier, and a run whose mean moved more than 2 mV over the 2 us before is refused. Run: tclsh sizing/rectifier.tcl at fd5a991 with uncommitted changes to the study's inputs (`make rectifier-study`).
+Each candidate drives the detector and filter from ANT, a bench source of vpk sin(2 pi fc t) clamped at -0.3 V. Every device is a kit device (sg13_hv_nmos, sg13_hv_pmos, npn13G2, rppd segments and cap_cmim units of 1 pF), at the corner's MOS, resistor, capacitor and HBT libraries. The level at the trigger input (TRIG) is read over 2 us after 10 us of carrier, and a run whose mean moved more than 2 mV over the 2 us before is refused. Run: tclsh sizing/rectifier.tcl at 82bd6cc (`make rectifier-study`).
 
 ### 3.1 Candidates
 
@@ -66,14 +66,14 @@ The candidates are listed below.
 | pmos_svc_vdd | the same compensated sg13_hv_pmos with its sink's gate on VDD |
 | pmos_svc | threshold-compensated sg13_hv_pmos, W 40 um (4 fingers), L 0.5 um, gate held a threshold below DET by a 10 um diode and a sink mirrored from VDD |
 
-The next table gives each candidate with the paper's 5 kOhm and 30 pF at sf_fast, ss_slow and the seven crossings: the lowest TRIG level at vpk 1.5 V with its corner, the lowest mean, the largest peak-to-peak ripple at vpk 3.3 V, the largest voltage across two terminals of a rectifier device over every run (carrier at both peaks and the slow pause at 3.3 V) with the limit that the stress rows set at that corner, and the largest VDD and bias currents.
+The next table gives each candidate with the paper's 5 kOhm and 30 pF at sf_fast, ss_slow and the seven crossings: the lowest TRIG level at vpk 1.5 V with its corner, the lowest mean, the largest peak-to-peak ripple at vpk 1.5 V and at 3.3 V, the largest voltage across two terminals of a rectifier device over every run (carrier at both peaks and the slow pause at 3.3 V) with the limit that the stress rows set at that corner, and the largest VDD and bias currents.
 
-| candidate | lowest TRIG at 1.5 V | lowest mean | ripple at 3.3 V | largest stress, V | VDD uA | bias uA |
-| --- | --- | --- | --- | --- | --- | --- |
-| nmos_diode | 0.307 (ss_passive_bcs) | 0.325 | 0.134 | 3.300 ANT-VSS (sf_fast, limit 3.3) | 0.00 | - |
-| npn_diode | 0.483 (sf_fast) | 0.515 | 0.192 | 3.300 ANT-VSS (sf_fast, limit 3.3) | 0.00 | - |
-| pmos_svc_vdd | 0.648 (ss_passive_bcs) | 0.684 | 0.200 | 3.690 BIAS-VDD (ss_cold_3v6, limit 3.6) | 0.00 | 6.27 |
-| pmos_svc | 0.647 (ss_passive_bcs) | 0.682 | 0.187 | 2.589 ANT-DET (sf_cold_3v0, limit 3.3) | 3.04 | 3.06 |
+| candidate | lowest TRIG at 1.5 V | lowest mean | ripple at 1.5 V | ripple at 3.3 V | largest stress, V | VDD uA | bias uA |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| nmos_diode | 0.307 (ss_passive_bcs) | 0.325 | 0.035 | 0.134 | 3.300 ANT-VSS (sf_fast, limit 3.3) | 0.00 | - |
+| npn_diode | 0.483 (sf_fast) | 0.515 | 0.059 | 0.192 | 3.300 ANT-VSS (sf_fast, limit 3.3) | 0.00 | - |
+| pmos_svc_vdd | 0.648 (ss_passive_bcs) | 0.684 | 0.069 | 0.200 | 3.690 BIAS-VDD (ss_cold_3v6, limit 3.6) | 0.00 | 6.27 |
+| pmos_svc | 0.647 (ss_passive_bcs) | 0.682 | 0.071 | 0.187 | 2.589 ANT-DET (sf_cold_3v0, limit 3.3) | 3.04 | 3.06 |
 
 The plain diodes leave too little: means of 0.325 to 0.416 V (NMOS) and 0.515 to 0.643 V (npn) at vpk 1.5 V, while M1's threshold V_TH1 is 0.528 to 0.741 V over the same corners and V_IH must lie above it (design review, finding 1). The compensated PMOS holds its gate a threshold below DET, so it conducts as soon as ANT passes DET, and its reverse leak is a multiple of the bias current. With the sink's gate on VDD (pmos_svc_vdd) ANT's trough couples the gate node below VSS during the slow pause and the sink sees more than its rail, so the sink is mirrored from a VDD branch instead (pmos_svc). That branch is the block's only rectifier current from VDD.
 
@@ -163,7 +163,7 @@ The drawn sizes give r = 20.9284 and r' = 0.1254.
 
 ### 5.1 Hand and simulated thresholds
 
-Each corner is simulated at schematic level with kit devices, OUT loaded with 10 fF, on a triangle of 320 ms a ramp, and again with the bulks of M2, M3, M5 and M6 on their own sources to show what the neglected body effect does. The static current is the mean VDD current with the input 20 mV above the simulated V_IH. Run: tclsh sizing/trigger_sim.tcl at commit fd5a991 with uncommitted changes under sizing/, 73.3 CPU seconds (sizing/trigger_sim.tcl).
+Each corner is simulated at schematic level with kit devices, OUT loaded with 10 fF, on a triangle of 320 ms a ramp, and again with the bulks of M2, M3, M5 and M6 on their own sources to show what the neglected body effect does. The static current is the mean VDD current with the input 20 mV above the simulated V_IH. Run: tclsh sizing/trigger_sim.tcl at commit 216e96e, 53.6 CPU seconds (sizing/trigger_sim.tcl).
 
 | corner | V_IH hand | V_IH sim | V_IH no body | V_IL hand | V_IL sim | V_IL no body | hyst. hand | hyst. sim | I hand, uA | I sim, uA |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -209,8 +209,8 @@ Every figure above comes from one of these runs.
 | file | command | run |
 | --- | --- | --- |
 | sizing/kit_fit.txt | tclsh sizing/kit_fit.tcl | DC sweeps at the six corners and the seven crossings |
-| sizing/rectifier.txt | make rectifier-study | tclsh sizing/rectifier.tcl at fd5a991 with uncommitted changes to the study's inputs |
-| sizing/window.txt | make rectifier-study | tclsh sizing/rectifier.tcl at fd5a991 with uncommitted changes to the study's inputs, candidate pmos_svc with the mid split |
+| sizing/rectifier.txt | make rectifier-study | tclsh sizing/rectifier.tcl at 82bd6cc |
+| sizing/window.txt | make rectifier-study | tclsh sizing/rectifier.tcl at 82bd6cc, candidate pmos_svc with the mid split |
 | sizing/trigger.txt | tclsh sizing/trigger.tcl | no simulation |
-| sizing/trigger_sim.txt | tclsh sizing/trigger_sim.tcl | tclsh sizing/trigger_sim.tcl at commit fd5a991 with uncommitted changes under sizing/, 73.3 CPU seconds |
+| sizing/trigger_sim.txt | tclsh sizing/trigger_sim.tcl | tclsh sizing/trigger_sim.tcl at commit 216e96e, 53.6 CPU seconds |
 | section 2 | tclsh sizing/detector.tcl | no simulation |
