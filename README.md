@@ -58,19 +58,19 @@ Two commands set up and check a fresh clone:
 
 More targets are given in the following table. `make crossings`, `make rectifier-study`, `make trigger-sim`, `make pictures` and `make datasheet` are not part of `make check`.
 
-| target              | action                                                                                                           |
-| ------------------- | ---------------------------------------------------------------------------------------------------------------- |
-| `make test`         | builds the library, then runs tests/all.tcl, which ends with "N passed, N failed"                                |
-| `make layout-check` | builds the library, then checks the rings, end dummies and centroids of every cell                               |
-| `make strap-check`  | builds the library, then checks every via strap's current density (check/straps.tcl)                             |
-| `make kit-rules`    | builds the library, then measures LU.a, LU.b and the wide-line spaces of every GDS                               |
-| `make crossings`    | builds the library, then runs the shortest benches at the crossing corners (below)                               |
+| target                 | action |
+| ---------------------- | --- |
+| `make test`            | builds the library, then runs tests/all.tcl, which ends with "N passed, N failed" |
+| `make layout-check`    | builds the library, then checks the rings, end dummies and centroids of every cell |
+| `make strap-check`     | builds the library, then checks every via strap's current density (check/straps.tcl) |
+| `make kit-rules`       | builds the library, then measures LU.a, LU.b and the wide-line spaces of every GDS |
+| `make crossings`       | builds the library, then runs the shortest benches at the crossing corners (below) |
 | `make rectifier-study` | simulates the rectifier candidates into the detector and filter, then writes sizing/rectifier.txt and sizing/window.txt |
-| `make trigger-sim`  | sizes the Schmitt trigger (sizing/trigger.txt), then simulates it at every corner and crossing (sizing/trigger_sim.txt); it writes the table and then fails while a simulated threshold misses its hand value (the listed V_IL miss) |
-| `make sizing-report` | writes doc/sizing.md from the sizing scripts and their committed tables                                        |
-| `make pictures`     | builds the library, writes its unit boxes with the layout check, then draws doc/pictures with doc/pictures.py    |
-| `make datasheet`    | runs kit-rules, strap-check and the primitives' sign-off, then writes the datasheet's figures (doc/datasheet.py) |
-| `make clean`        | removes build/                                                                                                   |
+| `make trigger-sim`     | sizes the Schmitt trigger (sizing/trigger.txt), then simulates it at every corner and crossing (sizing/trigger_sim.txt); it writes the table and then fails while a simulated threshold misses its hand value (the listed V_IL miss) |
+| `make sizing-report`   | writes doc/sizing.md from the sizing scripts and their committed tables |
+| `make pictures`        | builds the library, writes its unit boxes with the layout check, then draws doc/pictures with doc/pictures.py |
+| `make datasheet`       | runs kit-rules, strap-check and the primitives' sign-off, then writes the datasheet's figures (doc/datasheet.py) |
+| `make clean`           | removes build/ |
 
 Everything under build/ is made from source and is never committed.
 
