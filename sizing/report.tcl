@@ -449,12 +449,22 @@ The frame's mean is the current bench's figure.\n\n"
     return $text
 }
 
+# Commit that last changed a tracked file, for a table that does not name
+# its own run
+proc report::last_commit {name} {
+    variable root
+    if {[catch {exec git -C $root log -1 --format=%h -- $name} commit] || $commit eq ""} {
+        error "no commit of $name in the history"
+    }
+    return $commit
+}
+
 proc report::runs_section {} {
     variable root
     set text "## 7. Runs\n\n"
     append text "Every figure above comes from one of these runs.\n\n"
     append text [table {file command run} [list \
-        [list sizing/kit_fit.txt "tclsh sizing/kit_fit.tcl" "DC sweeps at the six corners and the seven crossings"] \
+        [list sizing/kit_fit.txt "tclsh sizing/kit_fit.tcl" "DC sweeps at the six corners and the seven crossings, committed at [last_commit sizing/kit_fit.txt]"] \
         [list sizing/rectifier.txt "make rectifier-study" [run_of [file join $root $rectifier::table_name]]] \
         [list sizing/window.txt "make rectifier-study" [run_of [file join $root $rectifier::window_name]]] \
         [list sizing/trigger.txt "tclsh sizing/trigger.tcl" "no simulation"] \

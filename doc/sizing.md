@@ -208,7 +208,7 @@ Every figure above comes from one of these runs.
 
 | file | command | run |
 | --- | --- | --- |
-| sizing/kit_fit.txt | tclsh sizing/kit_fit.tcl | DC sweeps at the six corners and the seven crossings |
+| sizing/kit_fit.txt | tclsh sizing/kit_fit.tcl | DC sweeps at the six corners and the seven crossings, committed at 6116610 |
 | sizing/rectifier.txt | make rectifier-study | tclsh sizing/rectifier.tcl at 82bd6cc |
 | sizing/window.txt | make rectifier-study | tclsh sizing/rectifier.tcl at 82bd6cc, candidate pmos_svc with the mid split |
 | sizing/trigger.txt | tclsh sizing/trigger.tcl | no simulation |
