@@ -617,24 +617,34 @@ proc rectifier::within_stress {results candidate} {
     return 1
 }
 
-# The candidate within the stress limits whose lowest trigger-input level
-# at the low input peak, over every corner of the first stage, is highest
-proc rectifier::choose_candidate {results} {
-    variable candidates
+# Name of the group of rows whose lowest trigger-input level at the low
+# input peak is highest, of groups given as name and select pairs; empty
+# when no group is given
+proc rectifier::highest_level {results groups} {
     variable vpk_low
     set best ""
     set best_level ""
-    foreach candidate [dict keys $candidates] {
-        if {![within_stress $results $candidate]} {
-            continue
-        }
-        set rows [select $results candidate $candidate kind carrier vpk $vpk_low]
-        set level [lindex [least $rows trig_min] 0]
+    foreach {name match} $groups {
+        set level [lindex [least [select $results {*}$match kind carrier vpk $vpk_low] trig_min] 0]
         if {$best eq "" || $level > $best_level} {
-            set best $candidate
+            set best $name
             set best_level $level
         }
     }
+    return $best
+}
+
+# The candidate within the stress limits whose lowest level, over every
+# corner of the first stage, is highest
+proc rectifier::choose_candidate {results} {
+    variable candidates
+    set groups {}
+    foreach candidate [dict keys $candidates] {
+        if {[within_stress $results $candidate]} {
+            lappend groups $candidate [list candidate $candidate]
+        }
+    }
+    set best [highest_level $results $groups]
     if {$best eq ""} {
         error "no candidate keeps within the stress limits"
     }
@@ -645,22 +655,15 @@ proc rectifier::choose_candidate {results} {
 # falls to the level in time; none in time is an error
 proc rectifier::choose_split {results candidate} {
     variable splits
-    variable vpk_low
     variable fall_limit_us
-    set best ""
-    set best_level ""
+    set groups {}
     foreach split [dict keys $splits] {
         set fall [lindex [greatest [select $results candidate $candidate split $split kind pause] fall_us] 0]
-        if {$fall > $fall_limit_us} {
-            continue
-        }
-        set rows [select $results candidate $candidate split $split kind carrier vpk $vpk_low]
-        set level [lindex [least $rows trig_min] 0]
-        if {$best eq "" || $level > $best_level} {
-            set best $split
-            set best_level $level
+        if {$fall <= $fall_limit_us} {
+            lappend groups $split [list candidate $candidate split $split]
         }
     }
+    set best [highest_level $results $groups]
     if {$best eq ""} {
         error "no split of $candidate brings the trigger input down within $fall_limit_us us"
     }
