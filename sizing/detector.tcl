@@ -113,8 +113,13 @@ proc detector::ripple {inputs} {
     }
 
     set rows {}
+    set seen {}
     foreach peak $peaks {
         set peak [positive "peak" $peak]
+        if {$peak in $seen} {
+            error "peaks_v gives $peak V twice"
+        }
+        lappend seen $peak
         lappend rows [dict create peak_v $peak period_over_tau $ratio \
                           linear_v [expr {$peak * $ratio}] \
                           exact_v  [expr {$peak * (1.0 - exp(-$ratio))}]]

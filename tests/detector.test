@@ -379,4 +379,12 @@ test detector-7.11 {sourcing the script prints nothing} -body {
     lindex [run [info nameofexecutable] << "source [list $script]"] 1
 } -result {}
 
+test detector-9.1 {a peak given twice is refused} -body {
+    detector::ripple [dict replace $detector::inputs peaks_v {1.5 3.3 1.50}]
+} -returnCodes error -result {peaks_v gives 1.5 V twice}
+
+test detector-9.2 {two different peaks give two rows} -body {
+    llength [detector::ripple [dict replace $detector::inputs peaks_v {1.5 1.6}]]
+} -result 2
+
 cleanupTests
