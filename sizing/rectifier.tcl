@@ -475,9 +475,7 @@ proc rectifier::read_log {path} {
     if {![file readable $path]} {
         error "no log $path"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [config_file::read_text $path]
     set figures [dict create]
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*(error|fatal)|simulation\(s\) aborted|measurement .* failed} $line]} {
@@ -508,9 +506,17 @@ proc rectifier::results {folder runs} {
         set figures [read_log [file join $folder $name.log]]
         lassign $run candidate split corner kind vpk
         switch -- $kind {
-            carrier - residue { set needed {trig_mean trig_early trig_min trig_max det_max i_vdd vmax_v} }
-            pause             { set needed {trig_mean fall_us vmax_v} }
-            slow_pause        { set needed {trig_pause_min vmax_v} }
+            carrier - residue { set needed {trig_mean trig_early trig_min trig_max det_max i_vdd} }
+            pause             { set needed {trig_mean fall_us} }
+            slow_pause        { set needed {trig_pause_min} }
+        }
+        if {$kind in {carrier residue} && [dict exists $rectifier::candidates $candidate meter]} {
+            lappend needed i_bias
+        }
+        foreach key $needed {
+            if {![dict exists $figures $key]} {
+                error "$name: no figure $key"
+            }
         }
         set stress {}
         set expected [lmap pair [terminal_pairs $candidate] {join $pair _}]
@@ -537,11 +543,6 @@ proc rectifier::results {folder runs} {
         }
         if {[dict exists $figures i_bias]} {
             dict set figures i_bias_ua [expr {1e6 * [dict get $figures i_bias]}]
-        }
-        foreach key $needed {
-            if {![dict exists $figures $key]} {
-                error "$name: no figure $key"
-            }
         }
         if {$kind in {carrier residue}} {
             set drift [expr {abs([dict get $figures trig_mean] - [dict get $figures trig_early])}]
@@ -856,9 +857,13 @@ proc rectifier::main {argv} {
     set choice [dict create]
     foreach stage {candidates splits chosen} {
         set runs [stage_runs $stage $choice]
+
+        # A deck that an earlier stage ran (the chosen split at the study
+        # corners) is read again, not simulated again
+        set fresh [dict filter $runs script {name run} {expr {![dict exists $results $name]}}]
         if {$from eq ""} {
-            puts "rectifier: $stage, [dict size $runs] runs"
-            simulate $folder $runs
+            puts "rectifier: $stage, [dict size $fresh] runs"
+            simulate $folder $fresh
         }
         set stage_results [results $folder $runs]
         set results [dict merge $results $stage_results]

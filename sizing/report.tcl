@@ -15,15 +15,12 @@ source [file join [file dirname [file normalize [info script]]] trigger_sim.tcl]
 namespace eval report {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable out_name doc/sizing.md
+    variable cache [dict create]
 }
 
 # ------------------------------------------------------------------------------
 # Text helpers
 # ------------------------------------------------------------------------------
-
-proc report::read_text {path} {
-    return [config_file::read_text $path]
-}
 
 # Markdown table of a header list and row lists
 proc report::table {header rows} {
@@ -47,7 +44,7 @@ proc report::number {value {digits 3}} {
 proc report::run_of {path} {
     set words {}
     set inside 0
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [config_file::read_text $path] \n] {
         if {!$inside && [regexp {^# Run: (.*)$} $line -> rest]} {
             set inside 1
             lappend words $rest
@@ -96,6 +93,29 @@ proc report::window_values {} {
     return [trigger::read_window [file join $root $rectifier::window_name]]
 }
 
+# Candidate and split that the study chose, from its table's "# chosen:"
+# line
+proc report::chosen {} {
+    variable root
+    set path [file join $root $rectifier::table_name]
+    if {![file readable $path]} {
+        error "rectifier table missing: $path"
+    }
+    if {![regexp -line {^# chosen: candidate (\S+), split (\S+)$} [config_file::read_text $path] -> candidate split]} {
+        error "$path names no chosen candidate and split"
+    }
+    if {![dict exists $rectifier::candidates $candidate] || ![dict exists $rectifier::splits $split]} {
+        error "$path chose candidate $candidate and split $split, which the study does not know"
+    }
+    return [dict create candidate $candidate split $split]
+}
+
+# "R kOhm, C pF" of a detector split
+proc report::split_text {split} {
+    set values [dict get $rectifier::splits $split]
+    return "[format %g [expr {[dict get $values ohm] / 1e3}]] kOhm, [format %g [expr {[dict get $values farad] * 1e12}]] pF"
+}
+
 # ------------------------------------------------------------------------------
 # Sections
 # ------------------------------------------------------------------------------
@@ -106,7 +126,8 @@ proc report::detector_section {} {
     set filter [detector::check_corner $inputs]
     set printed [detector::printed_corner $inputs]
     lassign [detector::ladder_s $inputs] slow fast
-    set mid [detector::same_tau $inputs detector_ohm 10e3]
+    set split [dict get [chosen] split]
+    set mid [detector::same_tau $inputs detector_ohm [dict get $rectifier::splits $split ohm]]
     lassign [detector::ladder_s $mid] mid_slow mid_fast
     set period_ratio [expr {1.0 / ([dict get $inputs carrier_hz] * [dict get $tau tau_s])}]
 
@@ -120,7 +141,7 @@ The figures below are computed by sizing/detector.tcl from those values.\n\n"
         [list "tau fc (1/fc << tau)" [number [dict get $tau carrier_factor] 3]] \
         [list "1 / (tau fm) (tau << 1/fm)" [number [dict get $tau data_factor] 2]] \
         [list "T / tau, T = 1/fc" [number $period_ratio 4]]]]
-    append text "\nThe carrier side of the window holds by a factor of 2.03 only, so T / tau is not small and the\
+    append text "\nThe carrier side of the window holds by a factor of [number [dict get $tau carrier_factor] 2] only, so T / tau is not small and the\
 paper's linear ripple V_pk T / tau overstates the exact discharge V_pk (1 - exp(-T/tau)) over one carrier period.\n\n"
     set rows {}
     foreach row [detector::ripple $inputs] {
@@ -129,7 +150,7 @@ paper's linear ripple V_pk T / tau overstates the exact discharge V_pk (1 - exp(
     append text "The detector's carrier ripple at the two ends of the input range is listed below in volts.\n\n"
     append text [table {"input peak" "V_pk T / tau" "V_pk (1 - exp(-T/tau))"} $rows]
     append text "\nThe filter's corner is computed from R and C. The paper prints 3.2 MHz, which 10 kOhm would reach with\
-[number [expr {[dict get $printed needed_farad] * 1e12}] 3] pF, and 5 pF gives [number [expr {[dict get $printed round_corner_hz] / 1e6}] 3] MHz.\
+[number [expr {[dict get $printed needed_farad] * 1e12}] 3] pF, and [format %g [expr {[dict get $printed round_farad] * 1e12}]] pF gives [number [expr {[dict get $printed round_corner_hz] / 1e6}] 3] MHz.\
 With the 6 pF printed beside it the corner is [number [expr {[dict get $filter corner_hz] / 1e6}] 4] MHz, which is used here.\n\n"
     append text [table {figure value} [list \
         [list "corner 1 / (2 pi R C)" "[number [expr {[dict get $filter corner_hz] / 1e6}] 4] MHz"] \
@@ -138,7 +159,7 @@ With the 6 pF printed beside it the corner is [number [expr {[dict get $filter c
         [list "gain at the carrier" [number [dict get $filter carrier_gain] 4]]]]
     append text "\nLoaded by the filter, the detector and filter form a two-section ladder. Its slow time constant sets the\
 fall of the trigger input after a pause: [number [expr {$slow * 1e6}] 4] us with the paper's split and\
-[number [expr {$mid_slow * 1e6}] 4] us with the 10 kOhm, 15 pF split chosen in section 3\
+[number [expr {$mid_slow * 1e6}] 4] us with the [split_text $split] split chosen in section 3\
 (fast time constants [number [expr {$fast * 1e6}] 4] us and [number [expr {$mid_fast * 1e6}] 4] us).\n\n"
     return $text
 }
@@ -146,6 +167,8 @@ fall of the trigger input after a pause: [number [expr {$slow * 1e6}] 4] us with
 proc report::rectifier_section {} {
     variable root
     set rows [rectifier_rows]
+    set chosen_candidate [dict get [chosen] candidate]
+    set chosen_split [dict get [chosen] split]
     set window [window_values]
     set run [run_of [file join $root $rectifier::table_name]]
 
@@ -207,17 +230,22 @@ so the sink is mirrored from a VDD branch instead (pmos_svc). That branch is the
 while tau stays 0.15 us. The filter's 6 pF then loads a smaller detector C, which slows the fall after a pause. Each\
 split is run at sf_fast and ss_slow at vpk 1.5 V for the level, and at ss_slow with a 28/fc pause at vpk 3.3 V for the\
 time TRIG takes to fall to $rectifier::fall_level_v V. A split is kept only when that fall takes at most\
-$rectifier::fall_limit_us us, 70 % of the fall_delay row, and the kept split with the highest level is chosen.\n\n"
+$rectifier::fall_limit_us us of the 1.0 us fall_delay row, and the kept split with the highest level is chosen.\n\n"
     set lines {}
     dict for {split values} $rectifier::splits {
-        set level [lindex [rectifier::least [rectifier::select $rows candidate pmos_svc split $split kind carrier vpk 1.5 corner sf_fast] trig_min] 0]
-        set level_ss [lindex [rectifier::least [rectifier::select $rows candidate pmos_svc split $split kind carrier vpk 1.5 corner ss_slow] trig_min] 0]
-        set fall [dict get [lindex [rectifier::select $rows candidate pmos_svc split $split kind pause] 0] fall_us]
+        set level [lindex [rectifier::least [rectifier::select $rows candidate $chosen_candidate split $split kind carrier vpk 1.5 corner sf_fast] trig_min] 0]
+        set level_ss [lindex [rectifier::least [rectifier::select $rows candidate $chosen_candidate split $split kind carrier vpk 1.5 corner ss_slow] trig_min] 0]
+        set fall [dict get [lindex [rectifier::select $rows candidate $chosen_candidate split $split kind pause] 0] fall_us]
         lappend lines [list $split "[format %g [expr {[dict get $values ohm] / 1e3}]] kOhm" \
                            "[format %g [expr {[dict get $values farad] * 1e12}]] pF" [number $level] [number $level_ss] [number $fall]]
     }
     append text [table {split R C "lowest TRIG, sf_fast" "lowest TRIG, ss_slow" "fall to 0.3 V, us"} $lines]
-    append text "\nThe 10 kOhm, 15 pF split is chosen. It also takes 21 pF of MIM in all against the paper's 36 pF.\n\n"
+    set filter_pf [expr {[dict get $rectifier::filter farad] * 1e12}]
+    set mim [lmap split [list $chosen_split paper] {
+        format %g [expr {[dict get $rectifier::splits $split farad] * 1e12 + $filter_pf}]
+    }]
+    append text "\nThe [split_text $chosen_split] split is chosen. With the filter it takes [lindex $mim 0] pF of MIM in all,\
+against [lindex $mim 1] pF with the paper's.\n\n"
 
     append text "### 3.3 Chosen rectifier at every corner\n\n"
     append text "The chosen rectifier with the chosen split is run at the six corners and the seven crossings. The table\
@@ -226,7 +254,7 @@ during the slow pause (a fall from vpk to 0.375 V peak over 18/fc and 10/fc of r
 the residue holds when it lasts, the largest stress and the VDD current.\n\n"
     set lines {}
     foreach corner [dict keys [rectifier::corners]] {
-        set select [list candidate pmos_svc split mid corner $corner]
+        set select [list candidate $chosen_candidate split $chosen_split corner $corner]
         set low [lindex [rectifier::select $rows {*}$select kind carrier vpk 1.5] 0]
         set high [lindex [rectifier::select $rows {*}$select kind carrier vpk 3.3] 0]
         set pause_low [lindex [rectifier::select $rows {*}$select kind slow_pause vpk 1.5] 0]
@@ -248,23 +276,32 @@ the bias diode's threshold and the 0.375 V residue then stays below the PMOS thr
     return $text
 }
 
+# The trigger's design and simulated rows, computed once a report
 proc report::design {} {
-    return [lindex [trigger::fresh] 0]
+    variable cache
+    if {![dict exists $cache design]} {
+        dict set cache design [lindex [trigger::fresh] 0]
+    }
+    return [dict get $cache design]
 }
 
 proc report::simulated {} {
     variable root
-    set result [dict create]
-    foreach row [trigger_sim::read_table [file join $root $trigger_sim::table_name]] {
-        dict set result [dict get $row corner] $row
+    variable cache
+    if {![dict exists $cache simulated]} {
+        set result [dict create]
+        foreach row [trigger_sim::read_table [file join $root $trigger_sim::table_name]] {
+            dict set result [dict get $row corner] $row
+        }
+        dict set cache simulated $result
     }
-    return $result
+    return [dict get $cache simulated]
 }
 
 # Largest VDD current of the chosen rectifier over its carrier runs, with
 # its corner
 proc report::rectifier_current {} {
-    set rows [rectifier::select [rectifier_rows] candidate pmos_svc split mid kind carrier]
+    set rows [rectifier::select [rectifier_rows] {*}[chosen] kind carrier]
     lassign [rectifier::greatest $rows i_vdd_ua] current row
     return [list $current [dict get $row corner]]
 }
@@ -273,6 +310,7 @@ proc report::design_section {} {
     set design [design]
     set window [window_values]
     lassign [dict get $design ratios] r rp
+    set chosen [chosen]
     set narrow [trigger::extreme [dict get $design rows] hysteresis_v -1]
     lassign [rectifier_current] bias_current bias_corner
     set hungry [trigger::extreme [dict get $design rows] current_ua 1]
@@ -285,9 +323,9 @@ This report sizes that chain by hand and by schematic simulation on kit devices,
 because the trigger's thresholds depend on what the detector delivers at the lowest input peak.\n\n"
     append text "The design that results is summarised below.\n\n"
     append text [table {stage choice} [list \
-        [list rectifier "threshold-compensated sg13_hv_pmos (W 40 um, L 0.5 um), bias mirrored from VDD"] \
-        [list detector "10 kOhm in parallel with 15 pF, tau 0.15 us"] \
-        [list "ripple filter" "10 kOhm in series, 6 pF to VSS, corner 2.65 MHz"] \
+        [list rectifier "[dict get $chosen candidate]: [dict get $rectifier::candidates [dict get $chosen candidate] about]"] \
+        [list detector "[split_text [dict get $chosen split]] in parallel, tau [number [expr {1e6 * [detector::tau_s $detector::inputs]}] 2] us"] \
+        [list "ripple filter" "[format %g [expr {[dict get $rectifier::filter ohm] / 1e3}]] kOhm in series, [format %g [expr {[dict get $rectifier::filter farad] * 1e12}]] pF to VSS, corner [number [expr {[detector::corner_hz $detector::inputs] / 1e6}] 2] MHz"] \
         [list "Schmitt trigger" "r = sqrt(beta1/beta3) = [number $r 2], r' = sqrt(beta4/beta6) = [number $rp 4]"] \
         [list "lowest trigger input, vpk 1.5 V" "[number [dict get $window carrier_min_v]] V ([lowest_corner $window])"] \
         [list "least hysteresis, hand" "[number [dict get $narrow hysteresis_v]] V ([dict get $narrow corner])"] \
@@ -313,12 +351,13 @@ drawn sizes).\n\n"
         [list "V_IH below the carrier level" "per corner, lowest [number [dict get $window carrier_min_v] 4]" [number [expr {1e3 * [dict get $sigmas vih]}] 2] [number [dict get $margins vih] 4]] \
         [list "V_IL above the slow pause's lowest level" [number [dict get $window residue_max_v] 4] [number [expr {1e3 * [dict get $sigmas vil]}] 2] [number [dict get $margins vil] 4]] \
         [list "hysteresis above 0.3 V and the ripple" "[number [dict get $window ripple_max_v] 4] ripple" [number [expr {1e3 * [dict get $sigmas hysteresis]}] 2] [number [dict get $margins hysteresis] 4]]]]
-    set cold [lindex [trigger::rows [kit_fit::read_table [file join $report::root $kit_fit::table_name]] ss_cold_3v6] 0]
+    set cold [trigger::extreme [dict get $design rows] vth1_v 1]
+    set headroom [expr {1e3 * ([dict get $window carrier_min_v] - [dict get $margins vih] - [dict get $cold vth1_v])}]
     append text "\nV_IH is held under the carrier level of each corner rather than under the lowest level of all, because the\
 lowest level ([lowest_corner $window], hot) and the highest V_IH (ss and sf at -40 C and 3.6 V, design review finding\
-18) never meet on one die. Held under the lowest level less its margin, V_IH at ss_cold_3v6 would have to lie\
-[number [expr {1e3 * ([dict get $window carrier_min_v] - [dict get $margins vih] - [dict get $cold vth1_v])}] 1] mV above\
-V_TH1, which no M3 within the library's lengths gives. The table gives each corner's carrier level, the hand and\
+18) never meet on one die. Held under the lowest level less its margin, V_IH at [dict get $cold corner], the corner of the\
+highest V_TH1, would have to lie [number [expr {abs($headroom)}] 1] mV [expr {$headroom > 0 ? "above" : "below"}] V_TH1\
+([number [dict get $cold vth1_v] 4] V). The table gives each corner's carrier level, the hand and\
 simulated V_IH and the simulated margin.\n\n"
     set lines {}
     foreach row [dict get $design rows] {
@@ -353,7 +392,7 @@ r is set so that V_IH meets its bound at the binding corner, and r' so that the 
 binding corner, which raises V_IL as far as the window allows. M4 and M5 are drawn at the least width and lengthened\
 until the crowbar current VDD - M4 - M6 - VSS, beta4 / 2 (V_DD - V_IH - |V_TH4|)^2 with the input at V_IH less its\
 margin and OUT low, stays inside the trigger's share at every corner (design review, finding 2). M3 is drawn at\
-W 0.4 um and L 10 um.\n\n"
+W [dict get $design devices M3 W] um and L [dict get $design devices M3 L] um.\n\n"
     append text "The devices are stack dicts of the library, with sizes in um.\n\n"
     set lines {}
     dict for {name params} [dict get $design devices] {
@@ -482,6 +521,8 @@ proc report::trigger_sections {} {
 # ------------------------------------------------------------------------------
 
 proc report::text {} {
+    variable cache
+    set cache [dict create]
     set text "# ASK pause demodulator hand sizing\n\n"
     append text "Generated by sizing/report.tcl from sizing/detector.tcl, sizing/rectifier.txt, sizing/window.txt,\
 sizing/trigger.tcl and sizing/trigger_sim.txt; edit those and run `make sizing-report`.\n\n"
@@ -507,7 +548,7 @@ proc report::main {argv} {
     }
     set text [text]
     if {$check} {
-        if {[read_text $out] ne $text} {
+        if {[config_file::read_text $out] ne $text} {
             error "$out differs from a fresh report; run make sizing-report"
         }
         puts "report: $out agrees with a fresh report"

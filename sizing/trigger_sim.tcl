@@ -187,9 +187,7 @@ proc trigger_sim::run_deck {folder name text names} {
     if {![file readable $log]} {
         error "ngspice left no log for $name: $message"
     }
-    set channel [open $log r]
-    set output [read $channel]
-    close $channel
+    set output [config_file::read_text $log]
     if {$status} {
         error "ngspice failed on $name (see $log): $message"
     }
@@ -235,17 +233,23 @@ proc trigger_sim::simulate_row {folder row devices variant} {
                 slope_vil [expr {abs([dict get $half vil] - [dict get $full vil])}]]
 }
 
-# One table row a corner, hand values from trigger.tcl
+# One table row a corner, hand values from trigger.tcl. The trigger holds
+# no passive, so a crossing that differs from a corner only in its
+# resistor and capacitor cases takes that corner's runs.
 proc trigger_sim::simulate {folder design} {
     variable variants
     prepare $folder
     set devices [dict get $design devices]
     set result {}
+    set done [dict create]
     foreach row [dict get $design rows] {
-        set runs [dict create]
-        foreach variant $variants {
-            dict set runs $variant [simulate_row $folder $row $devices $variant]
+        set key [list [dict get $row process] [dict get $row temp_c] [dict get $row vdd_v]]
+        if {![dict exists $done $key]} {
+            foreach variant $variants {
+                dict set done $key $variant [simulate_row $folder $row $devices $variant]
+            }
         }
+        set runs [dict get $done $key]
         set drawn [dict get $runs drawn]
         set free  [dict get $runs body_free]
         lappend result [dict create corner [dict get $row corner] \

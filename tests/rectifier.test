@@ -221,6 +221,10 @@ test rectifier-3.10 {a missing stress pair, an unknown pair or a missing figure 
          [catch {carrier_results trig_min omit} three] $three
 } -result {1 {one: no stress figure vmax_ANT_DET} 1 {one: stress figure vmax_ANT_NOKIT is of no terminal pair of pmos_svc} 1 {one: no figure trig_min}}
 
+test rectifier-3.11 {a carrier run of a metered candidate without its bias current fails} -body {
+    carrier_results i_bias omit
+} -returnCodes error -result {one: no figure i_bias}
+
 # ------------------------------------------------------------------------------
 # Choices
 # ------------------------------------------------------------------------------

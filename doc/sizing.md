@@ -10,8 +10,8 @@ The design that results is summarised below.
 
 | stage | choice |
 | --- | --- |
-| rectifier | threshold-compensated sg13_hv_pmos (W 40 um, L 0.5 um), bias mirrored from VDD |
-| detector | 10 kOhm in parallel with 15 pF, tau 0.15 us |
+| rectifier | pmos_svc: threshold-compensated sg13_hv_pmos, W 40 um (4 fingers), L 0.5 um, gate held a threshold below DET by a 10 um diode and a sink mirrored from VDD |
+| detector | 10 kOhm, 15 pF in parallel, tau 0.15 us |
 | ripple filter | 10 kOhm in series, 6 pF to VSS, corner 2.65 MHz |
 | Schmitt trigger | r = sqrt(beta1/beta3) = 20.93, r' = sqrt(beta4/beta6) = 0.1254 |
 | lowest trigger input, vpk 1.5 V | 0.758 V (ss_passive_bcs) |
@@ -79,7 +79,7 @@ The plain diodes leave too little: means of 0.325 to 0.416 V (NMOS) and 0.515 to
 
 ### 3.2 Detector split
 
-A higher detector R carries less load current, so the compensated rectifier's drop falls and TRIG rises, while tau stays 0.15 us. The filter's 6 pF then loads a smaller detector C, which slows the fall after a pause. Each split is run at sf_fast and ss_slow at vpk 1.5 V for the level, and at ss_slow with a 28/fc pause at vpk 3.3 V for the time TRIG takes to fall to 0.3 V. A split is kept only when that fall takes at most 0.7 us, 70 % of the fall_delay row, and the kept split with the highest level is chosen.
+A higher detector R carries less load current, so the compensated rectifier's drop falls and TRIG rises, while tau stays 0.15 us. The filter's 6 pF then loads a smaller detector C, which slows the fall after a pause. Each split is run at sf_fast and ss_slow at vpk 1.5 V for the level, and at ss_slow with a 28/fc pause at vpk 3.3 V for the time TRIG takes to fall to 0.3 V. A split is kept only when that fall takes at most 0.7 us of the 1.0 us fall_delay row, and the kept split with the highest level is chosen.
 
 | split | R | C | lowest TRIG, sf_fast | lowest TRIG, ss_slow | fall to 0.3 V, us |
 | --- | --- | --- | --- | --- | --- |
@@ -87,7 +87,7 @@ A higher detector R carries less load current, so the compensated rectifier's dr
 | mid | 10 kOhm | 15 pF | 0.845 | 0.834 | 0.612 |
 | high | 25 kOhm | 6 pF | 0.920 | 0.953 | 0.823 |
 
-The 10 kOhm, 15 pF split is chosen. It also takes 21 pF of MIM in all against the paper's 36 pF.
+The 10 kOhm, 15 pF split is chosen. With the filter it takes 21 pF of MIM in all, against 36 pF with the paper's.
 
 ### 3.3 Chosen rectifier at every corner
 
@@ -121,7 +121,7 @@ The trigger must fit a window that the rectifier study sets. V_IH must lie below
 | V_IL above the slow pause's lowest level | 0.0264 | 3.63 | 0.0200 |
 | hysteresis above 0.3 V and the ripple | 0.2153 ripple | 3.97 | 0.0200 |
 
-V_IH is held under the carrier level of each corner rather than under the lowest level of all, because the lowest level (ss_passive_bcs, hot) and the highest V_IH (ss and sf at -40 C and 3.6 V, design review finding 18) never meet on one die. Held under the lowest level less its margin, V_IH at ss_cold_3v6 would have to lie 0.2 mV above V_TH1, which no M3 within the library's lengths gives. The table gives each corner's carrier level, the hand and simulated V_IH and the simulated margin.
+V_IH is held under the carrier level of each corner rather than under the lowest level of all, because the lowest level (ss_passive_bcs, hot) and the highest V_IH (ss and sf at -40 C and 3.6 V, design review finding 18) never meet on one die. Held under the lowest level less its margin, V_IH at ss_cold_3v0, the corner of the highest V_TH1, would have to lie 3.4 mV below V_TH1 (0.7410 V). The table gives each corner's carrier level, the hand and simulated V_IH and the simulated margin.
 
 | corner | VDD | carrier level | V_IH hand | V_IH simulated | margin, mV |
 | --- | --- | --- | --- | --- | --- |
@@ -148,7 +148,7 @@ M1 and M2 are the NMOS stack from VSS with the input on both gates, M3 the NMOS 
     V_IH = (V_DD + V_TH1 r) / (1 + r),         r  = sqrt(beta1 / beta3)
     V_IL = r' (V_DD - |V_TH4|) / (1 + r'),     r' = sqrt(beta4 / beta6)
 
-with V_TH and k' from the kit fit's saturation line (sizing/kit_fit.txt, W 10 um, L 1 um) at each corner. r is set so that V_IH meets its bound at the binding corner, and r' so that the hysteresis meets its bound at the binding corner, which raises V_IL as far as the window allows. M4 and M5 are drawn at the least width and lengthened until the crowbar current VDD - M4 - M6 - VSS, beta4 / 2 (V_DD - V_IH - |V_TH4|)^2 with the input at V_IH less its margin and OUT low, stays inside the trigger's share at every corner (design review, finding 2). M3 is drawn at W 0.4 um and L 10 um.
+with V_TH and k' from the kit fit's saturation line (sizing/kit_fit.txt, W 10 um, L 1 um) at each corner. r is set so that V_IH meets its bound at the binding corner, and r' so that the hysteresis meets its bound at the binding corner, which raises V_IL as far as the window allows. M4 and M5 are drawn at the least width and lengthened until the crowbar current VDD - M4 - M6 - VSS, beta4 / 2 (V_DD - V_IH - |V_TH4|)^2 with the input at V_IH less its margin and OUT low, stays inside the trigger's share at every corner (design review, finding 2). M3 is drawn at W 0.4 um and L 10.0 um.
 
 The devices are stack dicts of the library, with sizes in um.
 
