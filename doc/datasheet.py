@@ -32,6 +32,12 @@ KINDS = [
     ("strap",      "Via strap"),
 ]
 
+# Notes after the rows sentence of a kind
+ROWS_NOTES = {
+    "stack": (" The on-resistance is given without wire resistance, because the "
+              "extraction of the sign-off run carries capacitance only."),
+}
+
 CELL_CHECKS    = [("drc", "DRC"), ("lvs", "LVS"), ("pex", "extraction")]
 WIDE_RULES     = ["M1.e", "Mn.e", "M1.f/Mn.f", "TM2.bR"]
 KIT_RULE_NAMES = ["LU.b", "LU.a"] + WIDE_RULES
@@ -473,7 +479,7 @@ def kind_lines(kind, title, index, heading, cells, sources):
     rows = spec_rows(report, config, values, cells)
     if rows:
         lines += ["", "The rows of the specification are given below, each with its "
-                  "value where it has the least margin.", ""]
+                  "value where it has the least margin." + ROWS_NOTES.get(kind, ""), ""]
         lines += table(["row", "limit", "value", "unit", "at", "state"], rows)
     figures = bench_rows(run, report, config, values, cells, corners)
     if figures:

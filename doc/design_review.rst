@@ -1015,3 +1015,11 @@ the following table.
        choose its slope on the trigger itself (finding 15).
      - sizing/trigger_sim.txt (slope columns), test trigger-10.2 listed
        in tests/misses.txt, and tagcells:part:benches for the bench.
+   * - 62
+     - Datasheet overstates the stacks
+     - On-resistance figures omit wire resistance, and the 16-finger set's
+       0.30 um Metal3 buses are rated for 0.350 mA, below the load
+       modulator's current.
+     - low
+     - Datasheet sections 3.4, 6.4 and 16.4 say so.
+     - Test write-stack-note.

@@ -126,6 +126,15 @@ test write-cells {cell lines carry area, wiring, check states and kit rules} -bo
 } -result {{| pair_a | 141.45 | 18.909 | pass | pass | pass | 3.510 | n/a | Mn.e 0.600 um (Metal5) |}\
 {| stack_b | 50.554 | 3.9477 | pass | fail | pass | 2.550 | n/a | none within |}}
 
+test write-stack-note {the stack rows say that wire resistance is left out, the pair rows not} -body {
+    set folder [make_run stack_note]
+    generate $folder
+    set text [read_file [file join $folder doc.md]]
+    set note "*without wire resistance, because the extraction of the sign-off run*"
+    regexp {### 2\.2 MOS pair(.*)### 2\.3 Stacked switch(.*)### 2\.4} $text -> pair stack
+    list [string match $note $pair] [string match $note $stack]
+} -result {0 1}
+
 test write-run {the run names the commit, the verdict and the open items} -body {
     set folder [make_run run]
     generate $folder
